@@ -1,0 +1,44 @@
+* laveff I-V sweep {{device}} {{temp}} C
+{{models}}
+
+* The default gmin across each junction would add 1.8 pA at 1.8 V and hide
+* the cold Ioff, so it is set three decades lower.
+.option gmin=1e-15
+
+* SOURCES
+vg g 0 0
+vd d 0 0
+vb b 0 0
+
+* DEVICES
+{{instances}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+option numdgt=10
+save v(g) v(d) v(b) {{probes}}
+
+* TRAINING GRID
+foreach vbs {{training_vbs}}
+  alter vb dc = $vbs
+  foreach vds {{training_vds}}
+    alter vd dc = $vds
+    dc vg {{training_vgs}}
+    wrdata training.txt v(g) v(d) v(b) {{probes}}
+  end
+end
+
+* HELD-OUT GRID
+foreach vbs {{held_out_vbs}}
+  alter vb dc = $vbs
+  foreach vds {{held_out_vds}}
+    alter vd dc = $vds
+    dc vg {{held_out_vgs}}
+    wrdata held_out.txt v(g) v(d) v(b) {{probes}}
+  end
+end
+quit
+.endc
+.end

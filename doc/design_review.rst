@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any design work (R1 to R10). Cases from a second
+reading of the plan and the specification follow (C1 to C3), then the review
+of the project's plan amendments in doc/plan.rst (A1 to A5). A row whose part
+is not built yet says so in its last column and has a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Playback deck loads the kit and a card whose wrapper is named
+       sky130_fd_pr__nfet_01v8. ngspice warns "redefinition ... ignored" and
+       keeps the first, so the kit is compared with itself.
+     - high
+     - Cards use our own names with a separate alias file. The runner fails
+       on any "redefinition" line.
+     - Runner side: tests/test_spice.py, redefinition case. Card names: not
+       built yet (step 4).
+   * - R2
+     - Level-8 card with js = jsw = 0 at Vgs = 0, Vds = 1.8 V, Vbs = -1.8 V.
+       The drain terminal carries 3.6 pA of gmin current against a channel
+       current near 1e-14 A.
+     - high
+     - The evaluator check compares with @m[id], and its decks set gmin.
+     - Not built yet (step 2).
+   * - R3
+     - The CI sample was built at two temperatures and judged at six.
+     - high
+     - The sample covers every temperature it is judged at.
+     - Not built yet (step 4 sample). The sweep bench runs at all six
+       corners now.
+   * - R4
+     - inv_2 path 8-1-1-8-1 at 25 C: plain LE sums come out 11.5% and 14.9%
+       high against ngspice.
+     - high
+     - Measured output-slew line and input-slew term, propagated stage by
+       stage. Paths gated at 10% at every corner.
+     - Not built yet (step 5).
+   * - R5
+     - a21oi_1 A1 at 25 C: the kit table read at h x Cin is 5.5 to 11% slow
+       before any model difference.
+     - high
+     - Kit lookup at the load measured in the chain, with a capacitor-loaded
+       check. See A1 for the load definition.
+     - Not built yet (step 5).
+   * - R6
+     - eq. 3.9 at epsilon = 0.05 over 400 points never stops a kit fit.
+     - high
+     - Same per-point tolerance (0.05 x N / 17), both norms reported, caps by
+       count in config/ga.toml.
+     - Not built yet (step 3).
+   * - R7
+     - nfet 0.65/0.15 at 25 C, just above vth: a 20% miss costs as much
+       fitness as a 0.4% miss at Ion.
+     - medium
+     - Polish on the gate's own residual; subset keeps the first two points
+       above vth.
+     - Not built yet (step 3).
+   * - R8
+     - The "W in metres" fault makes ngspice stop, and a crash is no catch.
+     - medium
+     - The card writer's own width and length ratios, printed by playback.
+     - Not built yet (step 4).
+   * - R9
+     - The a21oi_1 length fault reaches no judged value.
+     - medium
+     - LE reads the committed netlists; extraction check is a separate step;
+       two fault entries.
+     - Not built yet (step 5).
+   * - R10
+     - alterparam cannot change a count of copies, and a .if block beside
+       the kit's tt section aborts ngspice 45.
+     - medium
+     - Every h chain of one arc in one netlist and one transient.
+     - Not built yet (step 5).
+   * - C1
+     - Playback saw only Vbs = -0.3, -0.9, -1.5 V. At Vgs = 0.625 V,
+       Vds = 0.975 V, Vbs = 0 the kit nfet 1.0/1.0 at 25 C (8 mV above its
+       vth) changes by 9.5% for a 5 mV gate shift (run: two .op decks,
+       0.625 and 0.620 V), so a 5 mV threshold error at Vbs = 0 breaks the
+       5% bound unseen.
+     - high
+     - Held-out grid repeats Vbs = 0 and -1.8 V with the Vgs and Vds
+       midpoints. At 0 and 100 C playback also takes the training grid.
+     - Grid: tests/test_grids.py (disjoint points, both Vbs ends). Playback:
+       not built yet (step 4).
+   * - C2
+     - A card with right DC currents and capacitances 30% low passes every
+       gating row, because only the stretch row effort_cards_CELL uses the
+       cards in a transient.
+     - high
+     - effort_cards_CELL becomes a gate, and a C-V playback holds the card
+       capacitances (doc/plan.rst).
+     - Not built yet (steps 4 and 5).
+   * - C3
+     - h counted in copies but applied as Cload / Cin: a 6 Cin capacitor was
+       thought to read about 9% low.
+     - medium
+     - Effective Cin per pin and edge, and a capacitor-loaded held-out point
+       per effort bench. The load figure is corrected by A1.
+     - Not built yet (step 5).
+   * - A1
+     - inv_2 A at 25 C: full-swing charge per copy is 4.113 fF at h = 1, 6
+       and 8, equal to pin_cap.sp, so "charge per copy" is no new figure. A
+       capacitor of 6 x 4.113 fF gives 107.5 ps output fall against 95.5 ps
+       with six copies (12.6%). nand3_1 A +15.4%, a21oi_1 A1 +11.8%.
+     - high
+     - Effective Cin: charge up to the driver output's 50% crossing, over h
+       and half the swing, at h = 6. In the review's run this brought
+       capacitor loads within -0.6% to +3.5% of the copies at h = 2, 6, 8.
+     - Not built yet (step 5). Review runs on kit schematic netlists.
+   * - A2
+     - inv_2 at fanout 1 overshoots to 1.99 V and undershoots to -0.16 V;
+       the nfet pulls at Vds above 1.8 V for 41% of its fall delay. The
+       nand3_1 bottom nfet spends 24 to 27% of its delay below 0.075 V. No
+       grid reached either region.
+     - medium
+     - Grids reach 2.0 V in Vgs and Vds, start at Vds = 0.025 V and take a
+       0.2 V forward body bias, with held-out midpoints (config/grids.toml).
+     - tests/test_grids.py; sweep run of 10.5 s per device and temperature
+       on this machine.
+   * - A3
+     - The kit LE line already misses inv_2 h = 3 by 1.5% (fall) and 1.9%
+       (rise) at 25 C, so a card gate against ngspice leaves the card about
+       3% of the 5% bound.
+     - low
+     - No split. The specification holds the product against ngspice at
+       5% or 2 ps, so that is the bound. The C-V playback row (C2) gates the
+       capacitances on their own.
+     - Not built yet (steps 4 and 5).
+   * - A4
+     - All six cells use the same two bins, so dropping a card on one LE
+       miss takes every cell's card LE at that corner with it.
+     - medium
+     - An LE miss leaves out only that LE entry. A card bin goes only on a
+       playback miss.
+     - Not built yet (steps 4 and 5).
+   * - A5
+     - wrdata of @m...[vth] in a DC sweep without save gives one value per
+       sweep.
+     - low
+     - The sweep deck saves vth by name before each analysis.
+     - tests/test_sweep_kit.py, vth saved at every bias.

@@ -1,0 +1,88 @@
+Plan amendments
+===============
+
+The project follows the laveff architecture plan and its first design review.
+This note records where the project's plan departs from that text. The first
+version of these changes went to one reviewer with only the requirements and
+the plan, before any of it was built. doc/design_review.rst keeps the findings
+(A1 to A5). The text below takes in the fixes for them, and that revision has
+not been put to a second review. Figures quoted here come from the review's
+ngspice runs on the kit's schematic netlists at 25 C, not from extracted
+cells.
+
+Bias grids (step 1, step 4)
+---------------------------
+
+Cell transistors do not stay inside the supply box while they switch. An
+inv_2 output at fanout 1 overshoots to 1.99 V and undershoots to -0.16 V at
+25 C, so the nfet pulls down at Vds above 1.8 V for 40% of its delay, and the
+undershoot forward-biases a junction by 0.16 V. The bottom nfet of a nand3_1
+stack spends a quarter of its delay below Vds = 0.075 V. The grids therefore
+reach 2.0 V in Vgs and Vds, start at Vds = 0.025 V and include a forward body
+bias of 0.2 V.
+
+Most transistors in the hd cells sit at Vbs = 0, which is an end of the
+training grid, so a fit is free to be worst there. The held-out grid
+therefore repeats Vbs = 0 and -1.8 V with the Vgs and Vds midpoints only, and
+no held-out point coincides with a training point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis (nfet, magnitudes for pfet)
+     - training
+     - held out
+   * - Vgs
+     - 0 to 2.0 V in 0.05 V steps
+     - midpoints, 0.025 to 1.975 V
+   * - Vds
+     - 0.025 V, then 0.05 to 2.0 V in 0.05 V steps
+     - midpoints, 0.0375 to 1.975 V
+   * - Vbs
+     - -1.8, -1.2, -0.6, 0, 0.2 V
+     - -1.8, -1.5, -0.9, -0.3, 0, 0.1 V
+
+Every sweep deck runs both grids at every temperature. At 0 C and 100 C no
+bias was ever given to a fit, so playback at those corners covers the
+training grid as well as the held-out grid. The playback limits are
+unchanged (5% above threshold, 1% of Ion below it). Ion is still taken at
+|Vgs| = |Vds| = 1.8 V and Vbs = 0.
+
+Cards judged through logical effort (step 4, step 5)
+----------------------------------------------------
+
+Playback compares DC current only, so a card with good currents and poor
+capacitances would pass it. Two rows close that gap.
+
+- effort_cards_CELL is a gate, not a stretch row. With our cards in place of
+  the kit, the LE fit over h = 1, 2, 4, 8 predicts the delays at h = 3 and 6
+  and the mixed-fanout paths, and these are compared with ngspice on the same
+  netlists with the kit models: 5% or 2 ps at each point and 10% over each
+  path.
+- A C-V playback, built with the capacitance part of the cards, holds Cgg,
+  Cgd and the drain junction capacitance of each card to the kit's.
+
+A miss is traced to the smallest part. An LE miss leaves out only that
+card-based LE entry (cell, arc, edge, corner), because all six cells share
+the nfet 0.65/0.15 and pfet_01v8_hvt 1.0/0.15 bins. A card bin is removed
+from the written cards only on a playback miss. What is left out stands in
+signoff/pending by name with its measured error, and the gates never do.
+
+Input capacitance and electrical effort (step 5)
+------------------------------------------------
+
+The fit counts h in load copies, while a user computes h = Cload / Cin. Over
+the full swing the charge into the copies depends only on the end states, so
+full-swing charge per copy equals the pin_cap.sp figure (inv_2 A at 25 C:
+4.113 fF per copy at h = 1, 6 and 8, against 4.116 and 4.113 fF from
+pin_cap.sp). A plain capacitor of that size is still slower on the output
+fall edge than the copies (107.5 ps against 95.5 ps at 6 copies), because a
+copy takes much of its charge after the driver's output has crossed 50%.
+
+The published Cin of each pin and edge is therefore the effective figure:
+the charge into the copies up to the 50% crossing of the driver's output,
+divided by h and by half the swing, measured at h = 6. Electrical effort is
+defined as Cload over that figure. The full-swing figure is published beside
+it as the pin capacitance. Each effort bench gains one held-out point per arc
+and edge with a plain capacitor of 6 times the effective Cin as the load,
+predicted with h = 6 and held to 5% or 2 ps.

@@ -1,0 +1,5 @@
+import sys
+
+from laveff.cli import main
+
+sys.exit(main())

@@ -1,0 +1,109 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from laveff import kit, spice, sweep
+
+
+def _temps(values):
+    return [int(v) for v in values] if values else kit.temperatures()
+
+
+def _sizes(values):
+    if not values:
+        return None
+    sizes = []
+    for value in values:
+        try:
+            width, length = (float(part) for part in value.split("/"))
+        except ValueError:
+            raise kit.KitError(f"geometry '{value}' is not W/L in um")
+        sizes.append((width, length))
+    return kit.geometries(sizes)
+
+
+def cmd_sweep(args):
+    names = args.device or list(kit.devices()["devices"])
+    sweep.sweep_all(names, _temps(args.temp), args.build, args.jobs, not args.no_cache,
+                    sizes=_sizes(args.geometry), kit_name=args.kit)
+    return 0
+
+
+def cmd_report(args):
+    from laveff import report
+
+    paths = report.sweep_report(Path(args.build) / "sweeps", Path(args.out))
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+def cmd_run(args):
+    args.device = None
+    args.temp = None
+    args.geometry = None
+    cmd_sweep(args)
+    return cmd_report(args)
+
+
+def cmd_bench(args):
+    from laveff import bench
+
+    return bench.run(args.name)
+
+
+def cmd_benchmark(args):
+    names = list(kit.devices()["devices"])
+    temps = kit.temperatures()
+    start = time.perf_counter()
+    results = sweep.sweep_all(names, temps, args.build, args.jobs, use_cache=False, kit_name=args.kit)
+    wall = time.perf_counter() - start
+    print(f"sweep benchmark: {len(names)} devices x {len(temps)} temperatures, {args.jobs or os.cpu_count()} workers")
+    print(f"wall time {wall:.1f} s")
+    print(f"model loads: {len(results)} I-V sweep decks, one per device and temperature, "
+          f"and {len(results)} separate .op check decks")
+    return 0
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="laveff")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    parser.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: sky130A)")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("sweep", help="I-V sweeps of the kit devices")
+    p.add_argument("--device", action="append", help="device name, repeatable (default: all)")
+    p.add_argument("--temp", action="append", help="temperature in C, repeatable (default: all)")
+    p.add_argument("--geometry", action="append", help="W/L in um, repeatable (default: all)")
+    p.add_argument("--no-cache", action="store_true", help="run every deck again")
+    p.set_defaults(func=cmd_sweep)
+
+    p = sub.add_parser("report", help="short reports from what is built")
+    p.add_argument("what", choices=["sweeps"])
+    p.add_argument("--out", default="reports")
+    p.set_defaults(func=cmd_report)
+
+    p = sub.add_parser("run", help="every step built so far, on the default configuration")
+    p.add_argument("--no-cache", action="store_true")
+    p.add_argument("--out", default="reports")
+    p.set_defaults(func=cmd_run)
+
+    p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
+    p.add_argument("name", choices=["sweep"])
+    p.set_defaults(func=cmd_bench)
+
+    p = sub.add_parser("benchmark", help="wall time of the whole sweep, with no cache")
+    p.set_defaults(func=cmd_benchmark)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except (kit.KitError, spice.SpiceError, ValueError) as exc:
+        print(f"laveff: {exc}", file=sys.stderr)
+        return 1

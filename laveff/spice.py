@@ -1,0 +1,306 @@
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# ngspice keeps going after most of these and still exits 0
+FAILURE_PATTERNS = [
+    re.compile(p, re.IGNORECASE)
+    for p in (
+        r"\berror\b",
+        r"redefinition",
+        r"failed!",
+        r"timestep too small",
+        r"singular matrix",
+        r"iteration limit",
+        r"aborted",
+        r"can't find",
+        r"could not find",
+        r"no such vector",
+        r"not available",
+    )
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+# .lib with one word opens a section; with two it pulls in a file
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include\b|inc\b|lib\s+(?=\S+\s+\S))\s*(\S+)", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# TEMPLATES
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {path} is missing")
+    return path.read_text()
+
+
+def render(text, values):
+    wanted = set(PLACEHOLDER.findall(text))
+    missing = wanted - set(values)
+    if missing:
+        raise SpiceError(f"deck template needs {', '.join(sorted(missing))}")
+    unused = set(values) - wanted
+    if unused:
+        raise SpiceError(f"deck template has no place for {', '.join(sorted(unused))}")
+    return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+# CACHE KEY
+
+_version = None
+_file_digests = {}
+
+
+def ngspice_command():
+    return os.environ.get("LAVEFF_NGSPICE", "ngspice")
+
+
+def version_line():
+    global _version
+    if _version is None:
+        exe = ngspice_command()
+        if shutil.which(exe) is None:
+            raise SpiceError(f"ngspice not found ({exe})")
+        out = subprocess.run([exe, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        lines = [l.strip(" *") for l in out.stdout.splitlines() if "ngspice-" in l]
+        if out.returncode != 0 or not lines:
+            raise SpiceError(f"'{exe} -v' gave no version line")
+        _version = lines[0]
+    return _version
+
+
+def model_files(deck_text, base=Path(".")):
+    """Every file that the deck pulls in through .include or .lib, recursively."""
+    found = []
+    pending = [(line, Path(base)) for line in deck_text.splitlines()]
+    seen = set()
+    while pending:
+        line, here = pending.pop(0)
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            continue
+        path = Path(os.path.expandvars(match.group(1).strip("'\"")))
+        if not path.is_absolute():
+            path = here / path
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise SpiceError(f"model file {path} is missing")
+        seen.add(path)
+        found.append(path)
+        text = path.read_text(errors="replace")
+        pending.extend((l, path.parent) for l in text.splitlines())
+    return found
+
+
+def file_digest(path):
+    stat = path.stat()
+    tag = (str(path), stat.st_size, stat.st_mtime_ns)
+    if tag not in _file_digests:
+        _file_digests[tag] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_digests[tag]
+
+
+def cache_key(deck_text, base=Path(".")):
+    digest = hashlib.sha256()
+    digest.update(deck_text.encode())
+    digest.update(version_line().encode())
+    for path in model_files(deck_text, base):
+        digest.update(str(path).encode())
+        digest.update(file_digest(path).encode())
+    return digest.hexdigest()
+
+
+# RESULTS
+
+@dataclass
+class Table:
+    names: list
+    data: np.ndarray
+
+    def column(self, name):
+        return self.data[:, self.names.index(name)]
+
+
+@dataclass
+class Result:
+    tables: dict = field(default_factory=dict)
+    measures: dict = field(default_factory=dict)
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    outputs: dict = field(default_factory=dict)   # file name -> data rows expected
+    measures: tuple = ()
+
+
+def read_table(path, rows, where):
+    if not path.is_file():
+        raise SpiceError(f"{where}: result file {path.name} is missing")
+    names = None
+    data = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            data.append([float(f) for f in fields])
+        except ValueError:
+            if any(re.fullmatch(NUMBER, f) for f in fields):
+                raise SpiceError(f"{where}: {path.name} line {number} is not parsed: {line.strip()}")
+            if names is not None and fields != names:
+                raise SpiceError(f"{where}: {path.name} line {number} has another header")
+            names = fields
+            continue
+        if names is None or len(data[-1]) != len(names):
+            raise SpiceError(f"{where}: {path.name} line {number} does not fit the header")
+    if names is None:
+        raise SpiceError(f"{where}: {path.name} has no header")
+    if len(data) != rows:
+        raise SpiceError(f"{where}: {path.name} has {len(data)} rows, {rows} expected")
+    return Table(names, np.array(data, dtype=float))
+
+
+def read_measures(log_text, wanted, where):
+    values = {}
+    for line in log_text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match and match.group(1).lower() in wanted:
+            name = match.group(1).lower()
+            if name in values:
+                raise SpiceError(f"{where}: measure {name} printed twice")
+            values[name] = float(match.group(2))
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise SpiceError(f"{where}: measure {', '.join(missing)} not printed")
+    return values
+
+
+def check_log(log_text, where):
+    for line in log_text.splitlines():
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SpiceError(f"{where}: ngspice said: {line.strip()}")
+
+
+# RUN
+
+def run_deck(deck, workdir, cache=None):
+    """Run one deck in its own folder, or take it from the cache."""
+    key = cache_key(deck.text) if cache is not None else None
+    if cache is not None:
+        hit = cache.get(key)
+        if hit is not None:
+            return hit
+
+    folder = Path(workdir) / deck.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck_path = folder / "deck.sp"
+    log_path = folder / "ngspice.log"
+    deck_path.write_text(deck.text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    where = f"deck {deck_path} (log {log_path})"
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        proc = subprocess.run(
+            [ngspice_command(), "-b", "deck.sp"],
+            cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
+        )
+    log_text = log_path.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SpiceError(f"{where}: ngspice exited {proc.returncode}")
+    check_log(log_text, where)
+
+    result = Result()
+    for name, rows in deck.outputs.items():
+        result.tables[name] = read_table(folder / name, rows, where)
+    result.measures = read_measures(log_text, [m.lower() for m in deck.measures], where)
+
+    if cache is not None:
+        cache.put(key, result)
+    return result
+
+
+class Cache:
+    """Results by deck hash. An entry counts only with its digest file beside it."""
+
+    def __init__(self, root):
+        self.root = Path(root)
+
+    def _paths(self, key):
+        return self.root / f"{key}.npz", self.root / f"{key}.sha256"
+
+    def get(self, key):
+        data_path, digest_path = self._paths(key)
+        if not data_path.exists() and not digest_path.exists():
+            return None
+        try:
+            expected = digest_path.read_text().strip()
+            blob = data_path.read_bytes()
+            if hashlib.sha256(blob).hexdigest() != expected:
+                raise ValueError("digest differs")
+            with np.load(data_path, allow_pickle=False) as arrays:
+                return _unpack(arrays)
+        except (OSError, ValueError, KeyError) as exc:
+            print(f"cache: entry {key[:12]} is damaged ({exc}), running again")
+            data_path.unlink(missing_ok=True)
+            digest_path.unlink(missing_ok=True)
+            return None
+
+    def put(self, key, result):
+        self.root.mkdir(parents=True, exist_ok=True)
+        data_path, digest_path = self._paths(key)
+        partial = data_path.with_name(f"{key}.{os.getpid()}.partial.npz")
+        np.savez(partial, **_pack(result))
+        blob = partial.read_bytes()
+        os.replace(partial, data_path)
+        partial_digest = digest_path.with_name(f"{key}.{os.getpid()}.partial")
+        partial_digest.write_text(hashlib.sha256(blob).hexdigest() + "\n")
+        os.replace(partial_digest, digest_path)
+
+
+def _pack(result):
+    arrays = {}
+    for index, (name, table) in enumerate(result.tables.items()):
+        arrays[f"table{index}_file"] = np.array(name)
+        arrays[f"table{index}_names"] = np.array(table.names)
+        arrays[f"table{index}_data"] = table.data
+    arrays["measure_names"] = np.array(list(result.measures), dtype=str)
+    arrays["measure_values"] = np.array(list(result.measures.values()), dtype=float)
+    return arrays
+
+
+def _unpack(arrays):
+    result = Result()
+    index = 0
+    while f"table{index}_file" in arrays:
+        name = str(arrays[f"table{index}_file"])
+        result.tables[name] = Table(
+            [str(n) for n in arrays[f"table{index}_names"]], np.array(arrays[f"table{index}_data"])
+        )
+        index += 1
+    names = [str(n) for n in arrays["measure_names"]]
+    result.measures = dict(zip(names, arrays["measure_values"].tolist()))
+    return result

@@ -1,0 +1,13 @@
+* resistor divider whose lower leg comes from an included file
+.include {{model}}
+v1 a 0 1
+r1 a b 1k
+r2 b 0 {rlow}
+.control
+set wr_singlescale
+set wr_vecnames
+dc v1 0 1 0.25
+wrdata out.txt v(a) v(b)
+quit
+.endc
+.end

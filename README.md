@@ -1,0 +1,65 @@
+# laveff
+
+laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction of the thesis "A Genetic Algorithm for Deep-Submicron MOSFET Parameters Extraction and Simulation" (National Chiao Tung University, 2002), and then measures the logical effort (tau, and g and p for each arc and edge) of six sky130_fd_sc_hd cells on their extracted layouts from -40 to 150 C. Every number comes from our own ngspice runs. The kit's Liberty is read for its header and as a comparison target only.
+
+The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
+
+What is built so far is step 1, the sweep bench. Everything else stands in `signoff/pending` with its reason.
+
+## Use
+
+```
+python3 -m pip install -e '.[test]'   # once
+make run                              # main job on the default configuration
+make check                            # tests, then sign-off
+```
+
+`make run` sweeps every device and temperature into `build/sweeps/` and writes the report into `reports/`. `make check` runs pytest, prints `signoff/pending` and runs `signoff run signoff/laveff.toml`. CI runs `.ci/run`, which installs the Python packages into a fresh venv and calls `make check`.
+
+Other commands:
+
+| command | what it does |
+| --- | --- |
+| `laveff sweep [--device D] [--temp T] [--geometry W/L] [--no-cache]` | I-V sweeps and the .op check |
+| `laveff report sweeps` | `reports/sweeps.md` and one I-V plot per device |
+| `laveff bench sweep` | the signoff bench, at the corner that signoff sets |
+| `laveff benchmark` | wall time and model loads of the whole sweep, with no cache |
+| `laveff --jobs N ...` | worker processes, one ngspice thread each (default: all cores) |
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| ngspice 45 | every simulation, in batch mode |
+| Magic, netgen | cell extraction and comparison (step 5) |
+| OpenSTA, Yosys | reading and mapping the Liberty (next release) |
+| signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
+
+The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit and pytest, at the versions pinned in `pyproject.toml`. All of them are served here.
+
+## Sweep bench
+
+One deck per device and temperature loads the kit once, places one instance of each geometry behind its own zero-volt sensor under shared gate and drain sources, and steps Vbs and Vds in a `.control` loop over a DC sweep of Vgs. The kit's own vth is saved at every bias. A second deck runs `.op` at one training bias, and its currents must agree with the sweep.
+
+| set | values |
+| --- | --- |
+| devices | sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_hvt (the cells' pull-up) |
+| W/L (um) | 0.42/0.15, 0.65/0.15, 1.0/0.15, 2.0/0.15, 1.0/0.30, 1.0/1.0 |
+| training temperatures (C) | -40, 25, 125, 150 |
+| held-out temperatures (C) | 0, 100 |
+| grids | `config/grids.toml`, changes to the plan in `doc/plan.rst` |
+
+Results are cached in `build/cache/` by the SHA-256 of the deck, the `ngspice -v` line and every model file that the deck loads. A failed run keeps its deck and log in `build/run/` and is never cached.
+
+## Outputs
+
+| path | holds | committed |
+| --- | --- | --- |
+| `build/sweeps/<device>_<T>.npz` | currents and vth of both grids, with their axes | no |
+| `reports/sweeps.md`, `reports/iv_<device>.png` | Ion, Ioff and vth per device, geometry and temperature | yes |
+| `build/signoff/laveff/` | the sign-off report | no |
+
+## Documents
+
+- `doc/plan.rst`: where the project's plan departs from the architecture plan.
+- `doc/design_review.rst`: review findings, their fixes and the tests that cover them.
