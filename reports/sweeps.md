@@ -1,6 +1,6 @@
 # Kit device sweeps
 
-Run: 2026-12-22, commit no-git, config 1d6ef3a193dc. Kit sky130A, section tt, ngspice-45 : Circuit level simulation program.
+Run: 2026-12-22, commit 82c81ed, config 1d6ef3a193dc. Kit sky130A, section tt, ngspice-45 : Circuit level simulation program.
 
 Ion is |Id| at |Vgs| = 1.8 V, |Vds| = 1.8 V, Vbs = 0. Ioff is |Id| at Vgs = 0 and the same Vds. vth is the kit's own figure at |Vds| = 0.05 V and Vbs = 0. The .op column is the worst difference between the separate operating-point deck and the sweep over the geometries of that device and temperature (bias 1.2, 0.9, -0.6 V as nfet Vgs, Vds, Vbs).
 
