@@ -30,7 +30,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
        current near 1e-14 A.
      - high
      - The evaluator check compares with @m[id], and its decks set gmin.
-     - Not built yet (step 2).
+       @m[id] is the channel current in the device's n-frame, never
+       negative, so the check signs the pmos column.
+     - tests/test_bsim3_check.py (gmin case); signoff bench evaluator.
    * - R3
      - The CI sample was built at two temperatures and judged at six.
      - high

@@ -41,5 +41,18 @@ def sweep_bench():
     return 0
 
 
+def evaluator_bench():
+    from laveff.bsim3 import check
+
+    _, temp, folder = environment()
+    results = check.run(temp, folder / "run")
+    for name, found in results.items():
+        print(f"{name}_rel_diff = {found['worst_rel']:.6g}")
+        print(f"{name}_abs_diff_a = {found['worst_abs']:.6g}")
+    print(f"worst_rel_diff = {worst(found['worst_rel'] for found in results.values()):.6g}")
+    print(f"worst_abs_diff_a = {worst(found['worst_abs'] for found in results.values()):.6g}")
+    return 0
+
+
 def run(name):
-    return {"sweep": sweep_bench}[name]()
+    return {"sweep": sweep_bench, "evaluator": evaluator_bench}[name]()

@@ -55,6 +55,10 @@ def cmd_bench(args):
 
 
 def cmd_benchmark(args):
+    if args.what == "evaluator":
+        from laveff.bsim3 import speed
+
+        return speed.report(Path(args.build) / "benchmark")
     names = list(kit.devices()["devices"])
     temps = kit.temperatures()
     start = time.perf_counter()
@@ -92,10 +96,11 @@ def build_parser():
     p.set_defaults(func=cmd_run)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
-    p.add_argument("name", choices=["sweep"])
+    p.add_argument("name", choices=["sweep", "evaluator"])
     p.set_defaults(func=cmd_bench)
 
-    p = sub.add_parser("benchmark", help="wall time of the whole sweep, with no cache")
+    p = sub.add_parser("benchmark", help="sweep wall time with no cache, or evaluator speed against ngspice")
+    p.add_argument("what", choices=["sweep", "evaluator"])
     p.set_defaults(func=cmd_benchmark)
     return parser
 

@@ -27,6 +27,7 @@ FAILURE_PATTERNS = [
         r"could not find",
         r"no such vector",
         r"not available",
+        r"\bfatal\b",
     )
 ]
 

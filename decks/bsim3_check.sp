@@ -1,0 +1,29 @@
+* laveff evaluator check {{polarity}}mos cards at {{temp}} C
+.temp {{temp}}
+.option gmin={{gmin}}
+
+{{cards}}
+
+* SOURCES
+vg g 0 0
+vd d 0 0
+vb b 0 0
+
+* DEVICES
+* Junction areas and perimeters are zero, so @m[id] is the channel current alone.
+{{instances}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+option numdgt=12
+save v(g) v(d) v(b) {{probes}}
+foreach vbs {{vbs}}
+  alter vb dc = $vbs
+  dc vg {{vgs}} vd {{vds}}
+  wrdata check.txt v(g) v(d) v(b) {{probes}}
+end
+quit
+.endc
+.end

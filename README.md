@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far is step 1, the sweep bench. Everything else stands in `signoff/pending` with its reason.
+What is built so far is step 1, the sweep bench, and step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -22,8 +22,9 @@ Other commands:
 | --- | --- |
 | `laveff sweep [--device D] [--temp T] [--geometry W/L] [--no-cache]` | I-V sweeps and the .op check |
 | `laveff report sweeps` | `reports/sweeps.md` and one I-V plot per device |
-| `laveff bench sweep` | the signoff bench, at the corner that signoff sets |
-| `laveff benchmark` | wall time and model loads of the whole sweep, with no cache |
+| `laveff bench sweep`, `laveff bench evaluator` | a signoff bench, at the corner that signoff sets |
+| `laveff benchmark sweep` | wall time and model loads of the whole sweep, with no cache |
+| `laveff benchmark evaluator` | evaluator and ngspice BSIM3 DC points per second on one core, and their ratio |
 | `laveff --jobs N ...` | worker processes, one ngspice thread each (default: all cores) |
 
 ## Tools
