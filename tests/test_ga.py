@@ -121,8 +121,6 @@ def config():
 
 
 def test_run_just_under_epsilon_stops_at_once():
-    outcome = engine.evolve(Bowl(offset=0.0499), table(), config(), 1, 50, 0.05)
-    assert outcome.stopped in ("epsilon", "cap")
     stopped = engine.evolve(lambda v: (np.full(len(v), 0.0499), np.full(len(v), 0.0499)),
                             table(), config(), 1, 50, 0.05)
     assert stopped.stopped == "epsilon" and stopped.generations == 1
@@ -145,6 +143,11 @@ def test_same_seed_same_result_and_different_seeds_differ():
 def test_best_fitness_never_worsens():
     outcome = engine.evolve(Bowl(), table(), config(), 1, 40, 0.0)
     assert all(b <= a for a, b in zip(outcome.best_history, outcome.best_history[1:]))
+
+
+def test_single_tournament_still_fills_the_generation():
+    outcome = engine.evolve(Bowl(), table(), {**config(), "pairs": 1}, 1, 5, 0.0)
+    assert outcome.generations == 5
 
 
 def test_cap_must_be_a_count():

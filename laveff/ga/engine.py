@@ -72,14 +72,9 @@ def evolve(problem, genes, config, seed, cap, stop_norm):
 
         # uniform crossover of winners
         needed = size - sum(len(block) for block in children)
-        mates = rng.permutation(winners)
-        if mates.size % 2:
-            mates = mates[:-1]
-        first, second = operators.uniform_crossover(population[mates[0::2]], population[mates[1::2]], rng)
-        offspring = np.concatenate([first, second])
-        while offspring.shape[0] < needed:
-            offspring = np.concatenate([offspring, offspring])
-        children.append(offspring[:needed])
+        first, second = rng.choice(winners, needed), rng.choice(winners, needed)
+        child, _ = operators.uniform_crossover(population[first], population[second], rng)
+        children.append(child)
         population = np.concatenate(children)
 
         # mutation, elite kept
