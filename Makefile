@@ -1,13 +1,30 @@
 SHELL := /bin/bash
 
-.PHONY: run check
+# The project's own venv, made or remade when pyproject.toml changes.
+# CI keeps it outside the clone (VENV=...), so signoff's fault copies stay small.
+VENV ?= .venv
+STAMP := $(VENV)/pyproject.sha256
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLBACKEND ?= Agg
+
+.PHONY: run check venv
+
+venv:
+	@want=$$(sha256sum pyproject.toml | cut -d' ' -f1); \
+	if [ ! -x "$(VENV)/bin/python" ] || [ "$$(cat $(STAMP) 2>/dev/null)" != "$$want" ]; then \
+		echo "venv: making $(VENV) from pyproject.toml"; \
+		rm -rf "$(VENV)" && python3 -m venv "$(VENV)" && \
+		"$(VENV)/bin/python" -m pip install -q --upgrade pip && \
+		"$(VENV)/bin/python" -m pip install -q -e '.[test]' && \
+		echo "$$want" > $(STAMP) || exit 1; \
+	fi
 
 # main job on the default configuration
-run:
+run: venv
 	python3 -m laveff run
 
 # tests, then sign-off; each stage prints its time
-check:
+check: venv
 	@start=$$SECONDS; python3 -m pytest; rc=$$?; echo "stage pytest: $$((SECONDS - start)) s"; exit $$rc
 	@echo "signoff/pending:"; cat signoff/pending
 	@start=$$SECONDS; signoff run signoff/laveff.toml; rc=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$rc

@@ -27,7 +27,7 @@ def sweep_bench():
         print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
     mismatches = []
     for name, spec in kit.devices()["devices"].items():
-        data = sweep.sweep_device(name, temp, folder / "run", header=header)
+        data = sweep.sweep_device(name, temp, folder / "run", header=header, op_limit=None)
         mismatch = sweep.op_mismatch_pct(data)
         mismatches.append(mismatch)
         sizes = [tuple(size) for size in data["sizes"]]

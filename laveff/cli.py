@@ -1,14 +1,22 @@
 import argparse
-import os
 import sys
 import time
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from laveff import kit, spice, sweep
 
 
 def _temps(values):
-    return [int(v) for v in values] if values else kit.temperatures()
+    if not values:
+        return kit.temperatures()
+    temps = []
+    for value in values:
+        try:
+            temps.append(int(value))
+        except ValueError:
+            raise kit.KitError(f"temperature '{value}' is not a whole number of degrees C") from None
+    return temps
 
 
 def _sizes(values):
@@ -31,10 +39,16 @@ def cmd_sweep(args):
     return 0
 
 
+def report_folder(args):
+    if getattr(args, "out", None):
+        return Path(args.out)
+    return kit.ROOT / "reports" if getattr(args, "commit", False) else Path(args.build) / "reports"
+
+
 def cmd_report(args):
     from laveff import report
 
-    paths = report.sweep_report(Path(args.build) / "sweeps", Path(args.out))
+    paths = report.sweep_report(Path(args.build) / "sweeps", report_folder(args))
     for path in paths:
         print(f"wrote {path}")
     return 0
@@ -62,9 +76,9 @@ def cmd_benchmark(args):
     names = list(kit.devices()["devices"])
     temps = kit.temperatures()
     start = time.perf_counter()
-    results = sweep.sweep_all(names, temps, args.build, args.jobs, use_cache=False, kit_name=args.kit)
+    results, workers = sweep.sweep_all(names, temps, args.build, args.jobs, use_cache=False, kit_name=args.kit)
     wall = time.perf_counter() - start
-    print(f"sweep benchmark: {len(names)} devices x {len(temps)} temperatures, {args.jobs or os.cpu_count()} workers")
+    print(f"sweep benchmark: {len(names)} devices x {len(temps)} temperatures, {workers} workers")
     print(f"wall time {wall:.1f} s")
     print(f"model loads: {len(results)} I-V sweep decks, one per device and temperature, "
           f"and {len(results)} separate .op check decks")
@@ -85,15 +99,16 @@ def build_parser():
     p.add_argument("--no-cache", action="store_true", help="run every deck again")
     p.set_defaults(func=cmd_sweep)
 
-    p = sub.add_parser("report", help="short reports from what is built")
+    p = sub.add_parser("report", help="short reports from what is built (into BUILD/reports)")
     p.add_argument("what", choices=["sweeps"])
-    p.add_argument("--out", default="reports")
+    p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
+    p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_report)
 
     p = sub.add_parser("run", help="every step built so far, on the default configuration")
     p.add_argument("--no-cache", action="store_true")
-    p.add_argument("--out", default="reports")
-    p.set_defaults(func=cmd_run)
+    p.add_argument("--commit", action="store_true", help="write the committed reports/ too")
+    p.set_defaults(func=cmd_run, out=None)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
     p.add_argument("name", choices=["sweep", "evaluator"])
@@ -108,7 +123,15 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
+        if args.jobs is not None and args.jobs < 1:
+            raise kit.KitError(f"--jobs must be at least 1, not {args.jobs}")
         return args.func(args)
     except (kit.KitError, spice.SpiceError, ValueError) as exc:
         print(f"laveff: {exc}", file=sys.stderr)
-        return 1
+    except BrokenProcessPool as exc:
+        print(f"laveff: a worker process ended without a result ({exc or 'killed'}); "
+              "failed decks are kept under the build folder's run/", file=sys.stderr)
+    except OSError as exc:
+        where = f" {exc.filename}" if exc.filename else ""
+        print(f"laveff:{where}: {exc.strerror or exc}", file=sys.stderr)
+    return 1

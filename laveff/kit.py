@@ -14,8 +14,27 @@ def load_config(name):
     path = CONFIG / name
     if not path.is_file():
         raise KitError(f"configuration {path} is missing")
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as exc:
+        raise KitError(f"configuration {path} is not valid TOML: {exc}") from None
+
+
+def entry(config_name, config, *keys, kind=(int, float)):
+    """One value of a configuration, with its file and key named when it is missing or of the wrong type."""
+    value = config
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            where = ".".join(str(k) for k in keys[: depth + 1])
+            raise KitError(f"configuration config/{config_name}: key {where} is missing")
+        value = value[key]
+    kinds = kind if isinstance(kind, tuple) else (kind,)
+    if isinstance(value, bool) or not isinstance(value, kinds):
+        names = " or ".join(k.__name__ for k in kinds)
+        raise KitError(f"configuration config/{config_name}: key {'.'.join(map(str, keys))} "
+                       f"must be {names}, not {value!r}")
+    return value
 
 
 def devices():

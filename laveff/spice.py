@@ -1,12 +1,17 @@
+import ctypes
 import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+PR_SET_PDEATHSIG = 1
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -144,6 +149,9 @@ class Table:
 class Result:
     tables: dict = field(default_factory=dict)
     measures: dict = field(default_factory=dict)
+    key: str = None           # cache key, when a cache was given
+    folder: Path = None       # run folder still on disk, until settle()
+    cached: bool = False      # served from the cache
 
 
 @dataclass
@@ -205,43 +213,87 @@ def check_log(log_text, where):
 
 # RUN
 
-def run_deck(deck, workdir, cache=None):
-    """Run one deck in its own folder, or take it from the cache."""
+def _child_setup():
+    # ngspice dies with its worker, even on SIGKILL, and gets a process group of its own
+    os.setsid()
+    try:
+        ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+    except (OSError, AttributeError):
+        pass
+
+
+def run_folder(workdir, deck, key=None):
+    """A folder that no other process or deck can share: deck name, deck hash and pid."""
+    tag = (key or hashlib.sha256(deck.text.encode()).hexdigest())[:12]
+    return Path(workdir) / f"{deck.name}.{tag}.{os.getpid()}"
+
+
+def run_deck(deck, workdir, cache=None, store=True):
+    """Run one deck in its own folder, or take it from the cache.
+
+    With store=False the result is neither cached nor its folder removed: the caller
+    checks it further and then calls settle()."""
     key = cache_key(deck.text) if cache is not None else None
     if cache is not None:
         hit = cache.get(key)
         if hit is not None:
+            hit.key, hit.cached = key, True
             return hit
 
-    folder = Path(workdir) / deck.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    deck_path = folder / "deck.sp"
-    log_path = folder / "ngspice.log"
-    deck_path.write_text(deck.text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    folder = run_folder(workdir, deck, key)
+    try:
+        if folder.exists():
+            # same pid and deck hash: a folder of this process, or of a dead one with our pid
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        deck_path = folder / "deck.sp"
+        log_path = folder / "ngspice.log"
+        deck_path.write_text(deck.text)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    except OSError as exc:
+        raise SpiceError(f"run folder {folder}: {exc.strerror or exc}") from None
     where = f"deck {deck_path} (log {log_path})"
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        proc = subprocess.run(
+        proc = subprocess.Popen(
             [ngspice_command(), "-b", "deck.sp"],
             cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
+            preexec_fn=_child_setup,
         )
+        try:
+            code = proc.wait()
+        finally:
+            if proc.poll() is None:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
     log_text = log_path.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SpiceError(f"{where}: ngspice exited {proc.returncode}")
+    if code != 0:
+        raise SpiceError(f"{where}: ngspice exited {code}")
     check_log(log_text, where)
 
-    result = Result()
+    result = Result(key=key, folder=folder)
     for name, rows in deck.outputs.items():
         result.tables[name] = read_table(folder / name, rows, where)
     result.measures = read_measures(log_text, [m.lower() for m in deck.measures], where)
-
-    if cache is not None:
-        cache.put(key, result)
+    if store:
+        settle(result, cache)
     return result
+
+
+def settle(result, cache=None):
+    """Cache a result that passed its checks and remove its run folder."""
+    if result.cached:
+        return
+    if cache is not None:
+        try:
+            cache.put(result.key, result)
+        except SpiceError as exc:
+            # the result itself is good, so it is kept; only the next run pays for it
+            print(f"{exc}; the result is kept but not cached", file=sys.stderr, flush=True)
+    if result.folder is not None:
+        shutil.rmtree(result.folder, ignore_errors=True)
+        result.folder = None
 
 
 class Cache:
@@ -264,22 +316,31 @@ class Cache:
                 raise ValueError("digest differs")
             with np.load(data_path, allow_pickle=False) as arrays:
                 return _unpack(arrays)
-        except (OSError, ValueError, KeyError) as exc:
-            print(f"cache: entry {key[:12]} is damaged ({exc}), running again")
+        except Exception as exc:
+            # any unreadable entry, a truncated zip with a matching digest too
+            print(f"cache: entry {key[:12]} is damaged ({type(exc).__name__}: {exc}), running again")
             data_path.unlink(missing_ok=True)
             digest_path.unlink(missing_ok=True)
             return None
 
     def put(self, key, result):
-        self.root.mkdir(parents=True, exist_ok=True)
         data_path, digest_path = self._paths(key)
         partial = data_path.with_name(f"{key}.{os.getpid()}.partial.npz")
-        np.savez(partial, **_pack(result))
-        blob = partial.read_bytes()
-        os.replace(partial, data_path)
         partial_digest = digest_path.with_name(f"{key}.{os.getpid()}.partial")
-        partial_digest.write_text(hashlib.sha256(blob).hexdigest() + "\n")
-        os.replace(partial_digest, digest_path)
+        try:
+            self.root.mkdir(parents=True, exist_ok=True)
+            np.savez(partial, **_pack(result))
+            blob = partial.read_bytes()
+            partial_digest.write_text(hashlib.sha256(blob).hexdigest() + "\n")
+            os.replace(partial, data_path)
+            os.replace(partial_digest, digest_path)
+        except OSError as exc:
+            for leftover in (partial, partial_digest):
+                try:
+                    leftover.unlink(missing_ok=True)
+                except OSError:
+                    pass
+            raise SpiceError(f"cache {self.root}: cannot write entry {key[:12]}: {exc.strerror or exc}") from None
 
 
 def _pack(result):

@@ -11,24 +11,80 @@ GRIDS = ("training", "held_out")
 
 # GRIDS
 
-def axis(spec, training=None):
+def axis(spec, training=None, where="axis"):
+    """Axis values from a list, a start/stop/step table, or the midpoints of the training axis."""
     if spec == "midpoints":
+        if training is None:
+            raise kit.KitError(f"configuration config/grids.toml: {where} takes midpoints of no axis")
         values = (training[1:] + training[:-1]) / 2
     elif isinstance(spec, list):
+        if not spec or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in spec):
+            raise kit.KitError(f"configuration config/grids.toml: key {where} must be a list of numbers")
         values = np.array(spec, dtype=float)
+    elif isinstance(spec, dict):
+        table = {where: spec}
+        start, stop, step = (kit.entry("grids.toml", table, where, key) for key in ("start", "stop", "step"))
+        extra = kit.entry("grids.toml", table, where, "extra", kind=list) if "extra" in spec else []
+        if not step > 0 or not stop >= start:
+            raise kit.KitError(f"configuration config/grids.toml: key {where} needs stop >= start and step > 0")
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in extra):
+            raise kit.KitError(f"configuration config/grids.toml: key {where}.extra must be a list of numbers")
+        count = int(round((stop - start) / step)) + 1
+        values = start + step * np.arange(count)
+        values = np.concatenate([values, extra])
     else:
-        count = int(round((spec["stop"] - spec["start"]) / spec["step"])) + 1
-        values = spec["start"] + spec["step"] * np.arange(count)
-        values = np.concatenate([values, spec.get("extra", [])])
-    return np.round(np.sort(values), 9) + 0.0
+        raise kit.KitError(f"configuration config/grids.toml: key {where} must be a list, a "
+                           f"start/stop/step table or \"midpoints\", not {spec!r}")
+    values = np.round(np.sort(values), 9) + 0.0
+    if len(np.unique(values)) != len(values):
+        raise kit.KitError(f"configuration config/grids.toml: key {where} repeats a value")
+    return values
 
 
 def grid(name):
     config = kit.load_config("grids.toml")
-    training = {bias: axis(config["training"][bias]) for bias in ("vgs", "vds", "vbs")}
+    training = {}
+    for bias in ("vgs", "vds", "vbs"):
+        where = f"training.{bias}"
+        training[bias] = axis(kit.entry("grids.toml", config, "training", bias, kind=(list, dict)), where=where)
     if name == "training":
         return training
-    return {bias: axis(config[name][bias], training[bias]) for bias in ("vgs", "vds", "vbs")}
+    axes = {}
+    for bias in ("vgs", "vds", "vbs"):
+        spec = kit.entry("grids.toml", config, name, bias, kind=(list, dict, str))
+        axes[bias] = axis(spec, training[bias], where=f"{name}.{bias}")
+    return axes
+
+
+def bias_point(section):
+    """A named bias of config/grids.toml, as nfet magnitudes."""
+    config = kit.load_config("grids.toml")
+    return {bias: float(kit.entry("grids.toml", config, section, bias)) for bias in ("vgs", "vds", "vbs")}
+
+
+def op_limit_pct():
+    return float(kit.entry("grids.toml", kit.load_config("grids.toml"), "op_check", "limit_pct"))
+
+
+def check_config():
+    """Read every grid and bias before any deck runs, so a bad file stops the run at once."""
+    training = grid("training")
+    for name in GRIDS:
+        try:
+            dc_range(grid(name)["vgs"])
+        except ValueError:
+            raise kit.KitError(f"configuration config/grids.toml: {name}.vgs must have equal steps, "
+                               "because it is a dc sweep") from None
+    config = kit.load_config("grids.toml")
+    points = [(section, bias_point(section)) for section in ("op_check", "ion")]
+    points.append(("vth", {bias: float(kit.entry("grids.toml", config, "vth", bias)) for bias in ("vds", "vbs")}))
+    for section, found in points:
+        for bias, value in found.items():
+            if not np.any(np.isclose(training[bias], value, atol=1e-9, rtol=0)):
+                raise kit.KitError(f"configuration config/grids.toml: {section}.{bias} = {value:g} "
+                                   "is not on the training grid")
+    if not op_limit_pct() > 0:
+        raise kit.KitError("configuration config/grids.toml: op_check.limit_pct must be positive")
 
 
 def signed(values, polarity):
@@ -64,10 +120,15 @@ def instance_lines(subckt, sizes):
     return "\n".join(lines)
 
 
+# kit device quantities saved beside the terminal current: vth, channel current, GIDL and GISL
+PROBES = ("vth", "id", "igidl", "igisl")
+
+
 def probe_names(subckt, count):
     names = []
     for index in range(count):
-        names += [f"i(vs{index})", f"@m.x{index}.m{subckt}[vth]"]
+        names.append(f"i(vs{index})")
+        names += [f"@m.x{index}.m{subckt}[{item}]" for item in PROBES]
     return names
 
 
@@ -94,7 +155,7 @@ def sweep_deck(name, temp, sizes, header=None):
 
 def op_deck(name, temp, sizes, header=None, bias=None):
     spec = kit.device(name)
-    bias = bias or kit.load_config("grids.toml")["op_check"]
+    bias = bias or bias_point("op_check")
     sign = -1 if spec["polarity"] == "p" else 1
     values = {
         "device": name,
@@ -113,7 +174,7 @@ def op_deck(name, temp, sizes, header=None, bias=None):
 # RESULTS
 
 def unpack(table, name, sizes, polarity, grid_name):
-    """Currents and vth as arrays [geometry, vbs, vds, vgs]."""
+    """Terminal current and kit probes as arrays [geometry, vbs, vds, vgs]."""
     subckt = kit.device(name)["subckt"]
     axes = grid(grid_name)
     shape = (len(axes["vbs"]), len(axes["vds"]), len(axes["vgs"]))
@@ -122,20 +183,30 @@ def unpack(table, name, sizes, polarity, grid_name):
         got = table.column(column).reshape(shape)
         if not np.allclose(got, want, atol=1e-9, rtol=0):
             raise spice.SpiceError(f"{name}: {grid_name} sweep is not on the planned grid ({column})")
-    current = np.empty((len(sizes),) + shape)
-    vth = np.empty_like(current)
+    found = {key: np.empty((len(sizes),) + shape) for key in ("id", "vth", "channel", "gidl", "gisl")}
+    # the kit reports a pfet's channel current as a magnitude; it is signed like the terminal here
+    sign = -1.0 if polarity == "p" else 1.0
     for index in range(len(sizes)):
-        current[index] = table.column(f"i(vs{index})").reshape(shape)
-        vth[index] = table.column(f"@m.x{index}.m{subckt}[vth]").reshape(shape)
-    return current, vth
+        probe = f"@m.x{index}.m{subckt}"
+        found["id"][index] = table.column(f"i(vs{index})").reshape(shape)
+        found["vth"][index] = table.column(f"{probe}[vth]").reshape(shape)
+        found["channel"][index] = sign * table.column(f"{probe}[id]").reshape(shape)
+        found["gidl"][index] = table.column(f"{probe}[igidl]").reshape(shape)
+        found["gisl"][index] = table.column(f"{probe}[igisl]").reshape(shape)
+    return found
 
 
-def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None):
-    """Run the sweep and the .op check of one device at one temperature."""
+def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None, op_limit="config"):
+    """Run the sweep and the .op check of one device at one temperature.
+
+    A sweep whose .op check differs by more than op_limit (%) is an error, and neither
+    deck is cached; op_limit=None leaves the figure to the caller (the signoff bench)."""
     sizes = kit.geometries(sizes)
     polarity = kit.device(name)["polarity"]
-    sweep = spice.run_deck(sweep_deck(name, temp, sizes, header), workdir, cache)
-    op = spice.run_deck(op_deck(name, temp, sizes, header), workdir, cache)
+    if op_limit == "config":
+        op_limit = op_limit_pct()
+    sweep_run = spice.run_deck(sweep_deck(name, temp, sizes, header), workdir, cache, store=False)
+    op_run = spice.run_deck(op_deck(name, temp, sizes, header), workdir, cache, store=False)
 
     data = {
         "device": np.array(name),
@@ -148,18 +219,31 @@ def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None):
         axes = grid(grid_name)
         for bias in ("vgs", "vds", "vbs"):
             data[f"{grid_name}_{bias}"] = signed(axes[bias], polarity)
-        current, vth = unpack(sweep.tables[f"{grid_name}.txt"], name, sizes, polarity, grid_name)
-        data[f"{grid_name}_id"] = current
-        data[f"{grid_name}_vth"] = vth
+        found = unpack(sweep_run.tables[f"{grid_name}.txt"], name, sizes, polarity, grid_name)
+        for key, values in found.items():
+            data[f"{grid_name}_{key}"] = values
 
-    op_table = op.tables["op.txt"]
+    op_table = op_run.tables["op.txt"]
     data["op_id"] = np.array([op_table.column(f"i(vs{index})")[0] for index in range(len(sizes))])
-    data["op_sweep_id"] = point(data, "training", **kit.load_config("grids.toml")["op_check"])
+    data["op_sweep_id"] = point(data, "training", **bias_point("op_check"))
+    mismatch = op_mismatch_pct(data)
+    if op_limit is not None and mismatch > op_limit:
+        raise spice.SpiceError(
+            f"{name} {temp} C: the .op deck ({deck_place(op_run)}) differs from the sweep deck "
+            f"({deck_place(sweep_run)}) by {mismatch:.4g}%, over the {op_limit:g}% limit; nothing was written")
+    spice.settle(sweep_run, cache)
+    spice.settle(op_run, cache)
     return data
 
 
-def point(data, grid_name, vgs, vds, vbs, **_):
-    """Currents of every geometry at one bias, given as nfet magnitudes."""
+def deck_place(result):
+    if result.folder is not None:
+        return str(result.folder / "deck.sp")
+    return f"cache entry {result.key[:12]}"
+
+
+def point(data, grid_name, vgs, vds, vbs, quantity="id"):
+    """One saved quantity of every geometry at one bias, given as nfet magnitudes."""
     polarity = str(data["polarity"])
     index = []
     for bias, value in (("vbs", vbs), ("vds", vds), ("vgs", vgs)):
@@ -168,7 +252,7 @@ def point(data, grid_name, vgs, vds, vbs, **_):
         if len(hits) != 1:
             raise ValueError(f"{bias} = {value} is not on the {grid_name} grid")
         index.append(hits[0])
-    return data[f"{grid_name}_id"][:, index[0], index[1], index[2]]
+    return data[f"{grid_name}_{quantity}"][:, index[0], index[1], index[2]]
 
 
 def op_mismatch_pct(data):
@@ -185,14 +269,18 @@ def op_mismatch_pct(data):
 def figures(data):
     """Ion, Ioff and the kit's vth (linear region, Vbs = 0) of each geometry."""
     config = kit.load_config("grids.toml")
-    ion_bias = config["ion"]
+    ion_bias = bias_point("ion")
+    off = dict(vgs=0.0, vds=ion_bias["vds"], vbs=0.0)
     ion = np.abs(point(data, "training", **ion_bias))
-    ioff = np.abs(point(data, "training", vgs=0.0, vds=ion_bias["vds"], vbs=0.0))
+    ioff = np.abs(point(data, "training", **off))
+    ioff_channel = np.abs(point(data, "training", **off, quantity="channel"))
+    gidl = np.abs(point(data, "training", **off, quantity="gidl"))
     polarity = str(data["polarity"])
-    vbs = np.flatnonzero(np.isclose(data["training_vbs"], signed(config["vth"]["vbs"], polarity)))[0]
-    vds = np.flatnonzero(np.isclose(data["training_vds"], signed(config["vth"]["vds"], polarity)))[0]
+    vth_bias = {bias: float(kit.entry("grids.toml", config, "vth", bias)) for bias in ("vds", "vbs")}
+    vbs = np.flatnonzero(np.isclose(data["training_vbs"], signed(vth_bias["vbs"], polarity)))[0]
+    vds = np.flatnonzero(np.isclose(data["training_vds"], signed(vth_bias["vds"], polarity)))[0]
     vth = data["training_vth"][:, vbs, vds, -1]
-    return {"ion": ion, "ioff": ioff, "vth": vth}
+    return {"ion": ion, "ioff": ioff, "ioff_channel": ioff_channel, "gidl": gidl, "vth": vth}
 
 
 # FILES
@@ -216,30 +304,55 @@ def load(path):
 
 def _job(args):
     name, temp, build, use_cache, sizes = args
-    workdir = Path(build) / "run" / f"{name}_{kit.temp_label(temp)}"
     cache = spice.Cache(Path(build) / "cache") if use_cache else None
-    data = sweep_device(name, temp, workdir, sizes=sizes, cache=cache)
+    data = sweep_device(name, temp, Path(build) / "run", sizes=sizes, cache=cache)
     path = sweep_path(Path(build) / "sweeps", name, temp)
     save(data, path)
     return name, temp, op_mismatch_pct(data), str(path)
 
 
+def writable(folder):
+    """Make the folder and prove that a file can be written there, before any deck runs."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / f".probe.{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except (FileExistsError, NotADirectoryError):
+        spot = next((part for part in [folder, *folder.parents] if part.is_file()), folder)
+        raise kit.KitError(f"{spot} is a file, not a folder") from None
+    except OSError as exc:
+        raise kit.KitError(f"{folder} is not writable: {exc.strerror or exc}") from None
+
+
+def unique(values):
+    return list(dict.fromkeys(values))
+
+
 def sweep_all(device_names, temps, build="build", jobs=None, use_cache=True, sizes=None, kit_name=None):
     """One deck per device and temperature, run in a pool of single-thread workers."""
     kit.kit_library(kit_name)
+    device_names, temps = unique(device_names), unique(temps)
     for name in device_names:
         kit.device(name)
-    sizes = kit.geometries(sizes)
+    sizes = kit.geometries(unique(sizes) if sizes else None)
     for temp in temps:
         if temp not in kit.temperatures():
             raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.temperatures()}")
+    if jobs is not None and jobs < 1:
+        raise kit.KitError(f"--jobs must be at least 1, not {jobs}")
+    check_config()
     spice.version_line()
+    for folder in ("run", "sweeps") + (("cache",) if use_cache else ()):
+        writable(Path(build) / folder)
+
     tasks = [(name, temp, str(build), use_cache, sizes) for name in device_names for temp in temps]
-    jobs = jobs or os.cpu_count() or 1
+    workers = min(jobs or os.cpu_count() or 1, len(tasks))
     results = []
-    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
+    with ProcessPoolExecutor(max_workers=workers) as pool:
         for name, temp, mismatch, path in pool.map(_job, tasks):
             tag = " (extrapolated)" if kit.is_extrapolated(temp) else ""
             print(f"sweep {name} {temp} C{tag}: op mismatch {mismatch:.4f}% -> {path}", flush=True)
             results.append((name, temp, mismatch, path))
-    return results
+    return results, workers

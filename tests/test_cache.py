@@ -1,3 +1,5 @@
+import hashlib
+
 import pytest
 
 from conftest import case_deck
@@ -58,7 +60,7 @@ def test_failed_run_is_not_cached(tmp_path, fake_ngspice, model):
     assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").iterdir())
 
 
-@pytest.mark.parametrize("damage", ["truncate", "drop_digest"])
+@pytest.mark.parametrize("damage", ["truncate", "drop_digest", "truncate_with_digest", "not_a_zip"])
 def test_damaged_entry_runs_again(tmp_path, fake_ngspice, model, damage):
     fake_ngspice("count")
     cache = spice.Cache(tmp_path / "cache")
@@ -67,8 +69,13 @@ def test_damaged_entry_runs_again(tmp_path, fake_ngspice, model, damage):
     entry = next((tmp_path / "cache").glob("*.npz"))
     if damage == "truncate":
         entry.write_bytes(entry.read_bytes()[:100])
-    else:
+    elif damage == "drop_digest":
         entry.with_suffix(".sha256").unlink()
+    else:
+        # damaged data whose digest was written to match it
+        blob = entry.read_bytes()[:100] if damage == "truncate_with_digest" else b"not a zip file"
+        entry.write_bytes(blob)
+        entry.with_suffix(".sha256").write_text(hashlib.sha256(blob).hexdigest() + "\n")
     again = spice.run_deck(deck, tmp_path / "run", cache)
     assert runs(tmp_path) == 2
     assert (again.tables["out.txt"].data == first.tables["out.txt"].data).all()

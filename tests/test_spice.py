@@ -44,7 +44,7 @@ def test_bad_run_fails_and_keeps_deck_and_log(tmp_path, name, outputs, measures,
     deck = case_deck(name, outputs=outputs, measures=measures)
     with pytest.raises(spice.SpiceError, match=words) as caught:
         spice.run_deck(deck, tmp_path)
-    folder = tmp_path / deck.name
+    folder = spice.run_folder(tmp_path, deck)
     assert (folder / "deck.sp").is_file() and (folder / "ngspice.log").is_file()
     assert str(folder / "deck.sp") in str(caught.value)
     assert str(folder / "ngspice.log") in str(caught.value)

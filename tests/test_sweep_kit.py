@@ -85,3 +85,48 @@ def test_op_mismatch_refuses_bad_input(op_id, sweep_id, words):
 def test_op_mismatch_hand_figure():
     data = {"op_id": np.array([1.0e-4, -2.0e-4]), "op_sweep_id": np.array([1.0005e-4, -2.0004e-4])}
     assert sweep.op_mismatch_pct(data) == pytest.approx(0.05)
+
+
+@pytest.fixture(scope="module")
+def cold_hvt(tmp_path_factory):
+    return sweep.sweep_device("pfet_01v8_hvt", -40, tmp_path_factory.mktemp("hvt"), sizes=[(1.0, 0.15)])
+
+
+def test_cold_ioff_is_gidl_not_channel(cold_hvt, tmp_path):
+    found = sweep.figures(cold_hvt)
+    terminal, channel, gidl = found["ioff"][0], found["ioff_channel"][0], found["gidl"][0]
+    # terminal current is GIDL plus a channel current many decades smaller
+    assert channel < 1e-3 * terminal
+    assert terminal == pytest.approx(gidl + channel, rel=0.02)
+
+    # second simulation: the same bias in a plain .op deck of its own
+    probe = "@m.x0.msky130_fd_pr__pfet_01v8_hvt"
+    text = f"""* cold hvt Ioff
+.lib {kit.kit_library()} tt
+.temp -40
+.option gmin=1e-15
+vg g 0 0
+vd d 0 -1.8
+vb b 0 0
+vs0 d d0 0
+x0 d0 g 0 b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.control
+set wr_vecnames
+option numdgt=10
+op
+wrdata op.txt {probe}[id] {probe}[igidl] i(vs0)
+quit
+.endc
+.end
+"""
+    table = spice.run_deck(spice.Deck("cold_ioff", text, {"op.txt": 1}), tmp_path).tables["op.txt"]
+    assert channel == pytest.approx(table.column(f"{probe}[id]")[0], rel=1e-6)
+    assert gidl == pytest.approx(table.column(f"{probe}[igidl]")[0], rel=1e-6)
+    assert terminal == pytest.approx(abs(table.column("i(vs0)")[0]), rel=1e-6)
+
+
+def test_channel_current_signed_like_the_terminal(pfet):
+    on_terminal = sweep.point(pfet, "training", vgs=1.8, vds=1.8, vbs=0.0)
+    on_channel = sweep.point(pfet, "training", vgs=1.8, vds=1.8, vbs=0.0, quantity="channel")
+    assert np.all(on_channel < 0)
+    assert on_channel == pytest.approx(on_terminal, rel=1e-3)

@@ -9,23 +9,24 @@ What is built so far is step 1, the sweep bench, and step 2, the BSIM3v3 DC eval
 ## Use
 
 ```
-python3 -m pip install -e '.[test]'   # once
-make run                              # main job on the default configuration
-make check                            # tests, then sign-off
+make run      # main job on the default configuration
+make check    # tests, then sign-off
 ```
 
-`make run` sweeps every device and temperature into `build/sweeps/` and writes the report into `reports/`. `make check` runs pytest, prints `signoff/pending` and runs `signoff run signoff/laveff.toml`. CI runs `.ci/run`, which installs the Python packages into a fresh venv and calls `make check`.
+Each target first makes the project's venv in `.venv` (or in `VENV=...`) when it is missing or when `pyproject.toml` has changed since it was made, so these two commands are the whole set-up on a machine with ngspice, `signoff` and `$PDK_ROOT`.
+
+`make run` sweeps every device and temperature into `build/sweeps/` and writes its reports into `build/reports/`. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest, prints `signoff/pending` and runs `signoff run signoff/laveff.toml`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
 
 Other commands:
 
 | command | what it does |
 | --- | --- |
 | `laveff sweep [--device D] [--temp T] [--geometry W/L] [--no-cache]` | I-V sweeps and the .op check |
-| `laveff report sweeps` | `reports/sweeps.md` and one I-V plot per device |
+| `laveff report sweeps [--commit]` | `sweeps.md` and one I-V plot per device, in `build/reports/` or, with `--commit`, in `reports/` |
 | `laveff bench sweep`, `laveff bench evaluator` | a signoff bench, at the corner that signoff sets |
 | `laveff benchmark sweep` | wall time and model loads of the whole sweep, with no cache |
 | `laveff benchmark evaluator` | evaluator and ngspice BSIM3 DC points per second on one core, and their ratio |
-| `laveff --jobs N ...` | worker processes, one ngspice thread each (default: all cores) |
+| `laveff --jobs N ...` | worker processes, one ngspice thread each (default: all cores, at least 1) |
 
 ## Tools
 
@@ -50,14 +51,17 @@ One deck per device and temperature loads the kit once, places one instance of e
 | held-out temperatures (C) | 0, 100 |
 | grids | `config/grids.toml`, changes to the plan in `doc/plan.rst` |
 
-Results are cached in `build/cache/` by the SHA-256 of the deck, the `ngspice -v` line and every model file that the deck loads. A failed run keeps its deck and log in `build/run/` and is never cached.
+Results are cached in `build/cache/` by the SHA-256 of the deck, the `ngspice -v` line and every model file that the deck loads. Each deck runs in a folder of its own under `build/run/`, named by deck, deck hash and process, so concurrent runs on one build folder never share one. A run that passes is cached and its folder removed. A failed run keeps its deck and log there and is never cached. A sweep whose `.op` check differs by more than 0.1% is an error that names both decks, and neither is cached. An unreadable cache entry is removed and run again. Each ngspice runs in a process group of its own and is killed when its worker dies.
+
+The runner fails a deck on any ngspice error line, and also on the lines that ngspice prints and then carries on from (a dropped instance line, failed gmin or source stepping, a failed DC solution, a singular matrix).
 
 ## Outputs
 
 | path | holds | committed |
 | --- | --- | --- |
-| `build/sweeps/<device>_<T>.npz` | currents and vth of both grids, with their axes | no |
-| `reports/sweeps.md`, `reports/iv_<device>.png` | Ion, Ioff and vth per device, geometry and temperature | yes |
+| `build/sweeps/<device>_<T>.npz` | terminal current, the kit's channel current, GIDL, GISL and vth on both grids, with their axes | no |
+| `build/reports/` | reports of the last `laveff run` | no |
+| `reports/sweeps.md`, `reports/iv_<device>.png` | Ion, Ioff (terminal and channel), GIDL and vth per device, geometry and temperature | yes |
 | `build/signoff/laveff/` | the sign-off report | no |
 
 ## Documents
