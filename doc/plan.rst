@@ -86,3 +86,25 @@ defined as Cload over that figure. The full-swing figure is published beside
 it as the pin capacitance. Each effort bench gains one held-out point per arc
 and edge with a plain capacitor of 6 times the effective Cin as the load,
 predicted with h = 6 and held to 5% or 2 ps.
+
+Currents compared (step 1, step 3, step 4)
+------------------------------------------
+
+The sweep saves three currents of each kit device at every bias: the drain
+terminal current through its zero-volt sensor, the kit's channel current
+(@m[id]) and its gate-induced drain and source leakage (@m[igidl],
+@m[igisl]). Cold, the terminal current at Vgs = 0 is mostly GIDL. The
+pfet_01v8_hvt 1.0/0.15 at -40 C has 1.511 pA at the terminal, of which
+1.499 pA is GIDL and 2.3e-19 A is channel current, so the report gives both
+Ioff figures.
+
+The fit and playback compare the drain terminal current, because that is
+the current a cell sees and the current the card device gives in playback.
+The BSIM3v3 card has no GIDL or impact ionisation, so what it cannot model
+is the difference between the kit's terminal and channel currents. Over
+both grids of every device, geometry and temperature that difference is at
+most 0.165% above threshold (nfet_01v8 2.0/0.15, -40 C, Vgs = 0.8 V,
+Vds = 2.0 V, Vbs = 0, impact ionisation) and at most 0.0061% of Ion below
+it (nfet_01v8 0.42/0.15, -40 C, Vds = 2.0 V), against bounds of 5% and 1%
+of Ion. Figures from the sweeps of 2026-12-22 made by `laveff run` at
+commit 3dab9c9.
