@@ -40,15 +40,19 @@ def test_gene_table_with_a_missing_key_fails():
 
 # MUTATION RATE
 
+# 0.3 is the middle of the interval, where exchanged rates give the same value,
+# so 0.2 stands inside it too
 @pytest.mark.parametrize("diversity, rate", [
     (0.05, 0.2),
     (0.1, 0.2),
+    (0.2, 0.1525),
     (0.3, 0.105),
     (0.5, 0.01),
     (0.9, 0.01),
 ])
 def test_mutation_rate(diversity, rate):
-    assert operators.mutation_rate(diversity, SETTINGS) == pytest.approx(rate, abs=1e-12)
+    found = operators.mutation_rate(diversity, SETTINGS)
+    assert found == pytest.approx(rate, abs=1e-12), f"Mr(D) at D = {diversity} is {found}, not {rate}"
 
 
 def test_mutation_rate_refuses_garbled_diversity():
@@ -81,7 +85,7 @@ class Pairs:
 @pytest.mark.parametrize("first, second", [([0], [1]), ([1], [0])])
 def test_tournament_keeps_the_fitter(first, second):
     winners, losers = operators.tournament(np.array([3.0, 1.0]), 1, Pairs(first, second))
-    assert winners[0] == 1 and losers[0] == 0
+    assert winners[0] == 1 and losers[0] == 0, f"tournament of {first + second} kept the less fit"
 
 
 def test_weak_strong_pairs_pick_a_weak_and_a_strong_parent():
