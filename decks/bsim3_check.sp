@@ -17,13 +17,17 @@ vb b 0 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-option numdgt=12
+option numdgt={{numdgt}}
 save v(g) v(d) v(b) {{probes}}
 foreach vbs {{vbs}}
   alter vb dc = $vbs
   dc vg {{vgs}} vd {{vds}}
   wrdata check.txt v(g) v(d) v(b) {{probes}}
 end
+
+* OPTIONS IN EFFECT
+option
+echo numdgt = $numdgt
 quit
 .endc
 .end

@@ -10,6 +10,7 @@ set wr_vecnames
 save @m0[id]
 dc vg {{vgs}} vd {{vds}}
 wrdata rate.txt @m0[id]
+option
 quit
 .endc
 .end

@@ -3,7 +3,7 @@
 
 * The default gmin across each junction would add 1.8 pA at 1.8 V and hide
 * the cold Ioff, so it is set three decades lower.
-.option gmin=1e-15
+.option gmin={{gmin}}
 
 * SOURCES
 vg g 0 0
@@ -17,7 +17,7 @@ vb b 0 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-option numdgt=10
+option numdgt={{numdgt}}
 save v(g) v(d) v(b) {{probes}}
 
 * TRAINING GRID
@@ -39,6 +39,9 @@ foreach vbs {{held_out_vbs}}
     wrdata held_out.txt v(g) v(d) v(b) {{probes}}
   end
 end
+* options in effect, read back by the runner
+option
+echo numdgt = $numdgt
 quit
 .endc
 .end

@@ -3,7 +3,7 @@
 
 * The default gmin across each junction would add 1.8 pA at 1.8 V and hide
 * the cold Ioff, so it is set three decades lower.
-.option gmin=1e-15
+.option gmin={{gmin}}
 
 * SOURCES
 vg g 0 {{vgs}}
@@ -15,9 +15,12 @@ vb b 0 {{vbs}}
 
 .control
 set wr_vecnames
-option numdgt=10
+option numdgt={{numdgt}}
 op
 wrdata op.txt {{probes}}
+* options in effect, read back by the runner
+option
+echo numdgt = $numdgt
 quit
 .endc
 .end

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any design work (R1 to R10). Cases from a second
 reading of the plan and the specification follow (C1 to C3), then the review
-of the project's plan amendments in doc/plan.rst (A1 to A5). A row whose part
+of the project's plan amendments in doc/plan.rst (A1 to A5), then the faults
+found by running the sweep bench as a new user and in a hostile environment
+(F1 to F8). The F rows change the runner and the command line, not the
+architecture. A row whose part
 is not built yet says so in its last column and has a row in signoff/pending.
 
 .. list-table::
@@ -151,3 +154,75 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - low
      - The sweep deck saves vth by name before each analysis.
      - tests/test_sweep_kit.py, vth saved at every bias.
+   * - F1
+     - Two sweeps of nfet_01v8 at 25 C on one build folder, 0.42/0.15 and
+       2.0/0.15, the first held back after ngspice. Both used
+       build/run/nfet_01v8_025C/iv_nfet_01v8_025C, the second deleted and
+       refilled it, and the first stored the 2.0/0.15 currents under its own
+       label and cache key (op mismatch 505%).
+     - high
+     - Each deck runs in a folder named by deck, deck hash and process id,
+       which no other process or deck shares. A passing run is cached from
+       its own files and its folder removed.
+     - tests/test_runs.py, both concurrent cases, compared with single runs
+       (npz and every cache entry). Fails on the code before the fix.
+   * - F2
+     - The same sweep printed a 505% .op mismatch and exited 0.
+     - high
+     - A .op mismatch over op_check.limit_pct (0.1%) stops the sweep with
+       both decks named; neither is cached and no npz is written.
+     - tests/test_runs.py, op mismatch at 0.11% (fails) and 0.09% (passes).
+   * - F3
+     - Repeated --temp or --device values started one deck twice at once.
+       --jobs 0 was taken.
+     - low
+     - Repeats are merged. --jobs below 1 is refused in one line.
+     - tests/test_bad_input.py, repeated values and jobs cases.
+   * - F4
+     - A truncated cache .npz with a matching .sha256 raised BadZipFile on
+       every later run.
+     - medium
+     - Any entry that cannot be read is removed and run again.
+     - tests/test_cache.py, truncated and not-a-zip entries with matching
+       digests.
+   * - F5
+     - Tracebacks from a garbled config/grids.toml, a build folder that is a
+       file or under one, build/run or build/cache being a file, an
+       unwritable cache after a sweep, and a killed worker.
+     - medium
+     - Every grid and bias is read and checked before any deck runs, with
+       the file and key named. The build folders are made and written once
+       before any deck. A cache that cannot be written keeps the result and
+       says so. A dead worker gives one line.
+     - tests/test_bad_input.py (six grid files, three file spots, a build
+       under a file, an unwritable cache); tests/test_runs.py, killed
+       worker.
+   * - F6
+     - A killed worker left its ngspice running with parent 1.
+     - medium
+     - ngspice starts in a process group of its own with a parent-death
+       signal, and the group is killed when the wait is interrupted.
+     - tests/test_runs.py, killed worker: the ngspice stand-in is gone and
+       had its own group.
+   * - F7
+     - ngspice lines that the runner let through: a dropped instance line
+       ("ignored!"), failed gmin or source stepping, a failed DC solution,
+       KLU's singular matrix. A misspelled .option prints nothing.
+     - high
+     - Each line is a failure, and ngspice is stopped at its first failure
+       line, because with gmin = 0 a singular matrix leaves it stepping gmin
+       for ever. Every deck prints the option listing after its last
+       analysis and echoes numdgt, and the runner compares them with what
+       the deck asked for. An extra value on an instance line
+       ("r2 b 0 1k 2k" takes 2k) prints nothing and is not caught.
+     - tests/test_spice.py: a real deck for each line (KLU's only under
+       ngdebug), a log test for the lines after the first, the gmin = 0
+       deck, misspelled option and numdgt decks. The extra value is a listed
+       miss (runner:extra_token).
+   * - F8
+     - The bare card writer put nsub beside k1 and k2, so every evaluator
+       deck printed "nsub is ignored".
+     - low
+     - nsub is left out where ngspice ignores it, and a warning in a deck
+       that loads one of our cards is a failure.
+     - tests/test_bsim3_check.py.

@@ -1,5 +1,6 @@
 import ctypes
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -24,8 +25,13 @@ FAILURE_PATTERNS = [
         r"\berror\b",
         r"redefinition",
         r"failed!",
+        r"ignored!",
+        r"stepping failed",
+        r"solution failed",
+        r"operating point failed",
         r"timestep too small",
         r"singular matrix",
+        r"matrix is singular",
         r"iteration limit",
         r"aborted",
         r"can't find",
@@ -35,6 +41,14 @@ FAILURE_PATTERNS = [
         r"\bfatal\b",
     )
 ]
+
+# decks that load a card of our own must print no warning at all
+WARNING_PATTERN = re.compile(r"\bwarning\b", re.IGNORECASE)
+
+# headings of the 'option' listing, whole lines
+LISTING_LINES = {"Truncation error correction:", "Iteration limits:"}
+
+REPORTED_LINES = 12
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -160,6 +174,8 @@ class Deck:
     text: str
     outputs: dict = field(default_factory=dict)   # file name -> data rows expected
     measures: tuple = ()
+    options: dict = field(default_factory=dict)   # option -> value the listing must show
+    strict: bool = False                          # any warning fails (decks with our own cards)
 
 
 def read_table(path, rows, where):
@@ -182,6 +198,8 @@ def read_table(path, rows, where):
             continue
         if names is None or len(data[-1]) != len(names):
             raise SpiceError(f"{where}: {path.name} line {number} does not fit the header")
+        if not all(map(math.isfinite, data[-1])):
+            raise SpiceError(f"{where}: {path.name} line {number} holds a value that is not finite")
     if names is None:
         raise SpiceError(f"{where}: {path.name} has no header")
     if len(data) != rows:
@@ -204,11 +222,62 @@ def read_measures(log_text, wanted, where):
     return values
 
 
-def check_log(log_text, where):
+def failing(line, strict=False):
+    line = line.strip()
+    if line in LISTING_LINES:
+        return False
+    patterns = FAILURE_PATTERNS + [WARNING_PATTERN] if strict else FAILURE_PATTERNS
+    return any(pattern.search(line) for pattern in patterns)
+
+
+def check_log(log_text, where, strict=False):
+    found = []
     for line in log_text.splitlines():
-        for pattern in FAILURE_PATTERNS:
-            if pattern.search(line):
-                raise SpiceError(f"{where}: ngspice said: {line.strip()}")
+        line = line.strip()
+        if line not in found and failing(line, strict):
+            found.append(line)
+    if found:
+        said = " | ".join(found[:REPORTED_LINES])
+        if len(found) > REPORTED_LINES:
+            said += f" | and {len(found) - REPORTED_LINES} more"
+        raise SpiceError(f"{where}: ngspice said: {said}")
+
+
+# OPTION READBACK
+
+# A misspelled .option is taken silently, so a deck prints the listing of the
+# 'option' command after its last analysis (before one it still shows the
+# defaults) and echoes front-end variables such as numdgt as "name = value"
+# below it. The listing rounds to six digits.
+OPTION_BANNER = "Current simulation options"
+OPTION_LINE = re.compile(rf"^\s*([A-Za-z]\w*)(?:\s+\([^)]*\))?\s*=\s*({NUMBER})\s*$")
+OPTION_TOLERANCE = 1e-5
+
+
+def printed_options(log_text, where):
+    lines = log_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if OPTION_BANNER in line]
+    if not starts:
+        raise SpiceError(f"{where}: no option listing printed")
+    values = {}
+    for line in lines[starts[-1]:]:
+        match = OPTION_LINE.match(line)
+        if match:
+            values.setdefault(match.group(1).lower(), float(match.group(2)))
+    return values
+
+
+def check_options(log_text, wanted, where):
+    """Compare the options that the deck asked for with the last listing ngspice printed."""
+    if not wanted:
+        return
+    printed = printed_options(log_text, where)
+    for name, value in wanted.items():
+        name, value = name.lower(), float(value)
+        if name not in printed:
+            raise SpiceError(f"{where}: option {name} not printed")
+        if abs(printed[name] - value) > OPTION_TOLERANCE * abs(value):
+            raise SpiceError(f"{where}: option {name} is {printed[name]:g}, the deck asked for {value:g}")
 
 
 # RUN
@@ -258,19 +327,26 @@ def run_deck(deck, workdir, cache=None, store=True):
     with open(log_path, "w") as log:
         proc = subprocess.Popen(
             [ngspice_command(), "-b", "deck.sp"],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
-            preexec_fn=_child_setup,
+            cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
+            text=True, errors="replace", preexec_fn=_child_setup,
         )
         try:
-            code = proc.wait()
+            # ngspice is stopped at its first failure line: some failures (a singular
+            # matrix with gmin = 0) otherwise leave it stepping gmin for ever
+            for line in proc.stdout:
+                log.write(line)
+                if failing(line, deck.strict):
+                    break
         finally:
             if proc.poll() is None:
                 os.killpg(proc.pid, signal.SIGKILL)
-                proc.wait()
+            code = proc.wait()
+            proc.stdout.close()
     log_text = log_path.read_text(errors="replace")
+    check_log(log_text, where, deck.strict)
     if code != 0:
         raise SpiceError(f"{where}: ngspice exited {code}")
-    check_log(log_text, where)
+    check_options(log_text, deck.options, where)
 
     result = Result(key=key, folder=folder)
     for name, rows in deck.outputs.items():

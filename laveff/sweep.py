@@ -7,6 +7,8 @@ import numpy as np
 from laveff import kit, spice
 
 GRIDS = ("training", "held_out")
+KELVIN = 273.15
+SETTINGS = {"gmin": 1e-15, "numdgt": 10}    # set in both sweep decks
 
 
 # GRIDS
@@ -112,6 +114,15 @@ def models_lines(temp, header=None):
     return f".lib {kit.kit_library()} {kit.devices()['section']}\n.temp {temp}"
 
 
+def deck_options(temp, header=None):
+    """Options that the sweep decks set, as ngspice lists them. Under signoff the header
+    sets the temperature, which is then checked by the header, not here."""
+    options = dict(SETTINGS)
+    if not header:
+        options["temp"] = temp + KELVIN
+    return options
+
+
 def instance_lines(subckt, sizes):
     lines = []
     for index, (width, length) in enumerate(sizes):
@@ -141,6 +152,7 @@ def sweep_deck(name, temp, sizes, header=None):
         "models": models_lines(temp, header),
         "instances": instance_lines(spec["subckt"], sizes),
         "probes": " ".join(probe_names(spec["subckt"], len(sizes))),
+        **SETTINGS,
     }
     outputs = {}
     for grid_name in GRIDS:
@@ -150,7 +162,7 @@ def sweep_deck(name, temp, sizes, header=None):
         values[f"{grid_name}_vds"] = value_list(signed(axes["vds"], polarity))
         outputs[f"{grid_name}.txt"] = len(axes["vgs"]) * len(axes["vds"]) * len(axes["vbs"])
     text = spice.render(spice.template("iv_sweep.sp"), values)
-    return spice.Deck(f"iv_{name}_{kit.temp_label(temp)}", text, outputs)
+    return spice.Deck(f"iv_{name}_{kit.temp_label(temp)}", text, outputs, options=deck_options(temp, header))
 
 
 def op_deck(name, temp, sizes, header=None, bias=None):
@@ -166,9 +178,10 @@ def op_deck(name, temp, sizes, header=None, bias=None):
         "vgs": f"{sign * bias['vgs']:.6g}",
         "vds": f"{sign * bias['vds']:.6g}",
         "vbs": f"{sign * bias['vbs']:.6g}",
+        **SETTINGS,
     }
     text = spice.render(spice.template("op_point.sp"), values)
-    return spice.Deck(f"op_{name}_{kit.temp_label(temp)}", text, {"op.txt": 1})
+    return spice.Deck(f"op_{name}_{kit.temp_label(temp)}", text, {"op.txt": 1}, options=deck_options(temp, header))
 
 
 # RESULTS

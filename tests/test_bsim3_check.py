@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from laveff import spice
 from laveff.bsim3 import card, check, params
 
 
@@ -14,9 +15,31 @@ def test_card_writes_every_parameter():
     text = card.model_card("c1", "n", values, {"js": 0.0})
     assert text.startswith(".model c1 nmos\n+ level=8 version=3.3.0")
     written = parse_card(text)
-    assert set(written) == set(values) | {"level", "version", "js"}
-    for key, value in values.items():
-        assert float(written[key]) == pytest.approx(value, rel=1e-11, abs=0)
+    assert set(written) == set(values) - {"nsub"} | {"level", "version", "js"}
+    for key in set(values) - {"nsub"}:
+        assert float(written[key]) == pytest.approx(values[key], rel=1e-11, abs=0)
+
+
+@pytest.mark.parametrize(
+    "params, extra, kept",
+    [
+        ({"k1": 0.5, "k2": -0.02}, {}, False),
+        ({"k1": 0.5}, {}, False),
+        ({"k2": -0.02}, {}, False),
+        ({}, {"k1": 0.5}, False),
+        ({"vth0": 0.5}, {}, True),
+    ],
+)
+def test_card_leaves_out_nsub_when_k1_or_k2_is_given(params, extra, kept):
+    written = parse_card(card.model_card("c1", "n", {**params, "nsub": 6e16, "xt": 1.55e-7}, extra))
+    assert ("nsub" in written) == kept
+    assert ("xt" in written) == kept
+    assert set(params) | set(extra) <= set(written)
+
+
+def test_card_refuses_a_bad_value_it_leaves_out():
+    with pytest.raises(ValueError):
+        card.model_card("c1", "n", {"k1": 0.5, "k2": -0.02, "nsub": float("nan")})
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), "4.1n", None])
@@ -66,6 +89,23 @@ def at_bias(found, vgs, vds, vbs):
     hit = np.flatnonzero(np.isclose(found["vgs"], vgs) & np.isclose(found["vds"], vds) & np.isclose(found["vbs"], vbs))
     assert len(hit) == 1
     return hit[0]
+
+
+def test_check_deck_fails_on_a_card_warning(tmp_path):
+    # k1 without k2 makes ngspice print "Warning: k2 should be specified with k1."
+    item = next(item for item in check.cards() if item.name == "defaults_n")
+    values = {key: value for key, value in item.values.items() if key != "k2"}
+    alone = check.Card("k1_alone", "n", item.width, item.length, values)
+    with pytest.raises(spice.SpiceError, match="k2 should be specified with k1"):
+        spice.run_deck(check.check_deck([alone], "n", 25.0), tmp_path)
+
+
+def test_check_deck_fails_when_its_options_differ(tmp_path):
+    item = next(item for item in check.cards() if item.name == "defaults_n")
+    with pytest.raises(spice.SpiceError, match="option temp is 298.15, the deck asked for 323.15"):
+        deck = check.check_deck([item], "n", 25.0)
+        deck.options = check.deck_options(50.0)
+        spice.run_deck(deck, tmp_path)
 
 
 def test_gmin_case_channel_against_terminal(defaults_run):

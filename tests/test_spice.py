@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from conftest import case_deck
@@ -38,6 +40,10 @@ def test_measure_is_read(tmp_path):
         ("divider.sp", {"out.txt": 6}, (), "5 rows, 6 expected"),
         ("divider.sp", {"result.txt": 5}, (), "result.txt is missing"),
         ("measure.sp", {}, ("fall_time",), "fall_time not printed"),
+        ("ignored_line.sp", {"out.txt": 1}, (), "'r3 b 0' is not a valid resistor instance line, ignored!"),
+        ("no_convergence.sp", {"out.txt": 1}, (), "Dynamic gmin stepping failed"),
+        ("klu_singular.sp", {"out.txt": 1}, (), "KLU Matrix is SINGULAR"),
+        ("digits_misspelled.sp", {"out.txt": 5}, (), "numdgt: no such variable"),
     ],
 )
 def test_bad_run_fails_and_keeps_deck_and_log(tmp_path, name, outputs, measures, words):
@@ -48,6 +54,109 @@ def test_bad_run_fails_and_keeps_deck_and_log(tmp_path, name, outputs, measures,
     assert (folder / "deck.sp").is_file() and (folder / "ngspice.log").is_file()
     assert str(folder / "deck.sp") in str(caught.value)
     assert str(folder / "ngspice.log") in str(caught.value)
+
+
+# LOG LINES
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Warning: 'r3 b 0' is not a valid resistor instance line, ignored!",
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed",
+        "DC solution failed -",
+        "AC operating point failed -",
+        "Warning (Factor): KLU Matrix is SINGULAR",
+        "Warning (ReFactor): KLU Matrix is SINGULAR",
+        "iteration limit reached",
+    ],
+)
+def test_failure_line_fails(line):
+    with pytest.raises(spice.SpiceError, match=re.escape(line)):
+        spice.check_log(f"Circuit: * t\n{line}\nngspice-45 done\n", "t")
+
+
+def test_option_listing_headings_pass():
+    spice.check_log("Iteration limits:\nitl1 (DC iterations) = 100\nTruncation error correction:\n", "t")
+    with pytest.raises(spice.SpiceError, match="iteration limit"):
+        spice.check_log("Iteration limits: iteration limit reached\n", "t")
+
+
+def test_strict_log_fails_on_any_warning():
+    log = "Circuit: * t\nWarning: nsub is ignored because k1 or k2 is given.\nngspice-45 done\n"
+    spice.check_log(log, "t")
+    with pytest.raises(spice.SpiceError, match="nsub is ignored"):
+        spice.check_log(log, "t", strict=True)
+
+
+@pytest.mark.parametrize("count, more", [(12, None), (13, "and 1 more"), (14, "and 2 more")])
+def test_failure_lines_are_reported_up_to_a_count(count, more):
+    log = "".join(f"Warning: singular matrix:  check node n{index}\n" for index in range(count))
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.check_log(log + log, "t")
+    message = str(caught.value)
+    assert message.count("check node") == min(count, spice.REPORTED_LINES)
+    assert (more in message) if more else ("more" not in message)
+
+
+# OPTION READBACK
+
+OPTIONS_ASKED = {"gmin": 1e-13, "reltol": 1e-4, "temp": 233.15, "numdgt": 12}
+
+
+def run_log(tmp_path, name):
+    result = spice.run_deck(case_deck(name), tmp_path, store=False)
+    return (result.folder / "ngspice.log").read_text()
+
+
+def test_options_in_effect_are_read_back(tmp_path):
+    log = run_log(tmp_path, "options.sp")
+    spice.check_log(log, "t", strict=True)
+    spice.check_options(log, OPTIONS_ASKED, "t")
+
+
+def test_misspelled_option_fails_readback(tmp_path):
+    log = run_log(tmp_path, "options_misspelled.sp")
+    with pytest.raises(spice.SpiceError, match="option gmin is 1e-12, the deck asked for 1e-13"):
+        spice.check_options(log, OPTIONS_ASKED, "t")
+
+
+def listing(gmin):
+    return f"* Current simulation options *\ngmin     (devices)  = {gmin}\n"
+
+
+@pytest.mark.parametrize("wanted, good", [(1.000005e-13, True), (1.00002e-13, False), (0.99998e-13, False)])
+def test_option_tolerance(wanted, good):
+    if good:
+        spice.check_options(listing("1e-13"), {"gmin": wanted}, "t")
+    else:
+        with pytest.raises(spice.SpiceError, match="option gmin is 1e-13"):
+            spice.check_options(listing("1e-13"), {"gmin": wanted}, "t")
+
+
+@pytest.mark.parametrize("first, last", [("1e-12", "1e-13"), ("1e-13", "1e-12")])
+def test_last_listing_counts(first, last):
+    log = listing(first) + "Doing analysis at TEMP = 27.000000\n" + listing(last)
+    if last == "1e-13":
+        spice.check_options(log, {"gmin": 1e-13}, "t")
+    else:
+        with pytest.raises(spice.SpiceError, match="option gmin is 1e-12"):
+            spice.check_options(log, {"gmin": 1e-13}, "t")
+
+
+@pytest.mark.parametrize(
+    "log, words",
+    [
+        ("gmin     (devices)  = 1e-13\n", "no option listing printed"),
+        ("", "no option listing printed"),
+        (listing("1e-1x3"), "option gmin not printed"),
+        (listing("1e-13") + "numdgt =\n", "option numdgt not printed"),
+    ],
+)
+def test_missing_or_garbled_listing_fails(log, words):
+    with pytest.raises(spice.SpiceError, match=words):
+        spice.check_options(log, {"gmin": 1e-13, "numdgt": 12}, "t")
 
 
 def test_nonzero_exit_fails(tmp_path, fake_ngspice):
@@ -80,3 +189,37 @@ def test_model_files_follow_includes(tmp_path):
 def test_missing_model_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="is missing"):
         spice.model_files(f".include {tmp_path / 'nothing.spice'}\n")
+
+
+@pytest.mark.parametrize("value", ["inf", "nan", "-inf"])
+def test_result_value_that_is_not_finite_fails(tmp_path, value):
+    path = tmp_path / "out.txt"
+    path.write_text(f" v(a)  v(b)\n 1.0 2.0\n 1.0 {value}\n")
+    with pytest.raises(spice.SpiceError, match="line 3 holds a value that is not finite"):
+        spice.read_table(path, 2, "test")
+
+
+def test_runner_stops_ngspice_at_its_first_failure_line(tmp_path):
+    # without the stop this deck never ends
+    deck = case_deck("gmin_zero_singular.sp", outputs={})
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        spice.run_deck(deck, tmp_path)
+
+
+@pytest.mark.xfail(reason="listed miss runner:extra_token in signoff/pending: ngspice prints nothing", strict=True)
+def test_instance_line_with_an_extra_value_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run_deck(case_deck("extra_token.sp"), tmp_path)
+
+
+# ngspice prints these after the first failure line, where the runner has already stopped it
+@pytest.mark.parametrize("line", [
+    "Warning: True gmin stepping failed",
+    "Warning: source stepping failed",
+    "DC solution failed -",
+    "Warning (Factor): KLU Matrix is SINGULAR",
+])
+def test_later_failure_lines_fail_too(line):
+    assert spice.failing(line)
+    with pytest.raises(spice.SpiceError, match=re.escape(line)):
+        spice.check_log(f"Circuit: x\n{line}\nngspice-45 done\n", "test")

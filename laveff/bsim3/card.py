@@ -1,5 +1,9 @@
 import math
 
+# ngspice's BSIM3 warns that it ignores these once k1 or k2 is on the card, and
+# the evaluator reads none of them, so the card leaves them out.
+IGNORED_WITH_K1_K2 = ("nsub", "xt", "vbx", "gamma1", "gamma2")
+
 
 def value_text(value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -12,12 +16,13 @@ def value_text(value):
 
 
 def model_card(name, polarity, params, extra=None, per_line=4):
-    """A bare ngspice level-8 model line with every parameter written out."""
+    """A bare ngspice level-8 model line with every parameter that ngspice reads."""
     if polarity not in ("n", "p"):
         raise ValueError(f"polarity must be 'n' or 'p', not {polarity!r}")
-    items = [("level", 8), ("version", "3.3.0")]
-    items += [(key, value_text(float(value))) for key, value in params.items()]
-    items += [(key, value_text(float(value))) for key, value in (extra or {}).items()]
+    given = {key: value_text(float(value)) for key, value in {**params, **(extra or {})}.items()}
+    if "k1" in given or "k2" in given:
+        given = {key: text for key, text in given.items() if key not in IGNORED_WITH_K1_K2}
+    items = [("level", 8), ("version", "3.3.0")] + list(given.items())
     words = [f"{key}={value}" for key, value in items]
     lines = [f".model {name} {polarity}mos"]
     for start in range(0, len(words), per_line):

@@ -8,6 +8,8 @@ from laveff.bsim3 import card as card_writer
 from laveff.bsim3 import model, params
 
 JUNCTION_OFF = {"js": 0.0, "jsw": 0.0}
+DIGITS = 12
+KELVIN = 273.15
 
 
 @dataclass
@@ -53,6 +55,7 @@ def check_deck(selected, polarity, temp):
         "polarity": polarity,
         "temp": f"{temp:g}",
         "gmin": f"{table['gmin']:g}",
+        "numdgt": DIGITS,
         "cards": "\n".join(models),
         "instances": "\n".join(instances),
         "probes": " ".join(probes),
@@ -62,7 +65,14 @@ def check_deck(selected, polarity, temp):
     }
     rows = len(axes["vgs"]) * len(axes["vds"]) * len(axes["vbs"])
     text = spice.render(spice.template("bsim3_check.sp"), values)
-    return spice.Deck(f"bsim3_check_{polarity}_{kit.temp_label(int(round(temp)))}", text, {"check.txt": rows})
+    return spice.Deck(f"bsim3_check_{polarity}_{kit.temp_label(int(round(temp)))}", text, {"check.txt": rows},
+                      options=deck_options(temp), strict=True)
+
+
+def deck_options(temp):
+    """The options a check deck sets, as ngspice lists them (temp in kelvin)."""
+    gmin = kit.load_config("bsim3_check.toml")["grid"]["gmin"]
+    return {"gmin": float(f"{gmin:g}"), "temp": float(f"{temp:g}") + KELVIN, "numdgt": DIGITS}
 
 
 def worst_differences(reference, evaluated, split):

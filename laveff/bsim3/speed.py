@@ -28,6 +28,7 @@ def ngspice_rate(values, folder, steps):
                 "points": points, "card": card_writer.model_card("card", "n", values),
                 "vgs": vgs, "vds": vds}),
             {"rate.txt": points},
+            options={"gmin": 1e-12}, strict=True,
         )
         start = time.perf_counter()
         spice.run_deck(deck, folder)
