@@ -79,7 +79,8 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - medium
      - LE reads the committed netlists; extraction check is a separate step;
        two fault entries.
-     - Not built yet (step 5).
+     - Extraction check: tests/test_layout.py, doubled length case, and the
+       fault a21oi_1_length_check. Effort entry: not built yet (step 5).
    * - R10
      - alterparam cannot change a count of copies, and a .if block beside
        the kit's tt section aborts ngspice 45.

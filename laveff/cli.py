@@ -85,6 +85,33 @@ def cmd_benchmark(args):
     return 0
 
 
+def cmd_study(args):
+    from laveff import thesis
+
+    return thesis.run(report_folder(args))
+
+
+def cmd_extract(args):
+    from laveff import layout
+
+    cells = layout.select(args.cell, args.kit)
+    workdir = Path(args.build) / "extract"
+    if not args.check:
+        for path in layout.extract(cells, layout.EXTRACTED, workdir, args.kit):
+            print(f"wrote {path}")
+    results = layout.check(cells, workdir, layout.EXTRACTED, args.kit)
+    for result in results:
+        said = "matches the kit's schematic" if result.passed else "MISMATCH: " + "; ".join(result.problems)
+        print(f"{result.cell}: {said}", flush=True)
+    if not args.check and not args.cell:
+        print(f"wrote {layout.write_report(layout.summary(cells, results, layout.EXTRACTED), layout.REPORT)}")
+    failed = [result.cell for result in results if not result.passed]
+    if failed:
+        print(f"laveff: extracted netlists differ from the kit's schematic: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="laveff")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -117,6 +144,17 @@ def build_parser():
     p = sub.add_parser("benchmark", help="sweep wall time with no cache, or evaluator speed against ngspice")
     p.add_argument("what", choices=["sweep", "evaluator"])
     p.set_defaults(func=cmd_benchmark)
+
+    p = sub.add_parser("extract", help="Magic extraction of the cells into cells/extracted, netgen against the kit")
+    p.add_argument("--cell", action="append", help="cell name, repeatable (default: config/cells.toml)")
+    p.add_argument("--check", action="store_true", help="only compare the committed netlists with the kit")
+    p.set_defaults(func=cmd_extract)
+
+    p = sub.add_parser("study", help="the thesis's own GA experiments on a synthetic card (into BUILD/reports)")
+    p.add_argument("what", choices=["thesis"])
+    p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
+    p.add_argument("--out", default=None, help="another folder")
+    p.set_defaults(func=cmd_study)
     return parser
 
 
