@@ -1,4 +1,4 @@
-* laveff I-V sweep {{device}} {{temp}} C
+* laveff {{title}} {{device}} {{temp}} C
 {{models}}
 
 * The default gmin across each junction would add 1.8 pA at 1.8 V and hide

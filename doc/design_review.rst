@@ -61,14 +61,16 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - high
      - Same per-point tolerance (0.05 x N / 17), both norms reported, caps by
        count in config/ga.toml.
-     - Not built yet (step 3).
+     - tests/test_fit.py (stop norm); the caps come from the GA settings
+       study in doc/ga_settings.rst.
    * - R7
      - nfet 0.65/0.15 at 25 C, just above vth: a 20% miss costs as much
        fitness as a 0.4% miss at Ion.
      - medium
      - Polish on the gate's own residual; subset keeps the first two points
        above vth.
-     - Not built yet (step 3).
+     - tests/test_peer.py (allowance scoring by hand), tests/test_fit.py
+       (first two points above vth of every curve).
    * - R8
      - The "W in metres" fault makes ngspice stop, and a crash is no catch.
      - medium
@@ -227,3 +229,23 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - nsub is left out where ngspice ignores it, and a warning in a deck
        that loads one of our cards is a failure.
      - tests/test_bsim3_check.py.
+   * - D1
+     - lmfit's bounded parameters have zero slope at a bound, so a polish
+       started with a gene at its bound returns it unchanged.
+     - high
+     - Every bounded L-M fit starts each parameter at least one gene
+       resolution inside its range; genes are fitted as step counts, since
+       lmfit refuses bounds closer than 1e-13.
+     - tests/test_peer.py, four-parameter case started at a = 1.0.
+   * - D2
+     - Temperature coefficients fitted at one TNOM and written into a card
+       of another shift vth by the wrong amount.
+     - medium
+     - Each card's coefficients are fitted at its own TNOM.
+     - Not built yet (step 4 temperature fit).
+   * - D3
+     - Finer training Vgs steps near vth would land on the held-out Vgs.
+     - medium
+     - Held-out Vgs are the midpoints of the final training axis. The
+       training grid has no refinement yet, so the case cannot arise today.
+     - tests/test_grids.py, no held-out Vgs or Vds equals a training value.

@@ -85,10 +85,44 @@ def cmd_benchmark(args):
     return 0
 
 
-def cmd_study(args):
-    from laveff import thesis
+# the trust-region fit of the fit feasibility note, nfet_01v8 0.65/0.15 at 25 C, for the report
+FEASIBILITY = {"name": "trust-region fit, fit feasibility note", "training": "2.24", "held": "3.29",
+               "at": "(0.775, 0.075, 0)", "below": "0.17"}
 
-    return thesis.run(report_folder(args))
+
+def cmd_study(args):
+    if args.what == "ga":
+        from laveff.ga import study
+
+        return study.run(args.build, args.jobs or 2)
+    if args.what == "thesis":
+        from laveff import thesis
+
+        return thesis.run(report_folder(args))
+    from laveff import fit, report
+
+    config = kit.load_config("fit.toml")["first_fit"]
+    geometry = tuple(config["geometry"])
+    result = fit.fit_bin(config["device"], config["temp"], geometry, args.build, cap="release",
+                         progress=lambda o: print(f"GA seed {o.seed}: {o.generations} generations, "
+                                                  f"norm {o.norm:.4g} ({o.stopped})", flush=True))
+    folder = report_folder(args)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "first_fit.md"
+    path.write_text(fit.first_fit_markdown(result, report.run_tag(), FEASIBILITY))
+    print(f"wrote {path}")
+    return 0
+
+
+def cmd_fit(args):
+    from laveff import fit
+
+    devices = args.device or list(kit.devices()["devices"])
+    temps = _temps(args.temp) if args.temp else kit.devices()["temperature"]["training"]
+    sizes = _sizes(args.geometry) or kit.geometries()
+    fit.fit_all(sweep.unique(devices), sweep.unique(temps), sweep.unique(sizes), args.build, args.jobs,
+                cap="ci" if args.sample else "release", runs=2 if args.sample else None)
+    return 0
 
 
 def cmd_extract(args):
@@ -138,7 +172,7 @@ def build_parser():
     p.set_defaults(func=cmd_run, out=None)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
-    p.add_argument("name", choices=["sweep", "evaluator"])
+    p.add_argument("name", choices=["sweep", "evaluator", "playback"])
     p.set_defaults(func=cmd_bench)
 
     p = sub.add_parser("benchmark", help="sweep wall time with no cache, or evaluator speed against ngspice")
@@ -151,10 +185,17 @@ def build_parser():
     p.set_defaults(func=cmd_extract)
 
     p = sub.add_parser("study", help="the thesis's own GA experiments on a synthetic card (into BUILD/reports)")
-    p.add_argument("what", choices=["thesis"])
+    p.add_argument("what", choices=["thesis", "first-fit", "ga"])
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_study)
+
+    p = sub.add_parser("fit", help="GA, polish and L-M peer of every bin into BUILD/fits")
+    p.add_argument("--device", action="append", help="device name, repeatable (default: all)")
+    p.add_argument("--temp", action="append", help="training temperature in C, repeatable (default: all four)")
+    p.add_argument("--geometry", action="append", help="W/L in um, repeatable (default: all)")
+    p.add_argument("--sample", action="store_true", help="two GA runs with the CI cap")
+    p.set_defaults(func=cmd_fit)
     return parser
 
 

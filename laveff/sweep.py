@@ -143,15 +143,19 @@ def probe_names(subckt, count):
     return names
 
 
-def sweep_deck(name, temp, sizes, header=None):
+def sweep_deck(name, temp, sizes, header=None, extra=None):
+    """The I-V sweep deck. extra adds lines to the models, instances and probes
+    (playback places card devices beside the kit's) and sets the title and strict mode."""
     spec = kit.device(name)
     polarity = spec["polarity"]
+    extra = extra or {}
     values = {
+        "title": extra.get("title", "I-V sweep"),
         "device": name,
         "temp": temp,
-        "models": models_lines(temp, header),
-        "instances": instance_lines(spec["subckt"], sizes),
-        "probes": " ".join(probe_names(spec["subckt"], len(sizes))),
+        "models": "\n".join([models_lines(temp, header)] + extra.get("models", [])),
+        "instances": "\n".join([instance_lines(spec["subckt"], sizes)] + extra.get("instances", [])),
+        "probes": " ".join(probe_names(spec["subckt"], len(sizes)) + extra.get("probes", [])),
         **SETTINGS,
     }
     outputs = {}
@@ -162,7 +166,9 @@ def sweep_deck(name, temp, sizes, header=None):
         values[f"{grid_name}_vds"] = value_list(signed(axes["vds"], polarity))
         outputs[f"{grid_name}.txt"] = len(axes["vgs"]) * len(axes["vds"]) * len(axes["vbs"])
     text = spice.render(spice.template("iv_sweep.sp"), values)
-    return spice.Deck(f"iv_{name}_{kit.temp_label(temp)}", text, outputs, options=deck_options(temp, header))
+    prefix = extra.get("prefix", "iv")
+    return spice.Deck(f"{prefix}_{name}_{kit.temp_label(temp)}", text, outputs, options=deck_options(temp, header),
+                      strict=extra.get("strict", False))
 
 
 def op_deck(name, temp, sizes, header=None, bias=None):

@@ -69,3 +69,8 @@ def test_points_refuse_garbled_input(field, value, words):
     values[field] = value
     with pytest.raises(ValueError, match=words):
         fit.Points(**values)
+
+
+@pytest.mark.parametrize("points, norm", [(17, 0.05), (34, 0.1), (296, 0.05 * 296 / 17)])
+def test_stop_norm_keeps_the_thesis_per_point_tolerance(points, norm):
+    assert fit.stop_norm(points) == pytest.approx(norm)

@@ -55,6 +55,10 @@ def test_mutation_rate(diversity, rate):
     assert found == pytest.approx(rate, abs=1e-12), f"Mr(D) at D = {diversity} is {found}, not {rate}"
 
 
+def test_mutation_rate_of_an_infinite_diversity_is_mlow():
+    assert operators.mutation_rate(float("inf"), SETTINGS) == SETTINGS["mlow"]
+
+
 def test_mutation_rate_refuses_garbled_diversity():
     with pytest.raises(ValueError):
         operators.mutation_rate(float("nan"), SETTINGS)

@@ -51,3 +51,10 @@ def test_pfet_deck_sweeps_its_own_signs(monkeypatch, tmp_path):
     assert "dc vg 0 2 0.05" in nfet
     assert "foreach vbs -1.8 -1.2 -0.6 0 0.2" in nfet
     assert "foreach vds 0.025 0.05 0.1" in nfet
+
+
+def test_no_held_out_vgs_or_vds_equals_a_training_value():
+    # review D3: one grid serves every device and temperature, so one check covers them
+    training, held = sweep.grid("training"), sweep.grid("held_out")
+    for bias in ("vgs", "vds"):
+        assert not set(np.round(training[bias], 6)) & set(np.round(held[bias], 6)), bias

@@ -9,7 +9,9 @@ def mutation_rate(diversity, settings):
     d_low, d_high = settings["dlow"], settings["dhigh"]
     if not d_high > d_low:
         raise ValueError("dhigh must be above dlow")
-    if not np.isfinite(diversity) or diversity < 0:
+    # D is infinite when a whole scope of generations has no finite fitness: the
+    # spread is then as wide as it gets, so the rate is Mlow as for any D above Dhigh
+    if np.isnan(diversity) or diversity < 0:
         raise ValueError(f"diversity {diversity} is not a non-negative number")
     if diversity < d_low:
         return high
