@@ -10,7 +10,8 @@ vd d 0 0
 vb b 0 0
 
 * DEVICES
-* Junction areas and perimeters are zero, so @m[id] is the channel current alone.
+* Junction areas are zero and js = jsw = 0, so @m[id] is the channel current alone. The
+* perimeters equal W because BSIM3 warns on a perimeter below W.
 {{instances}}
 
 .control

@@ -3,7 +3,7 @@
 {{card}}
 vg g 0 0
 vd d 0 0
-m0 d g 0 0 card w=1u l=0.15u ad=0 as=0 pd=0 ps=0
+m0 d g 0 0 card w=1u l=0.15u ad=0 as=0 pd=1u ps=1u
 
 .control
 set wr_vecnames

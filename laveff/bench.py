@@ -55,4 +55,37 @@ def evaluator_bench():
 
 
 def run(name):
-    return {"sweep": sweep_bench, "evaluator": evaluator_bench}[name]()
+    return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench}[name]()
+
+
+# CARD SETS judged by the playback bench: the committed release and the CI sample
+CARD_SETS = {"": kit.ROOT / "models" / "cards", "sample_": kit.ROOT / "build" / "models" / "cards"}
+
+
+def playback_bench():
+    from laveff import cards, playback
+
+    header, temp, folder = environment()
+    if kit.is_extrapolated(temp):
+        print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
+    for prefix, cards_folder in CARD_SETS.items():
+        card = playback.card_path(cards_folder, temp)
+        checked = cards.deviations(cards.card_check(card, card.parent / "kit_alias.spice"))
+        print(f"{prefix}width_ratio_dev = {checked['width_ratio_dev']:.6g}")
+        print(f"{prefix}length_ratio_dev = {checked['length_ratio_dev']:.6g}", flush=True)
+        found = playback.run(cards_folder, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), header)
+        above, below = [], []
+        for device in kit.devices()["devices"]:
+            mine = [figures for (name, _, _), figures in found.items() if name == device]
+            if not mine:
+                print(f"# {prefix}{device}: no bin in {card.name}")
+                continue
+            device_above = worst(f.above.value for f in mine if f.above is not None)
+            device_below = worst(f.below.value for f in mine if f.below is not None)
+            print(f"{prefix}{device}_above_pct = {device_above:.6g}")
+            print(f"{prefix}{device}_below_pct_ion = {device_below:.6g}", flush=True)
+            above.append(device_above)
+            below.append(device_below)
+        print(f"{prefix}above_pct = {worst(above):.6g}")
+        print(f"{prefix}below_pct_ion = {worst(below):.6g}", flush=True)
+    return 0

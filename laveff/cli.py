@@ -55,10 +55,35 @@ def cmd_report(args):
 
 
 def cmd_run(args):
-    args.device = None
-    args.temp = None
-    args.geometry = None
-    cmd_sweep(args)
+    from laveff import cards, fit, release, tempco
+
+    devices = list(kit.devices()["devices"])
+    training = kit.devices()["temperature"]["training"]
+    build = Path(args.build)
+    if args.sample:
+        # CI sample: the cells' own geometries, two GA runs with the CI cap
+        pairs = [(device, tuple(kit.device(device)["cell_size"])) for device in devices]
+        sizes = sweep.unique(size for _, size in pairs)
+        out = kit.ROOT / "build" / "models" / "cards"
+    else:
+        pairs = [(device, size) for device in devices for size in kit.geometries()]
+        sizes = None
+        out = kit.ROOT / "models" / "cards" if args.commit else build / "models" / "cards"
+
+    sweep.sweep_all(devices, kit.temperatures(), build, args.jobs, not args.no_cache, sizes=sizes, kit_name=args.kit)
+    records = fit.fit_all(pairs, training, build, args.jobs, cap="ci" if args.sample else "release",
+                          runs=2 if args.sample else None)
+    tempco.fit_all_tempco(records, build, args.jobs)
+    worst, misses = release.select(cards.load_records(build / "fits"), build / "tempco", out,
+                                   build / "select", args.jobs)
+    rows = release.miss_rows(misses)
+    (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
+    for row in rows:
+        print(row)
+    print(f"cards: {len(worst) - len(misses)} of {len(worst)} bins pass playback -> {out}")
+    if args.sample:
+        return 0
+    args.what = "sweeps"
     return cmd_report(args)
 
 
@@ -120,7 +145,8 @@ def cmd_fit(args):
     devices = args.device or list(kit.devices()["devices"])
     temps = _temps(args.temp) if args.temp else kit.devices()["temperature"]["training"]
     sizes = _sizes(args.geometry) or kit.geometries()
-    fit.fit_all(sweep.unique(devices), sweep.unique(temps), sweep.unique(sizes), args.build, args.jobs,
+    pairs = [(device, size) for device in sweep.unique(devices) for size in sweep.unique(sizes)]
+    fit.fit_all(pairs, sweep.unique(temps), args.build, args.jobs,
                 cap="ci" if args.sample else "release", runs=2 if args.sample else None)
     return 0
 
@@ -168,7 +194,8 @@ def build_parser():
 
     p = sub.add_parser("run", help="every step built so far, on the default configuration")
     p.add_argument("--no-cache", action="store_true")
-    p.add_argument("--commit", action="store_true", help="write the committed reports/ too")
+    p.add_argument("--commit", action="store_true", help="write the committed reports/ and models/cards too")
+    p.add_argument("--sample", action="store_true", help="the fixed CI sample, cards into build/models/cards")
     p.set_defaults(func=cmd_run, out=None)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
@@ -196,7 +223,18 @@ def build_parser():
     p.add_argument("--geometry", action="append", help="W/L in um, repeatable (default: all)")
     p.add_argument("--sample", action="store_true", help="two GA runs with the CI cap")
     p.set_defaults(func=cmd_fit)
+
+    p = sub.add_parser("cards", help="BSIM3 cards from the fit records, then the card check")
+    p.add_argument("--fits", default=None, help="fit records (default: BUILD/fits)")
+    p.add_argument("--out", default=None, help="card folder (default: models/cards)")
+    p.set_defaults(func=cmd_cards)
     return parser
+
+
+def cmd_cards(args):
+    from laveff import cards
+
+    return cards.command(args.fits or Path(args.build) / "fits", args.out or kit.ROOT / "models" / "cards")
 
 
 def main(argv=None):

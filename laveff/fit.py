@@ -284,14 +284,15 @@ def _fit_job(args):
         held.below.value if held.below else None, str(path)
 
 
-def fit_all(devices, temps, geometries, build="build", jobs=None, cap="release", runs=None):
-    """Every bin in a pool of single-thread workers; one JSON record per bin in BUILD/fits."""
+def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None):
+    """Every (device, geometry) pair at every temperature in a pool of single-thread
+    workers; one JSON record per bin in BUILD/fits."""
     training = kit.devices()["temperature"]["training"]
     for temp in temps:
         if temp not in training:
             raise kit.KitError(f"{temp} C is not a training temperature: fits run at {training} only")
     tasks = [(device, temp, tuple(geometry), str(build), cap, runs)
-             for device in devices for temp in temps for geometry in geometries]
+             for device, geometry in pairs for temp in temps]
     for device, temp, geometry, _, _, _ in tasks:
         if not sweep.sweep_path(Path(build) / "sweeps", device, temp).is_file():
             raise kit.KitError(f"sweep of {device} at {temp} C is missing: run 'laveff sweep' first")

@@ -16,7 +16,7 @@ PR_SET_PDEATHSIG = 1
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+SPICEINIT = "set ngbehavior=hsa\n"
 
 # ngspice keeps going after most of these and still exits 0
 FAILURE_PATTERNS = [
@@ -141,6 +141,7 @@ def file_digest(path):
 def cache_key(deck_text, base=Path(".")):
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
+    digest.update(SPICEINIT.encode())
     digest.update(version_line().encode())
     for path in model_files(deck_text, base):
         digest.update(str(path).encode())

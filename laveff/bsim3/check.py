@@ -49,7 +49,7 @@ def check_deck(selected, polarity, temp):
         models.append(card_writer.model_card(f"card_{item.name}", polarity, item.values, JUNCTION_OFF))
         instances.append(f"vs{index} d d{index} 0")
         instances.append(f"m{index} d{index} g 0 b card_{item.name} w={item.width:g}u l={item.length:g}u "
-                         "ad=0 as=0 pd=0 ps=0")
+                         f"ad=0 as=0 pd={item.width:g}u ps={item.width:g}u")
         probes += [f"@m{index}[id]", f"i(vs{index})"]
     values = {
         "polarity": polarity,

@@ -1,0 +1,125 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from laveff import kit, spice, sweep
+from laveff.peer import Scoring
+
+MODEL_LINE = re.compile(r"^\.model\s+laveff__(\w+?)__model\.\d+\s", re.IGNORECASE)
+EDGE = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+EDGE_TOLERANCE = 1e-12   # m
+
+
+def card_temperature(temp):
+    """Training temperature whose card plays at temp: the nearest (0 C uses 25 C, 100 C uses 125 C)."""
+    training = kit.devices()["temperature"]["training"]
+    return min(training, key=lambda item: (abs(item - temp), -item))
+
+
+def card_path(folder, temp):
+    return Path(folder) / f"sky130_tt_{kit.temp_label(card_temperature(temp))}.spice"
+
+
+def grids_at(temp):
+    """Held-out grid everywhere; at a temperature no fit saw, the training grid as well."""
+    training = kit.devices()["temperature"]["training"]
+    return sweep.GRIDS if temp not in training else ("held_out",)
+
+
+# CARD CONTENT
+
+def bins(path):
+    """Swept geometries of each device that some bin of the card holds."""
+    path = Path(path)
+    if not path.is_file():
+        raise kit.KitError(f"card {path} is missing")
+    edges = {}
+    current = None
+    for line in path.read_text().splitlines():
+        match = MODEL_LINE.match(line)
+        if match:
+            current = {}
+            edges.setdefault(match.group(1), []).append(current)
+        elif not line.startswith("+"):
+            current = None
+        if current is not None:
+            for name, value in EDGE.findall(line):
+                current[name.lower()] = float(value)
+    found = {}
+    for short, boxes in edges.items():
+        device = short
+        if device not in kit.devices()["devices"]:
+            raise kit.KitError(f"card {path} has models of an unknown device '{short}'")
+        for box in boxes:
+            missing = {"lmin", "lmax", "wmin", "wmax"} - set(box)
+            if missing:
+                raise kit.KitError(f"card {path}: a bin of {device} has no {', '.join(sorted(missing))}")
+        held = []
+        for width, length in kit.geometries():
+            w, l = width * 1e-6, length * 1e-6
+            if any(box["wmin"] - EDGE_TOLERANCE <= w <= box["wmax"] + EDGE_TOLERANCE
+                   and box["lmin"] - EDGE_TOLERANCE <= l <= box["lmax"] + EDGE_TOLERANCE for box in boxes):
+                held.append((width, length))
+        found[device] = held
+    if not found:
+        raise kit.KitError(f"card {path} holds no laveff model")
+    return found
+
+
+# DECK
+
+def playback_deck(device, temp, sizes, card, header=None):
+    """The sweep deck with a card device beside each kit device, under the same sources."""
+    instances, probes = [], []
+    for index, (width, length) in enumerate(sizes):
+        instances.append(f"vc{index} d c{index} 0")
+        instances.append(f"xc{index} c{index} g 0 b laveff__{device} w={width:g} l={length:g}")
+        probes.append(f"i(vc{index})")
+    extra = {"title": "playback", "prefix": "playback", "strict": True,
+             "models": [f".include {Path(card).resolve()}"], "instances": instances, "probes": probes}
+    return sweep.sweep_deck(device, temp, sizes, header, extra)
+
+
+# FIGURES
+
+def ion_of(table, device, sizes):
+    """Kit Ion of each geometry, from the training grid of the same deck."""
+    polarity = kit.device(device)["polarity"]
+    found = sweep.unpack(table, device, sizes, polarity, "training")
+    data = {f"training_{b}": sweep.signed(sweep.grid("training")[b], polarity) for b in ("vgs", "vds", "vbs")}
+    data.update(polarity=np.array(polarity), training_id=found["id"])
+    return np.abs(sweep.point(data, "training", **sweep.bias_point("ion")))
+
+
+def figures(table, device, sizes, grid_name, ion):
+    """Worst error of each geometry: % of the kit current above its vth, % of its Ion below."""
+    polarity = kit.device(device)["polarity"]
+    found = sweep.unpack(table, device, sizes, polarity, grid_name)
+    axes = sweep.grid(grid_name)
+    vbs, vds, vgs = np.meshgrid(*(sweep.signed(axes[b], polarity) for b in ("vbs", "vds", "vgs")), indexing="ij")
+    results = {}
+    for index, size in enumerate(sizes):
+        card = table.column(f"i(vc{index})")
+        scoring = Scoring(vgs.ravel(), vds.ravel(), vbs.ravel(), found["id"][index].ravel(),
+                          found["vth"][index].ravel(), ion[index])
+        results[size] = scoring.figures(card)
+    return results
+
+
+def run(card_folder, temp, workdir, header=None):
+    """Every bin of the card that plays at temp, against the kit. {(device, size, grid): Figures}"""
+    card = card_path(card_folder, temp)
+    results = {}
+    for device, sizes in bins(card).items():
+        if not sizes:
+            continue
+        result = spice.run_deck(playback_deck(device, temp, sizes, card, header), Path(workdir))
+        ion = ion_of(result.tables["training.txt"], device, sizes)
+        for grid_name in grids_at(temp):
+            found = figures(result.tables[f"{grid_name}.txt"], device, sizes, grid_name, ion)
+            for size, worst in found.items():
+                results[(device, size, grid_name)] = worst
+    if not results:
+        raise kit.KitError(f"card {card} holds no swept geometry")
+    return results
