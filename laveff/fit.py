@@ -108,12 +108,15 @@ def load_points(device, temp, geometry, build="build"):
 
 # FIRST FIT
 
-def curves_of(found, genes, fixed, weight="power", norm_mask=None):
+def curves_of(found, genes, fixed, weight="power"):
+    """The GA problem on a set of points; eq. 3.9 is taken over the points above vth, whose
+    currents are never zero (a point below it can read exactly 0 A, as a cold forward-biased
+    pfet_01v8_hvt does at Vgs = 0)."""
     from laveff.ga import problem
 
     return problem.Curves(found.polarity, found.width * 1e-6, found.length * 1e-6, found.temp,
                           found.vgs, found.vds, found.vbs, found.current, found.ion, fixed,
-                          [gene.name for gene in genes], weight=weight, norm_mask=norm_mask)
+                          [gene.name for gene in genes], weight=weight, norm_mask=found.above)
 
 
 def stop_norm(points, epsilon=0.05):
@@ -136,7 +139,7 @@ def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, wei
     fixed["tox"] = cv.tox(device, temp, f"{build}/run", spice.Cache(f"{build}/cache"))
     fixed["tnom"] = float(temp)
 
-    ga_curves = curves_of(chosen, genes, fixed, weight, norm_mask=chosen.above)
+    ga_curves = curves_of(chosen, genes, fixed, weight)
     config = engine.settings()
     count = config["caps"][cap]
     seeds = range(1, (runs or config["runs"]) + 1)
