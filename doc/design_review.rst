@@ -25,8 +25,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - high
      - Cards use our own names with a separate alias file. The runner fails
        on any "redefinition" line.
-     - Runner side: tests/test_spice.py, redefinition case. Card names: not
-       built yet (step 4).
+     - Runner side: tests/test_spice.py, redefinition case. Card names:
+       tests/test_cards.py, kit and card in one strict deck, and the alias
+       beside the kit as the failing control.
    * - R2
      - Level-8 card with js = jsw = 0 at Vgs = 0, Vds = 1.8 V, Vbs = -1.8 V.
        The drain terminal carries 3.6 pA of gmin current against a channel
@@ -40,8 +41,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - The CI sample was built at two temperatures and judged at six.
      - high
      - The sample covers every temperature it is judged at.
-     - Not built yet (step 4 sample). The sweep bench runs at all six
-       corners now.
+     - laveff run --sample sweeps all six temperatures and fits the four
+       training ones; CI does not run it yet (plan:sample). The sweep bench
+       runs at all six corners.
    * - R4
      - inv_2 path 8-1-1-8-1 at 25 C: plain LE sums come out 11.5% and 14.9%
        high against ngspice.
@@ -75,7 +77,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - The "W in metres" fault makes ngspice stop, and a crash is no catch.
      - medium
      - The card writer's own width and length ratios, printed by playback.
-     - Not built yet (step 4).
+     - tests/test_cards.py (W off by 1e-6 and 1e6, the text figure against
+       ngspice's @m[w]); tests/faults/w_in_metres.patch fails the check on
+       its figure. The [[fault]] entry waits for the playback rows.
    * - R9
      - The a21oi_1 length fault reaches no judged value.
      - medium
@@ -241,8 +245,10 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - Temperature coefficients fitted at one TNOM and written into a card
        of another shift vth by the wrong amount.
      - medium
-     - Each card's coefficients are fitted at its own TNOM.
-     - Not built yet (step 4 temperature fit).
+     - Each card's coefficients are fitted at its own TNOM; scale_to gives
+       the rule for a card of another TNOM.
+     - tests/test_tempco.py, vth shift at 0 and 100 C to 0.1 mV, and the
+       unscaled case missing.
    * - D3
      - Finer training Vgs steps near vth would land on the held-out Vgs.
      - medium

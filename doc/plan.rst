@@ -108,3 +108,33 @@ Vds = 2.0 V, Vbs = 0, impact ionisation) and at most 0.0061% of Ion below
 it (nfet_01v8 0.42/0.15, -40 C, Vds = 2.0 V), against bounds of 5% and 1%
 of Ion. Figures from the sweeps of 2026-12-22 made by `laveff run` at
 commit 3dab9c9.
+
+Fit quality of the first release fits (step 3, step 4)
+-------------------------------------------------------
+
+The release fits of 2026-12-22 (GA with the settings of doc/ga_settings.rst,
+then the L-M polish) left most bins over the playback bound, mostly just
+above vth at low Vds. reports/cards.md gives every bin. Two measurements on
+the nfet_01v8 0.65/0.15 bin at -40 C, both from its release record and
+scored in the evaluator, point at the polish rather than the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - second stage from the polished card
+     - evaluations
+     - training above vth (%)
+     - held-out above vth (%)
+   * - lmfit leastsq again, p = 2, 6, 12
+     - 6097
+     - 4.08
+     - 6.12
+   * - scipy least_squares, trf, p = 2, 6, 12
+     - 1200
+     - 3.48
+     - 4.01
+
+Both were one-off runs of a script that is not in the repository. A
+trust-region stage after the polish would change step 3 of the plan, so it
+is not built, and it goes to review first together with the 25 mV training
+steps near vth of review D3.

@@ -87,6 +87,34 @@ def cmd_run(args):
     return cmd_report(args)
 
 
+def cmd_tempco(args):
+    from laveff import tempco
+
+    records = sorted((Path(args.build) / "fits").glob("*.json"))
+    if not records:
+        raise kit.KitError(f"no fit records in {Path(args.build) / 'fits'}: run 'laveff fit' first")
+    tempco.fit_all_tempco(records, args.build, args.jobs)
+    return 0
+
+
+def cmd_select(args):
+    from laveff import cards, release, report
+
+    build = Path(args.build)
+    records = cards.load_records(build / "fits")
+    out = build / "models" / "cards"
+    worst, misses = release.select(records, build / "tempco", out, build / "select", args.jobs)
+    rows = release.miss_rows(misses)
+    (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
+    print("\n".join(rows))
+    folder = kit.ROOT / "reports" if args.commit else build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cards.md"
+    path.write_text(release.markdown(worst, misses, records, report.run_tag()))
+    print(f"wrote {path}")
+    return 0
+
+
 def cmd_bench(args):
     from laveff import bench
 
@@ -211,11 +239,18 @@ def build_parser():
     p.add_argument("--check", action="store_true", help="only compare the committed netlists with the kit")
     p.set_defaults(func=cmd_extract)
 
-    p = sub.add_parser("study", help="the thesis's own GA experiments on a synthetic card (into BUILD/reports)")
+    p = sub.add_parser("study", help="thesis recomputation, GA settings study or first fit report (into BUILD/reports)")
     p.add_argument("what", choices=["thesis", "first-fit", "ga"])
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_study)
+
+    p = sub.add_parser("tempco", help="temperature coefficients of every fitted bin into BUILD/tempco")
+    p.set_defaults(func=cmd_tempco)
+
+    p = sub.add_parser("select", help="play every fitted bin against the kit; the bins that pass go into BUILD/models/cards")
+    p.add_argument("--commit", action="store_true", help="write the committed reports/cards.md")
+    p.set_defaults(func=cmd_select)
 
     p = sub.add_parser("fit", help="GA, polish and L-M peer of every bin into BUILD/fits")
     p.add_argument("--device", action="append", help="device name, repeatable (default: all)")

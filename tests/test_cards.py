@@ -289,3 +289,20 @@ def test_extracted_inverter_switches_on_card_and_alias(written, tmp_path):
     measures, _ = run(tmp_path, "inv_2", body, ("yhigh", "ylow", "width"))
     assert measures["yhigh"] > 1.75 and measures["ylow"] < 0.05
     assert measures["width"] == pytest.approx(0.65e-6, rel=1e-9)
+
+
+def test_playback_reads_the_bins_of_a_card(written, tmp_path):
+    from laveff import playback
+
+    assert playback.bins(written.cards[0]) == {device: kit.geometries() for device in DEVICES}
+    # one geometry left out of the card
+    records = [made_up("nfet_01v8", size, 25) for size in kit.geometries() if size != (1.0, 0.3)]
+    part = cards.write_cards(records, tmp_path / "part", tag="test run")
+    assert playback.bins(part.cards[0]) == {"nfet_01v8": [s for s in kit.geometries() if s != (1.0, 0.3)]}
+
+
+def test_playback_of_a_missing_card_fails(tmp_path):
+    from laveff import playback
+
+    with pytest.raises(kit.KitError, match="is missing"):
+        playback.bins(tmp_path / "sky130_tt_025C.spice")

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far is step 1, the sweep bench, and step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with no card committed yet; and the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -23,7 +23,14 @@ Other commands:
 | --- | --- |
 | `laveff sweep [--device D] [--temp T] [--geometry W/L] [--no-cache]` | I-V sweeps and the .op check |
 | `laveff report sweeps [--commit]` | `sweeps.md` and one I-V plot per device, in `build/reports/` or, with `--commit`, in `reports/` |
-| `laveff bench sweep`, `laveff bench evaluator` | a signoff bench, at the corner that signoff sets |
+| `laveff fit [--device D] [--temp T] [--geometry W/L] [--sample]` | GA (ten runs, release cap), L-M polish and L-M peer of each bin into `build/fits/` |
+| `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
+| `laveff select [--commit]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` |
+| `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
+| `laveff run --sample` | the CI sample: sweeps, fits of the three cell bins, temperature coefficients and selection into `build/models/cards/` |
+| `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
+| `laveff study thesis`, `laveff study ga`, `laveff study first-fit` | the thesis recomputation, the GA settings study, the first fit report |
+| `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback` | a signoff bench, at the corner that signoff sets |
 | `laveff benchmark sweep` | wall time and model loads of the whole sweep, with no cache |
 | `laveff benchmark evaluator` | evaluator and ngspice BSIM3 DC points per second on one core, and their ratio |
 | `laveff --jobs N ...` | worker processes, one ngspice thread each (default: all cores, at least 1) |
@@ -33,7 +40,7 @@ Other commands:
 | tool | used for |
 | --- | --- |
 | ngspice 45 | every simulation, in batch mode |
-| Magic, netgen | cell extraction and comparison (step 5) |
+| Magic, netgen | cell extraction and its comparison with the kit schematic |
 | OpenSTA, Yosys | reading and mapping the Liberty (next release) |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 
