@@ -134,7 +134,11 @@ scored in the evaluator, point at the polish rather than the model:
      - 3.48
      - 4.01
 
-Both were one-off runs of a script that is not in the repository. A
+Both were one-off runs of a script that is not in the repository. The GA
+subset of the first fits used a vgs_step of 0.2 V. A hot pfet then held 449
+points, over the 400 limit, so the step became 0.25 V, which the pfet_01v8
+fits at 125 and 150 C and the pfet_01v8_hvt fits at -40 and 150 C used. The
+other release fits kept their 0.2 V subsets. A
 trust-region stage after the polish would change step 3 of the plan, so it
 is not built, and it goes to review first together with the 25 mV training
 steps near vth of review D3.
