@@ -71,8 +71,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - medium
      - Polish on the gate's own residual; subset keeps the first two points
        above vth.
-     - tests/test_peer.py (allowance scoring by hand), tests/test_fit.py
-       (first two points above vth of every curve).
+     - tests/test_peer.py (allowance scoring against figures worked out in
+       the test), tests/test_fit.py (first two points above vth of every
+       curve).
    * - R8
      - The "W in metres" fault makes ngspice stop, and a crash is no catch.
      - medium

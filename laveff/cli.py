@@ -55,7 +55,7 @@ def cmd_report(args):
 
 
 def cmd_run(args):
-    from laveff import cards, fit, release, tempco
+    from laveff import fit, tempco
 
     devices = list(kit.devices()["devices"])
     training = kit.devices()["temperature"]["training"]
@@ -74,13 +74,7 @@ def cmd_run(args):
     records = fit.fit_all(pairs, training, build, args.jobs, cap="ci" if args.sample else "release",
                           runs=2 if args.sample else None)
     tempco.fit_all_tempco(records, build, args.jobs)
-    worst, misses = release.select(cards.load_records(build / "fits"), build / "tempco", out,
-                                   build / "select", args.jobs)
-    rows = release.miss_rows(misses)
-    (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
-    for row in rows:
-        print(row)
-    print(f"cards: {len(worst) - len(misses)} of {len(worst)} bins pass playback -> {out}")
+    select_cards(build, out, args.jobs, args.commit and not args.sample)
     if args.sample:
         return 0
     args.what = "sweeps"
@@ -97,21 +91,25 @@ def cmd_tempco(args):
     return 0
 
 
-def cmd_select(args):
+def select_cards(build, out, jobs, commit):
     from laveff import cards, release, report
 
-    build = Path(args.build)
     records = cards.load_records(build / "fits")
-    out = build / "models" / "cards"
-    worst, misses = release.select(records, build / "tempco", out, build / "select", args.jobs)
+    worst, misses = release.select(records, build / "tempco", out, build / "select", jobs)
     rows = release.miss_rows(misses)
     (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
     print("\n".join(rows))
-    folder = kit.ROOT / "reports" if args.commit else build / "reports"
+    print(f"cards: {len(worst) - len(misses)} of {len(worst)} bins pass playback -> {out}")
+    folder = kit.ROOT / "reports" if commit else build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cards.md"
     path.write_text(release.markdown(worst, misses, records, report.run_tag()))
     print(f"wrote {path}")
+
+
+def cmd_select(args):
+    build = Path(args.build)
+    select_cards(build, build / "models" / "cards", args.jobs, args.commit)
     return 0
 
 
@@ -200,6 +198,12 @@ def cmd_extract(args):
     return 0
 
 
+def _bins(p, temps):
+    p.add_argument("--device", action="append", help="device name, repeatable (default: all)")
+    p.add_argument("--temp", action="append", help=f"temperature in C, repeatable (default: {temps})")
+    p.add_argument("--geometry", action="append", help="W/L in um, repeatable (default: all)")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="laveff")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -208,9 +212,7 @@ def build_parser():
     sub = parser.add_subparsers(dest="command", required=True)
 
     p = sub.add_parser("sweep", help="I-V sweeps of the kit devices")
-    p.add_argument("--device", action="append", help="device name, repeatable (default: all)")
-    p.add_argument("--temp", action="append", help="temperature in C, repeatable (default: all)")
-    p.add_argument("--geometry", action="append", help="W/L in um, repeatable (default: all)")
+    _bins(p, "all")
     p.add_argument("--no-cache", action="store_true", help="run every deck again")
     p.set_defaults(func=cmd_sweep)
 
@@ -253,9 +255,7 @@ def build_parser():
     p.set_defaults(func=cmd_select)
 
     p = sub.add_parser("fit", help="GA, polish and L-M peer of every bin into BUILD/fits")
-    p.add_argument("--device", action="append", help="device name, repeatable (default: all)")
-    p.add_argument("--temp", action="append", help="training temperature in C, repeatable (default: all four)")
-    p.add_argument("--geometry", action="append", help="W/L in um, repeatable (default: all)")
+    _bins(p, "the four training ones")
     p.add_argument("--sample", action="store_true", help="two GA runs with the CI cap")
     p.set_defaults(func=cmd_fit)
 
