@@ -306,3 +306,26 @@ def test_playback_of_a_missing_card_fails(tmp_path):
 
     with pytest.raises(kit.KitError, match="is missing"):
         playback.bins(tmp_path / "sky130_tt_025C.spice")
+
+
+def test_playback_figure_against_a_second_simulation(tmp_path):
+    from laveff import playback, sweep
+
+    size = (0.65, 0.15)
+    cards.write_cards([made_up("nfet_01v8", size, 25)], tmp_path / "cards", tag="test run")
+    found = playback.run(tmp_path / "cards", 25, tmp_path / "run")
+    worst = found[("nfet_01v8", size, "held_out")].above
+    vgs, vds, vbs = worst.bias
+
+    # second simulation: the kit device and the card device, each alone in an .op deck
+    bias = {"vgs": vgs, "vds": vds, "vbs": vbs}
+    kit_run = spice.run_deck(sweep.op_deck("nfet_01v8", 25, [size], bias=bias), tmp_path / "kit")
+    kit_current = kit_run.tables["op.txt"].column("i(vs0)")[0]
+    card = playback.card_path(tmp_path / "cards", 25)
+    body = "\n".join([f".include {card}", ".temp 25", ".option gmin=1e-15", f"vg g 0 {vgs:g}", f"vd d 0 {vds:g}",
+                      f"vb b 0 {vbs:g}", "vc0 d c0 0", f"xc0 c0 g 0 b laveff__nfet_01v8 w={size[0]:g} l={size[1]:g}",
+                      ".control", "option numdgt=10", "op", "print i(vc0)", ".endc"])
+    measures, _ = run(tmp_path, "card_alone", body.replace("print i(vc0)", "let card = i(vc0)\nprint card"),
+                      ("card",))
+    second = abs(measures["card"] - kit_current) / abs(kit_current) * 100
+    assert second == pytest.approx(worst.value, rel=1e-4)
