@@ -6,7 +6,9 @@ reading of the plan and the specification follow (C1 to C3), then the review
 of the project's plan amendments in doc/plan.rst (A1 to A5), then the faults
 found by running the sweep bench as a new user and in a hostile environment
 (F1 to F8). The F rows change the runner and the command line, not the
-architecture. A row whose part
+architecture. Last, the review of the trust-region stage after the polish and
+of 25 mV training Vgs steps (T1 to T7), by one reviewer with the
+requirements, the plan and the proposal. A row whose part
 is not built yet says so in its last column and has a row in signoff/pending.
 
 .. list-table::
@@ -256,3 +258,48 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - Held-out Vgs are the midpoints of the final training axis. The
        training grid has no refinement yet, so the case cannot arise today.
      - tests/test_grids.py, no held-out Vgs or Vds equals a training value.
+   * - T1
+     - A trust-region stage capped at 400 iterations costs up to 49,200
+       residual calls a bin (182 s); twelve CI sample bins on 2 cores take
+       26 to 42 min for the fits alone.
+     - high
+     - Caps in calls, a separate CI cap of 4000 calls a step (config/ga.toml
+       [refine]). The sample is not run in CI yet.
+     - plan:sample stays pending until a CI dry run is timed.
+   * - T2
+     - scipy's nfev leaves out the Jacobian's calls: 1,200 reported against
+       45,640 made.
+     - medium
+     - The residual wrapper counts every call and stops on the cap; the
+       record keeps the real count.
+     - tests/test_peer.py, cap of 7 calls a step counted to the call.
+   * - T3
+     - A 25 mV band anchored at one vth a deck misses the held-out worst in
+       8 of 18 records, since vth in one deck spans 0.62 to 1.02 V
+       (nfet_01v8, -40 C).
+     - high
+     - One even 25 mV training Vgs axis with 12.5 mV held-out midpoints.
+     - Not built (plan:vgs_refinement).
+   * - T4
+     - A band set by the kit vth needs the deck's own result before the deck
+       can be written.
+     - low
+     - Goes away with the even axis of T3.
+     - Not built (plan:vgs_refinement).
+   * - T5
+     - The gain was measured on one bin.
+     - low
+     - Both stages reported on every fitted bin in playback.
+     - reports/cards.md after laveff refine on the release records.
+   * - T6
+     - The p = 2 step made one bin worse before p = 6 and 12 recovered.
+     - low
+     - The step, or the polished start, with the lowest training worst |r|
+       is kept, chosen on training figures only.
+     - tests/test_peer.py, a start that no step beats is kept.
+   * - T7
+     - "The three cell bins" is wrong: the cells use two bins, and
+       pfet_01v8 1.0/0.15 is in the sample only.
+     - low
+     - The wording is "the three sample bins".
+     - doc and help texts.

@@ -61,7 +61,7 @@ def cmd_run(args):
     training = kit.devices()["temperature"]["training"]
     build = Path(args.build)
     if args.sample:
-        # CI sample: the cells' own geometries, two GA runs with the CI cap
+        # CI sample: the three sample bins (the cells use the nfet and hvt ones), two GA runs, CI caps
         pairs = [(device, tuple(kit.device(device)["cell_size"])) for device in devices]
         sizes = sweep.unique(size for _, size in pairs)
         out = kit.ROOT / "build" / "models" / "cards"
@@ -79,6 +79,16 @@ def cmd_run(args):
         return 0
     args.what = "sweeps"
     return cmd_report(args)
+
+
+def cmd_refine(args):
+    from laveff import fit
+
+    paths = sorted((Path(args.build) / "fits").glob("*.json"))
+    if not paths:
+        raise kit.KitError(f"no fit records in {Path(args.build) / 'fits'}: run 'laveff fit' first")
+    fit.refine_records(paths, args.build, args.jobs, cap="ci" if args.sample else "release")
+    return 0
 
 
 def cmd_tempco(args):
@@ -246,6 +256,10 @@ def build_parser():
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_study)
+
+    p = sub.add_parser("refine", help="trust-region stage on fit records made without it (rewrites them)")
+    p.add_argument("--sample", action="store_true", help="the CI call cap")
+    p.set_defaults(func=cmd_refine)
 
     p = sub.add_parser("tempco", help="temperature coefficients of every fitted bin into BUILD/tempco")
     p.set_defaults(func=cmd_tempco)

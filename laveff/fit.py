@@ -148,11 +148,13 @@ def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, wei
 
     full = curves_of(training, genes, fixed, weight)
     polished = peer.polish(full, genes, best.values, training.vth)
+    refined = peer.refine(full, genes, polished.values, training.vth, cap=cap)
     alone = peer.peer(full, genes, training.vth)
 
     held_curves = curves_of(held, genes, fixed, weight)
     scoring = peer.Scoring.of(held_curves, held.vth)
     return {
+        "refine": refined, "held_refine": scoring.figures(held_curves.simulate(refined.values)[0]),
         "device": device, "temp": temp, "geometry": tuple(geometry), "tox": fixed["tox"], "fixed": fixed,
         "genes": genes, "subset_points": int(chosen.vgs.size), "norm_points": ga_curves.points,
         "stop_norm": limit, "cap": count, "outcomes": outcomes, "best": best,
@@ -216,6 +218,9 @@ def first_fit_markdown(result, tag, feasibility=None):
         ("GA, then L-M polish", f"{polish.evaluations} evaluations", polish.after, result["held_polish"]),
         ("L-M peer alone", f"{peer_fit.evaluations} evaluations", peer_fit.after, result["held_peer"]),
     ]
+    if "refine" in result:
+        refined = result["refine"]
+        rows.insert(2, ("then trust region", f"{refined.evaluations} calls", refined.after, result["held_refine"]))
     for name, work, training, held in rows:
         train_above, _ = _worst_text(training.above)
         held_above, held_above_at = _worst_text(held.above)
@@ -248,13 +253,23 @@ def _figures_dict(figures):
     return found
 
 
+def _refine_dict(refined, held):
+    return {"calls": refined.evaluations,
+            "power": refined.power, "stages": [list(stage) for stage in refined.stages],
+            "training": _figures_dict(refined.after), "held_out": _figures_dict(held),
+            "at_bound": refined.at_bound}
+
+
 def fit_record(result):
-    """What a card needs of one bin's fit, and the figures that go in the report."""
-    polish, peer_fit = result["polish"], result["peer"]
+    """What a card needs of one bin's fit, and the figures that go in the report. The card
+    takes the trust-region values; its power 0 means the polished values were kept."""
+    polish, peer_fit, refined = result["polish"], result["peer"], result["refine"]
     names = [gene.name for gene in result["genes"]]
     return {
         "device": result["device"], "temp": result["temp"], "geometry": list(result["geometry"]),
-        "values": {**result["fixed"], **dict(zip(names, map(float, polish.values)))},
+        "values": {**result["fixed"], **dict(zip(names, map(float, refined.values)))},
+        "stage": "refine" if refined.power else "polish",
+        "refine": _refine_dict(refined, result["held_refine"]),
         "peer_values": {**result["fixed"], **dict(zip(names, map(float, peer_fit.values)))},
         "at_bound": {"polish": polish.at_bound, "peer": peer_fit.at_bound},
         "ga": [{"seed": o.seed, "generations": o.generations, "norm": o.norm, "fitness": o.fitness,
@@ -307,3 +322,46 @@ def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None):
                   f"{below:.3g}% of Ion below -> {path}", flush=True)
             done.append(path)
     return done
+
+
+# TRUST-REGION STAGE ON EXISTING RECORDS
+
+def _refine_job(args):
+    from laveff import peer
+    from laveff.ga import genes as gene_table
+
+    path, build, cap = args
+    record = json.loads(Path(path).read_text())
+    device, temp, geometry = record["device"], record["temp"], tuple(record["geometry"])
+    data = load_points(device, temp, geometry, build)
+    genes = gene_table.load(polarity=str(data["polarity"]))
+    names = [gene.name for gene in genes]
+    fixed = {key: value for key, value in record["values"].items() if key not in names}
+    start = np.array([record["values"][name] for name in names])
+    training, held = points(data, geometry), points(data, geometry, "held_out")
+    full, held_curves = curves_of(training, genes, fixed), curves_of(held, genes, fixed)
+    refined = peer.refine(full, genes, start, training.vth, cap=cap)
+    held_figures = peer.Scoring.of(held_curves, held.vth).figures(held_curves.simulate(refined.values)[0])
+    record["values"] = {**fixed, **dict(zip(names, map(float, refined.values)))}
+    record["stage"] = "refine" if refined.power else "polish"
+    record["refine"] = _refine_dict(refined, held_figures)
+    partial = Path(path).with_name(Path(path).name + f".{os.getpid()}.partial")
+    partial.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(partial, path)
+    return device, temp, geometry, held_figures.above.value if held_figures.above else None, str(path)
+
+
+def refine_records(paths, build="build", jobs=None, cap="release"):
+    """The trust-region stage on fit records made before it existed; each record is rewritten."""
+    tasks = []
+    for path in paths:
+        record = json.loads(Path(path).read_text())
+        if "refine" not in record:
+            tasks.append((str(path), str(build), cap))
+    if not tasks:
+        return []
+    with ProcessPoolExecutor(max_workers=min(jobs or os.cpu_count() or 1, len(tasks))) as pool:
+        for device, temp, geometry, above, path in pool.map(_refine_job, tasks):
+            print(f"refine {device} {geometry[0]:g}/{geometry[1]:g} {temp} C: held-out worst {above:.3g}% "
+                  f"above vth -> {path}", flush=True)
+    return [task[0] for task in tasks]

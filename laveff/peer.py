@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import lmfit
 import numpy as np
+from scipy.optimize import least_squares
 
 from laveff import kit
 from laveff.bsim3 import params
@@ -194,6 +195,77 @@ def levenberg(ratio, genes, start, powers, max_nfev):
             kept = (current.copy(), power, best["worst"])
 
     return kept[0], kept[1], evaluations, stages
+
+
+# TRUST REGION
+
+class _Spent(Exception):
+    pass
+
+
+def trust_region(ratio, genes, start, powers, max_calls):
+    """Bounded trust-region least squares (scipy trf) on ratio(values), after the polish.
+
+    Genes are mapped onto [0, 1]. Every call of ratio counts against max_calls per
+    power step, the finite-difference Jacobian's calls too, since scipy's nfev leaves
+    those out. The step, or the start, with the lowest worst |r| is kept (review T2, T6).
+    Returns (values, power, calls, stages); power 0 means the start was kept."""
+    if isinstance(max_calls, bool) or not isinstance(max_calls, int) or max_calls < len(genes) + 2:
+        raise FitError("trust-region call cap must be a count above the gene count plus one")
+    if not powers:
+        raise FitError("no power steps to fit")
+    low = np.array([gene.low for gene in genes])
+    span = np.array([gene.high - gene.low for gene in genes])
+    current = np.clip((np.asarray(start, dtype=float) - low) / span, 0.0, 1.0)
+    first = np.asarray(ratio(low + current * span), dtype=float)
+    kept = (low + current * span, 0, float(np.max(np.abs(np.where(np.isfinite(first), first, PENALTY)))))
+    calls, stages = 1, []
+
+    for power in powers:
+        best = {"worst": np.inf, "cost": np.inf, "x": current.copy(), "count": 0}
+
+        def residual(x):
+            if best["count"] >= max_calls:
+                raise _Spent
+            best["count"] += 1
+            r = np.asarray(ratio(low + x * span), dtype=float)
+            r = np.where(np.isfinite(r), r, PENALTY)
+            scaled = np.sign(r) * np.abs(r) ** (power / 2)
+            cost = float(np.sum(scaled * scaled))
+            if cost < best["cost"]:
+                best.update(cost=cost, x=np.array(x), worst=float(np.max(np.abs(r))))
+            return scaled
+
+        try:
+            result = least_squares(residual, current, bounds=(0.0, 1.0), method="trf", x_scale="jac")
+            message = result.message
+        except _Spent:
+            message = "cap"
+        calls += best["count"]
+        stages.append((power, best["count"], message))
+        current = best["x"]
+        if best["worst"] < kept[2]:
+            kept = (low + current * span, power, best["worst"])
+
+    return kept[0], kept[1], calls, stages
+
+
+def refine(curves, genes, start, vth, config="ga.toml", cap="release"):
+    """Trust-region stage from the polished values on every point of curves."""
+    source = config if isinstance(config, str) else "ga.toml"
+    table = kit.load_config(config) if isinstance(config, str) else config
+    powers = kit.entry(source, table, "refine", "powers", kind=list)
+    max_calls = kit.entry(source, table, "refine", cap, kind=int)
+    scoring = Scoring.of(curves, vth)
+
+    def ratio(values):
+        return scoring.ratio(curves.simulate(values)[0])
+
+    start = np.asarray(start, dtype=float)
+    before = scoring.figures(curves.simulate(start)[0])
+    values, power, calls, stages = trust_region(ratio, genes, start, powers, max_calls)
+    after = scoring.figures(curves.simulate(values)[0])
+    return Fit(values, before, after, calls, at_bound(genes, values), power, stages)
 
 
 def _run(curves, genes, start, vth, config):

@@ -83,7 +83,7 @@ def markdown(worst, misses, records, tag):
         "held-out grid, and at 0 and 100 C over the training grid too. Biases are (|Vgs|, |Vds|, Vbs) in V. "
         "A bin over 5% or 1% is left out of the written card. 150 C figures are extrapolated.",
         "",
-        "| device | W/L (um) | card (C) | above (%) | at | below (% Ion) | GA norm, kept seed | polish evaluations | result |",
+        "| device | W/L (um) | card (C) | above (%) | at | below (% Ion) | GA norm, kept seed | card from | result |",
         "| --- | --- | ---: | ---: | --- | ---: | ---: | ---: | --- |",
     ]
     for key in sorted(worst, key=lambda item: (item[0], item[1], item[2])):
@@ -92,11 +92,15 @@ def markdown(worst, misses, records, tag):
         record = by_key.get(key, {})
         kept = next((run for run in record.get("ga", []) if run["seed"] == record.get("kept_seed")), None)
         norm = f"{kept['norm']:.3g}" if kept else ""
-        evaluations = record.get("polish", {}).get("evaluations", "")
+        stage = record.get("stage", "polish")
+        if stage == "refine":
+            stage = f"trust region, {record['refine']['calls']} calls"
+        else:
+            stage = f"polish, {record.get('polish', {}).get('evaluations', '')} evaluations"
         label = f"{temp:g} (extrapolated)" if kit.is_extrapolated(temp) else f"{temp:g}"
         result = "left out" if key in misses else "written"
         lines.append(f"| {device} | {width:g}/{length:g} | {label} | {row['above'][0]:.3g} | "
-                     f"{_where(row['above'][1])} | {row['below'][0]:.3g} | {norm} | {evaluations} | {result} |")
+                     f"{_where(row['above'][1])} | {row['below'][0]:.3g} | {norm} | {stage} | {result} |")
     fitted = {(r["device"], tuple(r["geometry"]), r["temp"]) for r in records}
     missing = [(device, size, temp) for device in kit.devices()["devices"] for size in kit.geometries()
                for temp in kit.devices()["temperature"]["training"] if (device, size, temp) not in fitted]

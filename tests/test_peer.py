@@ -224,3 +224,36 @@ def test_levenberg_refuses_no_powers_and_a_zero_cap():
     for powers, cap in (([], 10), ([2], 0)):
         with pytest.raises(peer.FitError):
             peer.levenberg(lambda v: cubic(v) - cubic(ANSWER), cubic_genes(), ANSWER, powers, cap)
+
+
+# TRUST REGION
+
+def test_trust_region_reaches_the_answer_from_a_bound():
+    start = [1.0, *ANSWER[1:]]
+    values, power, calls, stages = peer.trust_region(lambda v: cubic(v) - cubic(ANSWER), cubic_genes(),
+                                                     start, [2, 6], 2000)
+    assert np.allclose(values, ANSWER, rtol=0, atol=1e-5)
+    assert power in (2, 6) and calls == 1 + sum(stage[1] for stage in stages)
+
+
+def test_trust_region_cap_counts_every_call():
+    counted = []
+
+    def ratio(values):
+        counted.append(1)
+        return cubic(values) - cubic(ANSWER)
+
+    _, _, calls, stages = peer.trust_region(ratio, cubic_genes(), [1.0, 0.0, 0.0, 0.0], [2, 6], 7)
+    assert [stage[1] for stage in stages] == [7, 7] and [stage[2] for stage in stages] == ["cap", "cap"]
+    assert calls == len(counted) == 15
+
+
+def test_trust_region_keeps_a_start_that_no_step_beats():
+    _, power, _, _ = peer.trust_region(lambda v: cubic(v) - cubic(ANSWER), cubic_genes(), ANSWER, [2], 50)
+    assert power == 0
+
+
+@pytest.mark.parametrize("cap", [0, 5, True, 10.0])
+def test_trust_region_refuses_a_cap_that_is_no_count(cap):
+    with pytest.raises(peer.FitError, match="call cap"):
+        peer.trust_region(lambda v: cubic(v), cubic_genes(), ANSWER, [2], cap)

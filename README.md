@@ -23,11 +23,12 @@ Other commands:
 | --- | --- |
 | `laveff sweep [--device D] [--temp T] [--geometry W/L] [--no-cache]` | I-V sweeps and the .op check |
 | `laveff report sweeps [--commit]` | `sweeps.md` and one I-V plot per device, in `build/reports/` or, with `--commit`, in `reports/` |
-| `laveff fit [--device D] [--temp T] [--geometry W/L] [--sample]` | GA (ten runs, release cap), L-M polish and L-M peer of each bin into `build/fits/` |
+| `laveff fit [--device D] [--temp T] [--geometry W/L] [--sample]` | GA (ten runs, release cap), L-M polish, trust-region stage and L-M peer of each bin into `build/fits/` |
+| `laveff refine [--sample]` | the trust-region stage on fit records made without it |
 | `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
 | `laveff select [--commit]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` |
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
-| `laveff run --sample` | the CI sample: sweeps, fits of the three cell bins, temperature coefficients and selection into `build/models/cards/` |
+| `laveff run --sample` | the CI sample: sweeps, fits of the three sample bins (with the trust-region stage), temperature coefficients and selection into `build/models/cards/` |
 | `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
 | `laveff study thesis`, `laveff study ga`, `laveff study first-fit` | the thesis recomputation, the GA settings study, the first fit report |
 | `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback` | a signoff bench, at the corner that signoff sets |
