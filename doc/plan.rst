@@ -138,7 +138,13 @@ Both were one-off runs of a script that is not in the repository. The GA
 subset of the first fits used a vgs_step of 0.2 V. A hot pfet then held 449
 points, over the 400 limit, so the step became 0.25 V, which the pfet_01v8
 fits at 125 and 150 C and the pfet_01v8_hvt fits at -40 and 150 C used. The
-other release fits kept their 0.2 V subsets. A
-trust-region stage after the polish would change step 3 of the plan, so it
-is not built, and it goes to review first together with the 25 mV training
-steps near vth of review D3.
+other release fits kept their 0.2 V subsets.
+
+The change went to review (T1 to T7 in doc/design_review.rst) and was then
+built: after the polish, a trust-region stage (scipy least_squares, trf)
+refines the card on the same residual and powers. Its caps count every call
+of the residual, the Jacobian's included, per power step (16,400 for release
+fits, 4,000 for the CI sample), and the step with the lowest training worst
+is kept, or the polished card when no step beats it. `laveff refine` runs the
+stage on records fitted before it existed. The even 25 mV training Vgs axis
+that the review proposed instead of a band near vth is not built.

@@ -58,8 +58,9 @@ def run(name):
     return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench}[name]()
 
 
-# CARD SETS judged by the playback bench: the committed release and the CI sample
-CARD_SETS = {"": kit.ROOT / "models" / "cards", "sample_": kit.ROOT / "build" / "models" / "cards"}
+# CARD SETS judged by the playback bench: the committed release. The CI sample joins
+# when CI runs it (plan:sample), as "sample_": kit.ROOT / "build" / "models" / "cards".
+CARD_SETS = {"": kit.ROOT / "models" / "cards"}
 
 
 def playback_bench():

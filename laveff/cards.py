@@ -539,12 +539,19 @@ def passed(figures):
     return all(value <= RATIO_TOLERANCE for value in figures.values())
 
 
-def command(fits, out):
-    written = write_cards(load_records(fits), out)
+def command(fits, out, tempco_folder=None, verdict=True):
+    """Cards from records; with verdict=False the figures are printed and judged elsewhere
+    (the playback bench under signoff)."""
+    tempco = None
+    if tempco_folder is not None:
+        from laveff import tempco as tempco_fit
+
+        tempco = tempco_fit.load_coefficients(sorted(Path(tempco_folder).glob("*.json")))
+    written = write_cards(load_records(fits), out, tempco)
     for path in written.cards + [written.alias]:
         print(f"wrote {path}")
     figures = written.figures
-    verdict = "pass" if passed(figures) else "FAIL"
+    result = "pass" if passed(figures) else "FAIL"
     print(f"card check: width_ratio_dev {figures['width_ratio_dev']:.6g}, "
-          f"length_ratio_dev {figures['length_ratio_dev']:.6g} (limit {RATIO_TOLERANCE:g}): {verdict}")
-    return 0 if verdict == "pass" else 1
+          f"length_ratio_dev {figures['length_ratio_dev']:.6g} (limit {RATIO_TOLERANCE:g}): {result}")
+    return 0 if result == "pass" or not verdict else 1

@@ -102,6 +102,8 @@ def cmd_tempco(args):
 
 
 def select_cards(build, out, jobs, commit):
+    """Candidate cards played at every corner; the bins that pass are written into out, and with
+    commit also into models/ (cards, fit and tempco records) with reports/cards.md."""
     from laveff import cards, release, report
 
     records = cards.load_records(build / "fits")
@@ -110,11 +112,18 @@ def select_cards(build, out, jobs, commit):
     (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
     print("\n".join(rows))
     print(f"cards: {len(worst) - len(misses)} of {len(worst)} bins pass playback -> {out}")
+    tag = report.run_tag()
     folder = kit.ROOT / "reports" if commit else build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cards.md"
-    path.write_text(release.markdown(worst, misses, records, report.run_tag()))
+    path.write_text(release.markdown(worst, misses, records, tag))
     print(f"wrote {path}")
+    if commit and len(misses) < len(worst):
+        release.export(records, misses, build / "tempco", kit.ROOT / "models", tag)
+        command = cards.command(kit.ROOT / "models" / "fits", kit.ROOT / "models" / "cards",
+                                kit.ROOT / "models" / "tempco")
+        if command:
+            raise cards.CardError("card check failed on the committed cards")
 
 
 def cmd_select(args):
@@ -276,6 +285,9 @@ def build_parser():
     p = sub.add_parser("cards", help="BSIM3 cards from the fit records, then the card check")
     p.add_argument("--fits", default=None, help="fit records (default: BUILD/fits)")
     p.add_argument("--out", default=None, help="card folder (default: models/cards)")
+    p.add_argument("--tempco", default=None, help="temperature coefficient records (default: none, BSIM3 defaults)")
+    p.add_argument("--no-verdict", action="store_true", help="exit 0 whatever the card check gives; "
+                   "the playback bench judges its figures")
     p.set_defaults(func=cmd_cards)
     return parser
 
@@ -283,7 +295,8 @@ def build_parser():
 def cmd_cards(args):
     from laveff import cards
 
-    return cards.command(args.fits or Path(args.build) / "fits", args.out or kit.ROOT / "models" / "cards")
+    return cards.command(args.fits or Path(args.build) / "fits", args.out or kit.ROOT / "models" / "cards",
+                         args.tempco, verdict=not args.no_verdict)
 
 
 def main(argv=None):

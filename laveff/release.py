@@ -107,3 +107,25 @@ def markdown(worst, misses, records, tag):
     lines += ["", f"{len(worst) - len(misses)} of {len(worst)} played bins pass. "
               f"{len(missing)} of the {len(missing) + len(fitted)} planned bins have no release fit yet."]
     return "\n".join(lines) + "\n"
+
+
+def export(records, misses, tempco_folder, root, tag):
+    """The fit and temperature-coefficient records of the written bins, beside the cards, so
+    the cards can be written again without a fit (the planted W fault rebuilds them so)."""
+    import json
+
+    for kind in ("fits", "tempco"):
+        folder = Path(root) / kind
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("*.json"):
+            old.unlink()
+    for record in records:
+        key = (record["device"], tuple(record["geometry"]), record["temp"])
+        if key in misses:
+            continue
+        source = Path(record["_source"])
+        for kind, path in (("fits", source), ("tempco", Path(tempco_folder) / source.name)):
+            loaded = json.loads(path.read_text())
+            loaded.pop("_source", None)
+            text = json.dumps({"generated_by": f"laveff select --commit, run {tag}", **loaded}, indent=1)
+            (Path(root) / kind / source.name).write_text(text + "\n")
