@@ -146,5 +146,7 @@ refines the card on the same residual and powers. Its caps count every call
 of the residual, the Jacobian's included, per power step (16,400 for release
 fits, 4,000 for the CI sample), and the step with the lowest training worst
 is kept, or the polished card when no step beats it. `laveff refine` runs the
-stage on records fitted before it existed. The even 25 mV training Vgs axis
+stage on records fitted before it existed. On the 18 release records it
+brought 13 bins under the playback bounds at every corner they serve, against
+2 before it (reports/cards.md). The even 25 mV training Vgs axis
 that the review proposed instead of a band near vth is not built.

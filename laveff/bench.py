@@ -74,6 +74,11 @@ def playback_bench():
         checked = cards.deviations(cards.card_check(card, card.parent / "kit_alias.spice"))
         print(f"{prefix}width_ratio_dev = {checked['width_ratio_dev']:.6g}")
         print(f"{prefix}length_ratio_dev = {checked['length_ratio_dev']:.6g}", flush=True)
+        if not cards.passed(checked):
+            # ngspice would stop on the first device outside every bin, so the figure above is
+            # the result; the playback rows of this set print nothing and fail with it
+            print(f"# {prefix or 'release '}card check failed: playback not simulated")
+            continue
         found = playback.run(cards_folder, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), header)
         above, below = [], []
         for device in kit.devices()["devices"]:

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with no card committed yet; and the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 13 release bins that pass playback committed in `models/cards/` (`reports/cards.md`); and the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
