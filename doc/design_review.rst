@@ -81,8 +81,10 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - medium
      - The card writer's own width and length ratios, printed by playback.
      - tests/test_cards.py (W off by 1e-6 and 1e6, the text figure against
-       ngspice's @m[w]); tests/faults/w_in_metres.patch fails the check on
-       its figure. The [[fault]] entry waits for the playback rows.
+       ngspice's @m[w]); fault w_in_metres fails spec card_width on its
+       figure. The figures come from a bench of their own (cards), since
+       the playback decks cannot run a card whose devices fall outside
+       every bin.
    * - R9
      - The a21oi_1 length fault reaches no judged value.
      - medium

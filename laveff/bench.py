@@ -55,12 +55,27 @@ def evaluator_bench():
 
 
 def run(name):
-    return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench}[name]()
+    return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench, "cards": card_check_bench}[name]()
 
 
 # CARD SETS judged by the playback bench: the committed release. The CI sample joins
 # when CI runs it (plan:sample), as "sample_": kit.ROOT / "build" / "models" / "cards".
 CARD_SETS = {"": kit.ROOT / "models" / "cards"}
+
+
+def card_check_bench():
+    """Card check of every committed card through the wrappers, the alias and the scale."""
+    from laveff import cards
+
+    for prefix, cards_folder in CARD_SETS.items():
+        paths = sorted(Path(cards_folder).glob("sky130_tt_*.spice"))
+        if not paths:
+            raise kit.KitError(f"no card in {cards_folder}")
+        rows = [row for path in paths for row in cards.card_check(path, Path(cards_folder) / "kit_alias.spice")]
+        checked = cards.deviations(rows)
+        print(f"{prefix}width_ratio_dev = {checked['width_ratio_dev']:.6g}")
+        print(f"{prefix}length_ratio_dev = {checked['length_ratio_dev']:.6g}", flush=True)
+    return 0
 
 
 def playback_bench():
@@ -71,14 +86,9 @@ def playback_bench():
         print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
     for prefix, cards_folder in CARD_SETS.items():
         card = playback.card_path(cards_folder, temp)
-        checked = cards.deviations(cards.card_check(card, card.parent / "kit_alias.spice"))
-        print(f"{prefix}width_ratio_dev = {checked['width_ratio_dev']:.6g}")
-        print(f"{prefix}length_ratio_dev = {checked['length_ratio_dev']:.6g}", flush=True)
-        if not cards.passed(checked):
-            # ngspice would stop on the first device outside every bin, so the figure above is
-            # the result; the playback rows of this set print nothing and fail with it
-            print(f"# {prefix or 'release '}card check failed: playback not simulated")
-            continue
+        # ngspice stops on a device outside every bin, so a card that fails its check is not played
+        if not cards.passed(cards.deviations(cards.card_check(card, card.parent / "kit_alias.spice"))):
+            raise kit.KitError(f"{card} fails the card check (laveff bench cards), so it is not played")
         found = playback.run(cards_folder, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), header)
         above, below = [], []
         for device in kit.devices()["devices"]:
@@ -95,3 +105,5 @@ def playback_bench():
         print(f"{prefix}above_pct = {worst(above):.6g}")
         print(f"{prefix}below_pct_ion = {worst(below):.6g}", flush=True)
     return 0
+
+

@@ -248,7 +248,7 @@ def build_parser():
     p.set_defaults(func=cmd_run, out=None)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
-    p.add_argument("name", choices=["sweep", "evaluator", "playback"])
+    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards"])
     p.set_defaults(func=cmd_bench)
 
     p = sub.add_parser("benchmark", help="sweep wall time with no cache, or evaluator speed against ngspice")
