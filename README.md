@@ -15,7 +15,7 @@ make check    # tests, then sign-off
 
 Each target first makes the project's venv in `.venv` (or in `VENV=...`) when it is missing or when `pyproject.toml` has changed since it was made, so these two commands are the whole set-up on a machine with ngspice, `signoff` and `$PDK_ROOT`.
 
-`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: 18 bins took about 35 minutes on 8 cores. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest, prints `signoff/pending` and runs `signoff run signoff/laveff.toml`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
+`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest, prints `signoff/pending` and runs `signoff run signoff/laveff.toml`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
 
 Other commands:
 
