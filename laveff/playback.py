@@ -1,14 +1,9 @@
-import re
 from pathlib import Path
 
 import numpy as np
 
 from laveff import kit, spice, sweep
 from laveff.peer import Scoring
-
-MODEL_LINE = re.compile(r"^\.model\s+laveff__(\w+?)__model\.\d+\s", re.IGNORECASE)
-EDGE = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
-EDGE_TOLERANCE = 1e-12   # m
 
 
 def card_temperature(temp):
@@ -31,37 +26,24 @@ def grids_at(temp):
 
 def bins(path):
     """Swept geometries of each device that some bin of the card holds."""
+    from laveff import cards
+
     path = Path(path)
     if not path.is_file():
         raise kit.KitError(f"card {path} is missing")
-    edges = {}
-    current = None
-    for line in path.read_text().splitlines():
-        match = MODEL_LINE.match(line)
-        if match:
-            current = {}
-            edges.setdefault(match.group(1), []).append(current)
-        elif not line.startswith("+"):
-            current = None
-        if current is not None:
-            for name, value in EDGE.findall(line):
-                current[name.lower()] = float(value)
+    parsed = cards.parse([path])
     found = {}
-    for short, boxes in edges.items():
-        device = short
-        if device not in kit.devices()["devices"]:
-            raise kit.KitError(f"card {path} has models of an unknown device '{short}'")
-        for box in boxes:
-            missing = {"lmin", "lmax", "wmin", "wmax"} - set(box)
-            if missing:
-                raise kit.KitError(f"card {path}: a bin of {device} has no {', '.join(sorted(missing))}")
-        held = []
-        for width, length in kit.geometries():
-            w, l = width * 1e-6, length * 1e-6
-            if any(box["wmin"] - EDGE_TOLERANCE <= w <= box["wmax"] + EDGE_TOLERANCE
-                   and box["lmin"] - EDGE_TOLERANCE <= l <= box["lmax"] + EDGE_TOLERANCE for box in boxes):
-                held.append((width, length))
-        found[device] = held
+    for device in kit.devices()["devices"]:
+        boxes = parsed.models.get(cards.model_name(device), {}).values()
+        held = [(width, length) for width, length in kit.geometries()
+                if any(wmin - cards.BIN_SLACK <= width * cards.SCALE <= wmax + cards.BIN_SLACK
+                       and lmin - cards.BIN_SLACK <= length * cards.SCALE <= lmax + cards.BIN_SLACK
+                       for wmin, wmax, lmin, lmax in boxes)]
+        if boxes:
+            found[device] = held
+    unknown = set(parsed.models) - {cards.model_name(device) for device in kit.devices()["devices"]}
+    if unknown:
+        raise kit.KitError(f"card {path} has models of unknown devices: {', '.join(sorted(unknown))}")
     if not found:
         raise kit.KitError(f"card {path} holds no laveff model")
     return found
