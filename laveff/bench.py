@@ -55,7 +55,26 @@ def evaluator_bench():
 
 
 def run(name):
+    if name.startswith("effort_"):
+        return effort_bench("sky130_fd_sc_hd__" + name.removeprefix("effort_"))
     return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench, "cards": card_check_bench}[name]()
+
+
+# EFFORT TABLES judged by the effort benches: the committed tables. The CI sample
+# joins when CI runs it (plan:sample), as "sample_": kit.ROOT / "build" / "models" / "effort".
+EFFORT_SETS = {"": kit.ROOT / "models" / "effort"}
+
+
+def effort_bench(cell):
+    """Held-out points (h = 3, 6 and the capacitor) on signoff's extraction against the table's prediction."""
+    from laveff.effort import holdout
+
+    header, temp, folder, netlist_path = holdout.environment()
+    if kit.is_extrapolated(temp):
+        print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
+    for prefix, tables in EFFORT_SETS.items():
+        holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), prefix)
+    return 0
 
 
 # CARD SETS judged by the playback bench: the committed release. The CI sample joins

@@ -48,7 +48,12 @@ def report_folder(args):
 def cmd_report(args):
     from laveff import report
 
-    paths = report.sweep_report(Path(args.build) / "sweeps", report_folder(args))
+    if args.what == "effort":
+        from laveff.effort import report as effort_report
+
+        paths = effort_report.write(Path(args.build) / "effort" / "records", report_folder(args), report.run_tag())
+    else:
+        paths = report.sweep_report(Path(args.build) / "sweeps", report_folder(args))
     for path in paths:
         print(f"wrote {path}")
     return 0
@@ -56,6 +61,7 @@ def cmd_report(args):
 
 def cmd_run(args):
     from laveff import fit, tempco
+    from laveff.effort import run as effort_run
 
     devices = list(kit.devices()["devices"])
     training = kit.devices()["temperature"]["training"]
@@ -75,10 +81,26 @@ def cmd_run(args):
                           runs=2 if args.sample else None)
     tempco.fit_all_tempco(records, build, args.jobs)
     select_cards(build, out, args.jobs, args.commit and not args.sample)
+    effort_out = kit.ROOT / "models" / "effort" if args.commit and not args.sample else build / "models" / "effort"
+    # the CI sample keeps the two first cells; the others are judged from their committed tables
+    effort_cells = SAMPLE_CELLS if args.sample else None
+    effort_run.build(effort_cells, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)
     if args.sample:
         return 0
     args.what = "sweeps"
     return cmd_report(args)
+
+
+SAMPLE_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__a21oi_1"]
+
+
+def cmd_effort(args):
+    from laveff.effort import run as effort_run
+
+    temps = _temps(args.temp) if args.temp else kit.temperatures()
+    out = Path(args.out) if args.out else effort_run.MODELS
+    effort_run.build(args.cell, sweep.unique(temps), args.build, out, args.jobs, not args.no_cache)
+    return 0
 
 
 def cmd_refine(args):
@@ -143,6 +165,10 @@ def cmd_benchmark(args):
         from laveff.bsim3 import speed
 
         return speed.report(Path(args.build) / "benchmark")
+    if args.what == "effort":
+        from laveff.effort import speed as effort_speed
+
+        return effort_speed.report(Path(args.build) / "benchmark", args.jobs)
     names = list(kit.devices()["devices"])
     temps = kit.temperatures()
     start = time.perf_counter()
@@ -192,7 +218,8 @@ def cmd_fit(args):
     sizes = _sizes(args.geometry) or kit.geometries()
     pairs = [(device, size) for device in sweep.unique(devices) for size in sweep.unique(sizes)]
     fit.fit_all(pairs, sweep.unique(temps), args.build, args.jobs,
-                cap="ci" if args.sample else "release", runs=2 if args.sample else None)
+                cap="ci" if args.sample else "release", runs=2 if args.sample else None,
+                missing_only=args.missing)
     return 0
 
 
@@ -236,7 +263,7 @@ def build_parser():
     p.set_defaults(func=cmd_sweep)
 
     p = sub.add_parser("report", help="short reports from what is built (into BUILD/reports)")
-    p.add_argument("what", choices=["sweeps"])
+    p.add_argument("what", choices=["sweeps", "effort"])
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_report)
@@ -247,12 +274,22 @@ def build_parser():
     p.add_argument("--sample", action="store_true", help="the fixed CI sample, cards into build/models/cards")
     p.set_defaults(func=cmd_run, out=None)
 
+    p = sub.add_parser("effort", help="logical effort tables of the cells, one per temperature")
+    p.add_argument("--cell", action="append", help="cell name, repeatable (default: config/effort.toml); "
+                   "other cells keep their rows in the table")
+    p.add_argument("--temp", action="append", help="temperature in C, repeatable (default: all six)")
+    p.add_argument("--out", default=None, help="table folder (default: models/effort)")
+    p.add_argument("--no-cache", action="store_true")
+    p.set_defaults(func=cmd_effort)
+
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
-    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards"])
+    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards"] + [f"effort_{cell.split('__')[-1]}"
+                   for cell in kit.load_config("cells.toml")["cells"]])
     p.set_defaults(func=cmd_bench)
 
-    p = sub.add_parser("benchmark", help="sweep wall time with no cache, or evaluator speed against ngspice")
-    p.add_argument("what", choices=["sweep", "evaluator"])
+    p = sub.add_parser("benchmark", help="sweep wall time with no cache, evaluator speed against ngspice, "
+                       "or the one-netlist effort chain against one deck per h")
+    p.add_argument("what", choices=["sweep", "evaluator", "effort"])
     p.set_defaults(func=cmd_benchmark)
 
     p = sub.add_parser("extract", help="Magic extraction of the cells into cells/extracted, netgen against the kit")
@@ -280,6 +317,7 @@ def build_parser():
     p = sub.add_parser("fit", help="GA, polish and L-M peer of every bin into BUILD/fits")
     _bins(p, "the four training ones")
     p.add_argument("--sample", action="store_true", help="two GA runs with the CI cap")
+    p.add_argument("--missing", action="store_true", help="only bins with no record in BUILD/fits")
     p.set_defaults(func=cmd_fit)
 
     p = sub.add_parser("cards", help="BSIM3 cards from the fit records, then the card check")

@@ -302,15 +302,21 @@ def _fit_job(args):
         held.below.value if held.below else None, str(path)
 
 
-def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None):
+def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None, missing_only=False):
     """Every (device, geometry) pair at every temperature in a pool of single-thread
-    workers; one JSON record per bin in BUILD/fits."""
+    workers; one JSON record per bin in BUILD/fits. missing_only: bins that have a
+    record already are left as they are."""
     training = kit.devices()["temperature"]["training"]
     for temp in temps:
         if temp not in training:
             raise kit.KitError(f"{temp} C is not a training temperature: fits run at {training} only")
     tasks = [(device, temp, tuple(geometry), str(build), cap, runs)
              for device, geometry in pairs for temp in temps]
+    if missing_only:
+        tasks = [task for task in tasks if not record_path(build, task[0], task[2], task[1]).is_file()]
+        print(f"fit: {len(tasks)} bins have no record in {Path(build) / 'fits'}", flush=True)
+        if not tasks:
+            return []
     for device, temp, geometry, _, _, _ in tasks:
         if not sweep.sweep_path(Path(build) / "sweeps", device, temp).is_file():
             raise kit.KitError(f"sweep of {device} at {temp} C is missing: run 'laveff sweep' first")

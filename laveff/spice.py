@@ -16,7 +16,9 @@ PR_SET_PDEATHSIG = 1
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-SPICEINIT = "set ngbehavior=hsa\n"
+# ngspice 45 starts two OpenMP threads for device evaluation unless num_threads says
+# otherwise, whatever OMP_NUM_THREADS holds
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 
 # ngspice keeps going after most of these and still exits 0
 FAILURE_PATTERNS = [
@@ -173,7 +175,7 @@ class Result:
 class Deck:
     name: str
     text: str
-    outputs: dict = field(default_factory=dict)   # file name -> data rows expected
+    outputs: dict = field(default_factory=dict)   # file name -> data rows expected (None: a transient)
     measures: tuple = ()
     options: dict = field(default_factory=dict)   # option -> value the listing must show
     strict: bool = False                          # any warning fails (decks with our own cards)
@@ -203,7 +205,11 @@ def read_table(path, rows, where):
             raise SpiceError(f"{where}: {path.name} line {number} holds a value that is not finite")
     if names is None:
         raise SpiceError(f"{where}: {path.name} has no header")
-    if len(data) != rows:
+    if rows is None:
+        # a transient: its length is ngspice's, but a waveform needs two points
+        if len(data) < 2:
+            raise SpiceError(f"{where}: {path.name} has {len(data)} rows, a waveform needs two")
+    elif len(data) != rows:
         raise SpiceError(f"{where}: {path.name} has {len(data)} rows, {rows} expected")
     return Table(names, np.array(data, dtype=float))
 

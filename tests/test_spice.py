@@ -223,3 +223,10 @@ def test_later_failure_lines_fail_too(line):
     assert spice.failing(line)
     with pytest.raises(spice.SpiceError, match=re.escape(line)):
         spice.check_log(f"Circuit: x\n{line}\nngspice-45 done\n", "test")
+
+
+def test_ngspice_runs_one_thread(tmp_path):
+    # ngspice 45 otherwise starts two OpenMP threads for the device models
+    text = "* threads\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho threads = $num_threads\nquit\n.endc\n.end\n"
+    result = spice.run_deck(spice.Deck("threads", text, measures=("threads",)), tmp_path)
+    assert result.measures["threads"] == 1

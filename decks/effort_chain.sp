@@ -1,0 +1,24 @@
+* laveff {{title}} {{cell}} {{arc}} {{state}} {{temp}} C
+{{models}}
+.include {{netlist}}
+
+* SUPPLY AND RAMP
+vdd vdd 0 {{vdd}}
+vin in 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {{vdd}} {{fall_start}} {{vdd}} {{fall_end}} 0)
+
+* CHAINS
+{{chains}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt={{numdgt}}
+save {{probes}}
+tran {{step}} {{stop}} 0 {{max_step}}
+wrdata waves.txt {{probes}}
+* options in effect, read back by the runner
+option
+echo numdgt = $numdgt
+quit
+.endc
+.end

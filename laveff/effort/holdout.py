@@ -1,0 +1,88 @@
+import os
+from pathlib import Path
+
+from laveff import kit, spice
+from laveff.effort import cells, chain, header as liberty_header, model, netlist, table
+
+PREFIX = "sky130_fd_sc_hd__"
+
+
+def groups(rows, cell):
+    """Rows of one cell by (arc, side state): one deck each."""
+    arcs = cells.load([cell])[cell]
+    found = {}
+    for row in rows:
+        if row["cell"] != cell:
+            continue
+        pin = row["arc"].split("->")[0]
+        matches = [arc for arc in arcs if arc.pin == pin and arc.sense == row["sense"]]
+        if len(matches) != 1:
+            raise table.TableError(f"{cell}: table arc {row['arc']} {row['sense']} is not in config/cells.toml")
+        state = cells.parse_state(row["side_state"], f"{cell} {row['arc']}")
+        if state not in matches[0].states:
+            raise table.TableError(f"{cell} {row['arc']}: side state {row['side_state']} does not sensitise it")
+        found.setdefault((matches[0], state), []).append(row)
+    if not found:
+        raise table.TableError(f"no row of {cell} in the effort table")
+    return found
+
+
+def held_out_chains(rows, config):
+    h = config["effective_h"]
+    chains = [netlist.natural(value) for value in config["held_out_h"]]
+    chains += [netlist.capacitor(h, h * row["load_cin"], row["edge"]) for row in rows]
+    return chains
+
+
+def points(rows, measured, config):
+    """(label, predicted, simulated) of every held-out point of the rows."""
+    found = []
+    for row in rows:
+        edge = row["edge"]
+        for h in config["held_out_h"]:
+            simulated = measured[netlist.natural(h).tag][edge].delay
+            found.append((row, f"h={h}", model.predict(row["g"], row["p"], row["tau"], h), simulated))
+        simulated = measured[f"cap{edge}"][edge].delay
+        found.append((row, "capacitor", model.predict(row["g"], row["p"], row["tau"], config["effective_h"]), simulated))
+    return found
+
+
+def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix=""):
+    """Simulate the held-out points of every arc and edge of the cell and print the figures."""
+    config = netlist.settings()
+    thresholds = liberty_header.read()
+    vdd = kit.devices()["vdd"]
+    rows = table.read(table.table_path(table_folder, temp), thresholds)
+    everything = []
+    for (arc, state), mine in groups(rows, cell).items():
+        chains = held_out_chains(mine, config)
+        deck = netlist.chain_deck(arc, state, temp, chains, netlist_path, header_path, config, title="effort held-out")
+        result = spice.run_deck(deck, Path(workdir))
+        where = f"deck {deck.name}"
+        measured = {c.tag: chain.measure_chain(result.tables["waves.txt"], c, arc, vdd, thresholds, config, where)
+                    for c in chains}
+        found = points(mine, measured, config)
+        for row in mine:
+            own = [(predicted, simulated) for item, _, predicted, simulated in found if item is row]
+            errors = [model.error(predicted, simulated) for predicted, simulated in own]
+            name = f"{prefix}{arc.pin.lower()}_{arc.sense[:3]}_{row['edge']}"
+            print(f"# {cell} {row['arc']} {row['sense']} {row['edge']}: side state {row['side_state']}")
+            print(f"{name}_worst_pct = {max(abs(pct) for pct, _ in errors):.6g}")
+            print(f"{name}_worst_ps = {max(abs(seconds) for _, seconds in errors) * 1e12:.6g}", flush=True)
+        everything += [(predicted, simulated) for _, _, predicted, simulated in found]
+    excess, _ = model.holdout_excess(everything, config["floor_s"])
+    print(f"{prefix}holdout_excess = {excess:.6g}", flush=True)
+    return excess
+
+
+def environment():
+    from laveff import bench
+
+    header, temp, folder = bench.environment()
+    netlist_text = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist_text:
+        raise kit.KitError("effort bench needs SIGNOFF_NETLIST: set 'cell' on the bench")
+    path = Path(netlist_text)
+    if not path.is_file():
+        raise kit.KitError(f"signoff netlist {path} is missing")
+    return header, temp, folder, path

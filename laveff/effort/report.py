@@ -1,0 +1,347 @@
+import io
+import json
+from pathlib import Path
+
+import numpy as np
+
+from laveff import kit
+from laveff.effort import cells, netlist, table
+from laveff.effort.chain import EDGES
+
+REFERENCE_TEMP = 25
+PLOT_TEMPS = (25, 150)
+FIGURE = {"figsize": (6.0, 4.0), "dpi": 100}
+KEYS = ("cell", "pin", "sense", "state", "temp", "cin_full", "cin_eff", "natural", "driven", "capacitor")
+
+
+class ReportError(ValueError):
+    pass
+
+
+# RECORDS
+
+def _check(record, path, config):
+    if not isinstance(record, dict):
+        raise ReportError(f"effort record {path} is not a JSON object")
+    try:
+        _check_keys(record, path, config)
+    except (AttributeError, TypeError):
+        raise ReportError(f"effort record {path} is garbled: a key holds the wrong kind of value") from None
+
+
+def _check_keys(record, path, config):
+    for key in KEYS:
+        if key not in record:
+            raise ReportError(f"effort record {path} lacks '{key}'")
+    for key in ("cin_full", "cin_eff", "capacitor"):
+        for edge in EDGES:
+            if edge not in record[key]:
+                raise ReportError(f"effort record {path} lacks {key} {edge}")
+    for h in config["training_h"] + config["held_out_h"]:
+        for edge in EDGES:
+            if "delay" not in record["natural"].get(str(h), {}).get(edge, {}):
+                raise ReportError(f"effort record {path} lacks the delay at h = {h}, {edge}")
+    for edge in EDGES:
+        for key in ("h", "delay"):
+            if key not in record["capacitor"][edge]:
+                raise ReportError(f"effort record {path} lacks capacitor {edge} {key}")
+
+
+def load(folder, config):
+    """Records by temperature, and each record by (cell, pin, sense, side state, temperature)."""
+    folder = Path(folder)
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        raise ReportError(f"no effort record in {folder}: run 'laveff effort' first")
+    by_temp, index = {}, {}
+    for path in paths:
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as problem:
+            raise ReportError(f"effort record {path} is not valid JSON: {problem}") from None
+        _check(record, path, config)
+        key = (record["cell"], record["pin"], record["sense"],
+               cells.state_text(tuple(map(tuple, record["state"]))), record["temp"])
+        if key in index:
+            raise ReportError(f"effort records {index[key][0]} and {path} hold the same arc state and temperature")
+        index[key] = (path, record)
+        by_temp.setdefault(record["temp"], []).append(record)
+    return by_temp, {key: record for key, (_, record) in index.items()}
+
+
+def fit(by_temp, config):
+    taus, rows = {}, []
+    for temp in sorted(by_temp):
+        try:
+            taus[temp], found = table.fit_temperature(by_temp[temp], config)
+        except (KeyError, TypeError, ValueError) as problem:
+            raise ReportError(f"effort records at {temp:g} C cannot be fitted: {problem!r}") from None
+        rows += [{**row, "temp": temp} for row in found]
+    return taus, rows
+
+
+# FIGURES
+
+def temp_text(temp, unit=" C"):
+    return f"{temp:g}{unit}" + (" (extrapolated)" if kit.is_extrapolated(temp) else "")
+
+
+def points(rows):
+    """Every held-out point of the chosen side states, with its row."""
+    return [(row, point) for row in rows for point in row["held"]]
+
+
+def worst(found):
+    """The point with the largest error in %, then in seconds."""
+    if not found:
+        raise ReportError("no held-out points")
+    return max(found, key=lambda item: (abs(item[1]["error_pct"]), abs(item[1]["error_s"])))
+
+
+def over_limit(found, config):
+    return [(row, point) for row, point in found
+            if abs(point["error_pct"]) > config["limit_pct"] and abs(point["error_s"]) > config["floor_s"]]
+
+
+def short(cell):
+    return cell.split("__")[-1]
+
+
+def cell_order(rows, config):
+    order = {name: index for index, name in enumerate(config["cells"])}
+    return sorted({row["cell"] for row in rows}, key=lambda name: (order.get(name, len(order)), name))
+
+
+def arc_key(row):
+    return (row["arc"], row["sense"], EDGES.index(row["edge"]))
+
+
+# MARKDOWN
+
+def _listed(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
+def _where(point, temp):
+    return f"{point['point']}, {temp_text(temp)}"
+
+
+def _method(config):
+    training = _listed(str(h) for h in config["training_h"])
+    held = _listed(str(h) for h in config["held_out_h"])
+    return (
+        "Every arc is simulated in a chain of the cell itself: two driver stages, the cell under test and "
+        f"h copies of the cell as its load. We fit d = tau (g h + p) to the delays at h = {training}. "
+        f"Tau is the mean slope of the {short(config['tau_cell'])} rise and fall lines at each temperature, "
+        f"so its g averages to 1. The fit is then checked at h = {held}, which it did not see, and with a "
+        f"capacitor of {config['effective_h']} effective Cin in place of the {config['effective_h']} load copies. "
+        "Where an arc has several side states, the one with the largest sum of training delays is kept "
+        "for each output edge. The error of a held-out point is (predicted - simulated) / simulated, and a "
+        f"point is over the limit when it exceeds both {config['limit_pct']:g}% and "
+        f"{config['floor_s'] * 1e12:g} ps (the [holdout] limits in config/effort.toml)."
+    )
+
+
+def _cell_section(cell, rows, records, temps, png):
+    mine = sorted((row for row in rows if row["cell"] == cell), key=arc_key)
+    lines = [f"## {cell}", ""]
+
+    # g and p
+    groups = {}
+    for row in mine:
+        groups.setdefault((row["arc"], row["sense"], row["edge"], row["side_state"]), {})[row["temp"]] = row
+    head = " | ".join(temp_text(temp) for temp in temps)
+    lines += ["Logical effort g and parasitic delay p, as g / p:", "",
+              f"| arc | edge | side state | {head} |",
+              "| --- | --- | --- |" + " ---: |" * len(temps)]
+    for (arc, _, edge, state), by_temp in groups.items():
+        values = " | ".join(f"{by_temp[temp]['g']:.3f} / {by_temp[temp]['p']:.3f}" if temp in by_temp else ""
+                            for temp in temps)
+        lines.append(f"| {arc} | {edge} | {state} | {values} |")
+    lines.append("")
+
+    # Cin and held-out errors
+    lines += [f"Input capacitance at {REFERENCE_TEMP} C, on the input edge that gives the output edge, and the "
+              "worst held-out point over every temperature:", "",
+              "| arc | edge | Cin eff (fF) | Cin full (fF) | worst error (%) | worst error (ps) | point |",
+              "| --- | --- | ---: | ---: | ---: | ---: | --- |"]
+    arcs = {}
+    for row in mine:
+        arcs.setdefault((row["arc"], row["sense"], row["edge"]), []).append(row)
+    for (arc, _, edge), found in arcs.items():
+        reference = [row for row in found if row["temp"] == REFERENCE_TEMP]
+        if not reference:
+            raise ReportError(f"{cell} {arc} {edge}: no record at {REFERENCE_TEMP} C")
+        row, point = worst(points(found))
+        lines.append(f"| {arc} | {edge} | {reference[0]['cin_eff'] * 1e15:.3f} | {reference[0]['cin_full'] * 1e15:.3f} "
+                     f"| {point['error_pct']:.2f} | {point['error_s'] * 1e12:.2f} | {_where(point, row['temp'])} |")
+    lines.append("")
+
+    # side states without records
+    for arc in cells.load([cell])[cell]:
+        held = {key[3] for key in records if key[:3] == (cell, arc.pin, arc.sense)}
+        if not held:
+            lines += [f"{arc.name} has no records.", ""]
+            continue
+        temps_by_missing = {}
+        for temp in temps:
+            found = {key[3] for key in records if key[:3] == (cell, arc.pin, arc.sense) and key[4] == temp}
+            missing = tuple(text for text in map(cells.state_text, arc.states) if text not in found)
+            if missing:
+                temps_by_missing.setdefault(missing, []).append(f"{temp:g}")
+        if temps_by_missing:
+            lines += [f"Side states of {arc.name} without a record:", ""]
+            for missing, found in temps_by_missing.items():
+                named = "every one" if len(missing) == len(arc.states) else ", ".join(missing)
+                lines.append(f"- {named} at {_listed(found)} C")
+            if any(len(missing) < len(arc.states) for missing in temps_by_missing):
+                lines += ["", "Where some are missing, the side state is the slowest of those with a record."]
+            lines.append("")
+
+    lines += [f"![LE lines of {short(cell)}]({png})", ""]
+    return lines
+
+
+def markdown(taus, rows, records, config, tag, source, pngs):
+    temps = sorted(taus)
+    found = points(rows)
+    over = over_limit(found, config)
+    lines = [
+        f"<!-- generated by 'laveff report effort' (laveff.effort.report) from {source}; run {tag} -->",
+        "# Logical effort of the cells",
+        "",
+        f"Run: {tag}.",
+        "",
+        _method(config),
+        "",
+        "## Tau",
+        "",
+        "| T (C) | tau (ps) |",
+        "| --- | ---: |",
+    ]
+    lines += [f"| {temp_text(temp, unit='')} | {taus[temp] * 1e12:.3f} |" for temp in temps]
+    lines.append("")
+    for cell in cell_order(rows, config):
+        lines += _cell_section(cell, rows, records, temps, pngs[cell])
+
+    lines += ["## Held-out points", "",
+              f"{len(over)} of {len(found)} held-out points are over the limit{':' if over else '.'}"]
+    if over:
+        lines.append("")
+        for row, point in over:
+            lines.append(f"- {short(row['cell'])} {row['arc']} {row['edge']}, side state {row['side_state']}, "
+                         f"{_where(point, row['temp'])}: {point['error_pct']:.2f}% "
+                         f"({point['error_s'] * 1e12:.2f} ps)")
+    lines += ["", "The histograms hold every held-out point of the chosen side states.", "",
+              f"![Held-out errors by cell]({pngs['by_cell']})", "",
+              f"![Held-out errors by temperature]({pngs['by_temp']})", ""]
+    return "\n".join(lines)
+
+
+# PLOTS
+
+def _pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def _save(fig, path):
+    # Quantized to 64 colours, which keeps each plot well under 60 kB
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
+def lines_plot(cell, rows, records, config, path, tag):
+    plt = _pyplot()
+    temps = [temp for temp in PLOT_TEMPS if any(row["temp"] == temp for row in rows if row["cell"] == cell)]
+    if not temps:
+        raise ReportError(f"{cell}: no record at {' or '.join(f'{temp} C' for temp in PLOT_TEMPS)} to plot")
+    fig, axes = plt.subplots(1, len(temps), figsize=FIGURE["figsize"], dpi=FIGURE["dpi"], sharey=True, squeeze=False)
+    top = max(config["training_h"] + config["held_out_h"] + [config["effective_h"]])
+    span = np.array([0.0, top + 1.0])
+    for ax, temp in zip(axes[0], temps):
+        mine = sorted((row for row in rows if row["cell"] == cell and row["temp"] == temp), key=arc_key)
+        for number, row in enumerate(mine):
+            colour = f"C{number % 10}"
+            pin = row["arc"].split("->")[0]
+            record = records[(cell, pin, row["sense"], row["side_state"], temp)]
+            training = table.delays(record, row["edge"], config["training_h"])
+            ax.plot(span, row["tau"] * (row["g"] * span + row["p"]) * 1e12, "-", color=colour, lw=1,
+                    label=f"{row['arc']} {row['edge']}")
+            ax.plot(list(training), np.array(list(training.values())) * 1e12, "o", color=colour, ms=4)
+            for point in row["held"]:
+                style = {"marker": "x", "ms": 6} if point["point"] == "capacitor" else \
+                        {"marker": "o", "ms": 5, "mfc": "none"}
+                ax.plot([point["h"]], [point["simulated"] * 1e12], ls="none", color=colour, **style)
+        ax.set_title(temp_text(temp), fontsize=8)
+        ax.set_xlabel("h", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.grid(alpha=0.3)
+    axes[0][0].set_ylabel("delay (ps)", fontsize=8)
+    axes[0][0].legend(fontsize=6, loc="upper left")
+    fig.suptitle(f"{short(cell)}: line fitted, training filled, h = "
+                 f"{', '.join(str(h) for h in config['held_out_h'])} hollow, capacitor cross", fontsize=8)
+    fig.text(0.01, 0.01, f"run {tag}", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    _save(fig, path)
+    plt.close(fig)
+
+
+def histogram(groups, path, title, config, tag):
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=FIGURE["figsize"], dpi=FIGURE["dpi"])
+    values = [np.array(errors) for errors in groups.values()]
+    everything = np.concatenate(values)
+    reach = max(config["limit_pct"], float(np.max(np.abs(everything)))) * 1.1
+    ax.hist(values, bins=np.linspace(-reach, reach, 31), stacked=True, label=list(groups))
+    for side in (-1, 1):
+        ax.axvline(side * config["limit_pct"], color="k", ls="--", lw=0.8)
+    ax.set_xlabel("held-out error, (predicted - simulated) / simulated (%)", fontsize=8)
+    ax.set_ylabel("points", fontsize=8)
+    ax.set_title(f"{title}, {len(everything)} points; dashed at the {config['limit_pct']:g}% limit", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.text(0.01, 0.01, f"run {tag}", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    _save(fig, path)
+    plt.close(fig)
+
+
+# REPORT
+
+def write(records_folder, out_folder, tag):
+    config = netlist.settings()
+    by_temp, records = load(records_folder, config)
+    taus, rows = fit(by_temp, config)
+    out_folder = Path(out_folder)
+    images = out_folder / "effort"
+    order = cell_order(rows, config)
+    pngs = {**{cell: f"effort/lines_{short(cell)}.png" for cell in order},
+            "by_cell": "effort/errors_by_cell.png", "by_temp": "effort/errors_by_temp.png"}
+    source = Path(records_folder).resolve()
+    source = source.relative_to(kit.ROOT) if source.is_relative_to(kit.ROOT) else source
+    text = markdown(taus, rows, records, config, tag, source, pngs)
+
+    images.mkdir(parents=True, exist_ok=True)
+    for cell in order:
+        lines_plot(cell, rows, records, config, out_folder / pngs[cell], tag)
+    found = points(rows)
+    by_cell = {short(cell): [point["error_pct"] for row, point in found if row["cell"] == cell] for cell in order}
+    by_temp_errors = {temp_text(temp): [point["error_pct"] for row, point in found if row["temp"] == temp]
+                      for temp in sorted(taus)}
+    histogram(by_cell, out_folder / pngs["by_cell"], "Held-out errors by cell", config, tag)
+    histogram(by_temp_errors, out_folder / pngs["by_temp"], "Held-out errors by temperature", config, tag)
+
+    report = out_folder / "effort.md"
+    report.write_text(text)
+    return [report] + [out_folder / name for name in pngs.values()]
