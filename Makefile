@@ -23,8 +23,10 @@ venv:
 run: venv
 	python3 -m laveff run
 
-# tests, then sign-off; each stage prints its time
+# tests, the CI sample that the benches judge beside the committed models, then sign-off;
+# each stage prints its time
 check: venv
 	@start=$$SECONDS; python3 -m pytest; rc=$$?; echo "stage pytest: $$((SECONDS - start)) s"; exit $$rc
+	@start=$$SECONDS; python3 -m laveff run --sample; rc=$$?; echo "stage sample: $$((SECONDS - start)) s"; exit $$rc
 	@echo "signoff/pending:"; cat signoff/pending
 	@start=$$SECONDS; signoff run signoff/laveff.toml; rc=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$rc

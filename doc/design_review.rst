@@ -43,23 +43,29 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - The CI sample was built at two temperatures and judged at six.
      - high
      - The sample covers every temperature it is judged at.
-     - laveff run --sample sweeps all six temperatures and fits the four
-       training ones; CI does not run it yet (plan:sample). The sweep bench
-       runs at all six corners.
+     - laveff run --sample sweeps all six temperatures, fits the four
+       training ones and builds the inv_2 and a21oi_1 effort tables at all
+       six. CI runs it before signoff, and the effort benches judge its
+       tables at every corner. Playback does not judge the sample cards yet
+       (plan:sample).
    * - R4
      - inv_2 path 8-1-1-8-1 at 25 C: plain LE sums come out 11.5% and 14.9%
        high against ngspice.
      - high
      - Measured output-slew line and input-slew term, propagated stage by
        stage. Paths gated at 10% at every corner.
-     - Not built yet (step 5).
+     - Slew line and input-slew terms are measured and written in every
+       effort table (slew chains with driver fanout 1 and 8). The path bench
+       is not built yet (plan:paths).
    * - R5
      - a21oi_1 A1 at 25 C: the kit table read at h x Cin is 5.5 to 11% slow
        before any model difference.
      - high
      - Kit lookup at the load measured in the chain, with a capacitor-loaded
        check. See A1 for the load definition.
-     - Not built yet (step 5).
+     - Capacitor-loaded point per arc and edge in every effort bench; the
+       charge into the load copies is kept for every chain of the effort
+       runs. The kit lookup (kitref) is not built yet (plan:kitref).
    * - R6
      - eq. 3.9 at epsilon = 0.05 over 400 points never stops a kit fit.
      - high
@@ -91,13 +97,18 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - LE reads the committed netlists; extraction check is a separate step;
        two fault entries.
      - Extraction check: tests/test_layout.py, doubled length case, and the
-       fault a21oi_1_length_check. Effort entry: not built yet (step 5).
+       fault a21oi_1_length_check. Effort entry: fault
+       a21oi_1_length_effort, whose build rebuilds the a21oi_1 rows of every
+       effort table from the patched netlist, fails spec effort_a21oi_1.
    * - R10
      - alterparam cannot change a count of copies, and a .if block beside
        the kit's tt section aborts ngspice 45.
      - medium
      - Every h chain of one arc in one netlist and one transient.
-     - Not built yet (step 5).
+     - decks/effort_chain.sp from laveff/effort/netlist.py, one deck per
+       arc, side state and temperature; tests/test_effort_chain.py checks one
+       chain delay against a deck written by hand (1%);
+       `laveff benchmark effort` compares the one netlist with one deck per h.
    * - C1
      - Playback saw only Vbs = -0.3, -0.9, -1.5 V. At Vgs = 0.625 V,
        Vds = 0.975 V, Vbs = 0 the kit nfet 1.0/1.0 at 25 C (8 mV above its
@@ -123,7 +134,11 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - medium
      - Effective Cin per pin and edge, and a capacitor-loaded held-out point
        per effort bench. The load figure is corrected by A1.
-     - Not built yet (step 5).
+     - Effective Cin from decks/pin_cap.sp (the h = 6 chain with a sensor
+       at the device's output) per pin and edge in every table; the
+       capacitor point stands in every effort bench. tests/test_effort_chain.py
+       (capacitor against six copies within 5%, effective Cin below the
+       full-swing figure).
    * - A1
      - inv_2 A at 25 C: full-swing charge per copy is 4.113 fF at h = 1, 6
        and 8, equal to pin_cap.sp, so "charge per copy" is no new figure. A
@@ -133,7 +148,11 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - Effective Cin: charge up to the driver output's 50% crossing, over h
        and half the swing, at h = 6. In the review's run this brought
        capacitor loads within -0.6% to +3.5% of the copies at h = 2, 6, 8.
-     - Not built yet (step 5). Review runs on kit schematic netlists.
+     - Built as fixed, on the extracted netlists. inv_2 A at 25 C: full-swing
+       4.70 fF, effective 4.42 fF (rise) and 3.75 fF (fall); the capacitor
+       of 6 effective Cin gives 161.7 ps against 162.1 ps with six copies on
+       the rise, 111.9 against 112.0 ps on the fall (laveff effort run of
+       2026-12-23).
    * - A2
      - inv_2 at fanout 1 overshoots to 1.99 V and undershoots to -0.16 V;
        the nfet pulls at Vds above 1.8 V for 41% of its fall delay. The

@@ -60,19 +60,21 @@ def run(name):
     return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench, "cards": card_check_bench}[name]()
 
 
-# EFFORT TABLES judged by the effort benches: the committed tables. The CI sample
-# joins when CI runs it (plan:sample), as "sample_": kit.ROOT / "build" / "models" / "effort".
-EFFORT_SETS = {"": kit.ROOT / "models" / "effort"}
+# EFFORT TABLES judged by the effort benches: the committed tables, and the CI sample's
+# (inv_2 and a21oi_1, made by 'laveff run --sample' before signoff runs)
+EFFORT_SETS = {"": kit.ROOT / "models" / "effort", "sample_": kit.ROOT / "build" / "models" / "effort"}
 
 
 def effort_bench(cell):
     """Held-out points (h = 3, 6 and the capacitor) on signoff's extraction against the table's prediction."""
-    from laveff.effort import holdout
+    from laveff.effort import holdout, netlist
 
     header, temp, folder, netlist_path = holdout.environment()
     if kit.is_extrapolated(temp):
         print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
     for prefix, tables in EFFORT_SETS.items():
+        if prefix and cell not in netlist.settings()["sample_cells"]:
+            continue
         holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), prefix)
     return 0
 

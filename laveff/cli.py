@@ -61,7 +61,7 @@ def cmd_report(args):
 
 def cmd_run(args):
     from laveff import fit, tempco
-    from laveff.effort import run as effort_run
+    from laveff.effort import netlist as effort_netlist, run as effort_run
 
     devices = list(kit.devices()["devices"])
     training = kit.devices()["temperature"]["training"]
@@ -70,7 +70,7 @@ def cmd_run(args):
         # CI sample: the three sample bins (the cells use the nfet and hvt ones), two GA runs, CI caps
         pairs = [(device, tuple(kit.device(device)["cell_size"])) for device in devices]
         sizes = sweep.unique(size for _, size in pairs)
-        out = kit.ROOT / "build" / "models" / "cards"
+        out = build / "models" / "cards"
     else:
         pairs = [(device, size) for device in devices for size in kit.geometries()]
         sizes = None
@@ -83,15 +83,12 @@ def cmd_run(args):
     select_cards(build, out, args.jobs, args.commit and not args.sample)
     effort_out = kit.ROOT / "models" / "effort" if args.commit and not args.sample else build / "models" / "effort"
     # the CI sample keeps the two first cells; the others are judged from their committed tables
-    effort_cells = SAMPLE_CELLS if args.sample else None
+    effort_cells = effort_netlist.settings()["sample_cells"] if args.sample else None
     effort_run.build(effort_cells, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)
     if args.sample:
         return 0
     args.what = "sweeps"
     return cmd_report(args)
-
-
-SAMPLE_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__a21oi_1"]
 
 
 def cmd_effort(args):
@@ -129,7 +126,8 @@ def select_cards(build, out, jobs, commit):
     from laveff import cards, release, report
 
     records = cards.load_records(build / "fits")
-    worst, misses = release.select(records, build / "tempco", out, build / "select", jobs)
+    errors = {}
+    worst, misses = release.select(records, build / "tempco", out, build / "select", jobs, errors=errors)
     rows = release.miss_rows(misses)
     (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
     print("\n".join(rows))
@@ -138,8 +136,10 @@ def select_cards(build, out, jobs, commit):
     folder = kit.ROOT / "reports" if commit else build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cards.md"
-    path.write_text(release.markdown(worst, misses, records, tag))
+    path.write_text(release.markdown(worst, misses, records, tag, errors))
     print(f"wrote {path}")
+    for written in release.histograms(errors, folder / "cards", tag) or []:
+        print(f"wrote {written}")
     if commit and len(misses) < len(worst):
         release.export(records, misses, build / "tempco", kit.ROOT / "models", tag)
         command = cards.command(kit.ROOT / "models" / "fits", kit.ROOT / "models" / "cards",

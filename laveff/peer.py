@@ -102,6 +102,17 @@ class Scoring:
             self._worst(100.0 * error / self.ion, ~self.above),
         )
 
+    def errors(self, simulated):
+        """Every point's error as figures() takes its worst: (% of the kit current at the
+        points above vth, % of Ion at the points below), each in point order."""
+        simulated = self._checked(simulated)
+        if not np.all(np.isfinite(simulated)):
+            raise FitError("card current is not finite at every point")
+        error = np.abs(simulated - self.current)
+        above = 100.0 * error[self.above] / np.abs(self.current[self.above])
+        below = 100.0 * error[~self.above] / self.ion
+        return above, below
+
 
 # START AND BOUNDS
 

@@ -74,34 +74,43 @@ def ion_of(table, device, sizes):
     return np.abs(sweep.point(data, "training", **sweep.bias_point("ion")))
 
 
-def figures(table, device, sizes, grid_name, ion):
-    """Worst error of each geometry: % of the kit current above its vth, % of its Ion below."""
+def _scored(table, device, sizes, grid_name, ion):
+    """Scoring of each geometry's kit points with the card currents beside it."""
     polarity = kit.device(device)["polarity"]
     found = sweep.unpack(table, device, sizes, polarity, grid_name)
     axes = sweep.grid(grid_name)
     vbs, vds, vgs = np.meshgrid(*(sweep.signed(axes[b], polarity) for b in ("vbs", "vds", "vgs")), indexing="ij")
-    results = {}
     for index, size in enumerate(sizes):
         card = table.column(f"i(vc{index})")
         scoring = Scoring(vgs.ravel(), vds.ravel(), vbs.ravel(), found["id"][index].ravel(),
                           found["vth"][index].ravel(), ion[index])
-        results[size] = scoring.figures(card)
-    return results
+        yield size, scoring, card
 
 
-def run(card_folder, temp, workdir, header=None):
-    """Every bin of the card that plays at temp, against the kit. {(device, size, grid): Figures}"""
+def figures(table, device, sizes, grid_name, ion):
+    """Worst error of each geometry: % of the kit current above its vth, % of its Ion below."""
+    return {size: scoring.figures(card) for size, scoring, card in _scored(table, device, sizes, grid_name, ion)}
+
+
+def play(card_folder, temp, workdir, header=None):
+    """Every bin of the card that plays at temp, against the kit, with its worst figures and
+    the error of every point. ({(device, size, grid): Figures}, {(device, size, grid): (above, below)})"""
     card = card_path(card_folder, temp)
-    results = {}
+    results, errors = {}, {}
     for device, sizes in bins(card).items():
         if not sizes:
             continue
         result = spice.run_deck(playback_deck(device, temp, sizes, card, header), Path(workdir))
         ion = ion_of(result.tables["training.txt"], device, sizes)
         for grid_name in grids_at(temp):
-            found = figures(result.tables[f"{grid_name}.txt"], device, sizes, grid_name, ion)
-            for size, worst in found.items():
-                results[(device, size, grid_name)] = worst
+            for size, scoring, current in _scored(result.tables[f"{grid_name}.txt"], device, sizes, grid_name, ion):
+                results[(device, size, grid_name)] = scoring.figures(current)
+                errors[(device, size, grid_name)] = scoring.errors(current)
     if not results:
         raise kit.KitError(f"card {card} holds no swept geometry")
-    return results
+    return results, errors
+
+
+def run(card_folder, temp, workdir, header=None):
+    """Every bin of the card that plays at temp, against the kit. {(device, size, grid): Figures}"""
+    return play(card_folder, temp, workdir, header)[0]

@@ -1,3 +1,4 @@
+import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -20,7 +21,7 @@ class Edge:
     delay: float             # s, at the header's delay thresholds
     input_slew: float        # s, at the header's slew thresholds and derate
     output_slew: float
-    charge_full: float       # C into the load from the edge's start to the next edge
+    charge_full: float       # C into the load from the edge's start to the next edge, or to the end
     charge_half: float       # C into the load up to the output's 50% crossing
 
 
@@ -50,12 +51,15 @@ def measure_chain(table, chain, arc, vdd, thresholds, config, where):
     v_out = waveform(table, f"v({nets['output']})", where)
     current = waveform(table, f"i({nets['sensor']})", where)
     found = {}
-    for source_edge, start, stop in windows(config):
+    for index, (source_edge, start, stop) in enumerate(windows(config)):
         # two driver stages of the same sense leave the edge as the source gave it
         input_edge = source_edge
         output_edge = other(input_edge) if arc.inverting else input_edge
         final = vdd if output_edge == "rise" else 0.0
-        settled(time, v_out, stop, final, vdd, config["settled_pct"], f"{where}, {chain.tag} {output_edge}")
+        # the second edge starts from where the first one ends, so the first must settle; the
+        # last needs only its slew's far threshold, which the slew measurement demands
+        if index == 0:
+            settled(time, v_out, stop, final, vdd, config["settled_pct"], f"{where}, {chain.tag} {output_edge}")
         delay = measure.delay(time, v_in, v_out, vdd, input_edge, output_edge, thresholds, after=start)
         half = measure.crossing(time, v_out, 0.5 * vdd, output_edge, after=start)
         found[output_edge] = Edge(
@@ -111,7 +115,9 @@ def run_state(arc, state, temp, netlist_path, workdir, thresholds, header=None, 
     config = config or netlist.settings()
     vdd = kit.devices()["vdd"]
     deck = netlist.pin_cap_deck(arc, state, temp, netlist_path, header, config)
+    start = time.perf_counter()
     result = spice.run_deck(deck, Path(workdir), cache)
+    seconds = {"pin_cap": time.perf_counter() - start, "pin_cap_cached": result.cached}
     table, where = result.tables["waves.txt"], f"deck {deck.name}"
     cin_full = pin_capacitance(table, vdd, config, where)
     h = config["effective_h"]
@@ -119,13 +125,15 @@ def run_state(arc, state, temp, netlist_path, workdir, thresholds, header=None, 
 
     chains = chains_of(config, ceff)
     deck = netlist.chain_deck(arc, state, temp, chains, netlist_path, header, config)
+    start = time.perf_counter()
     result = spice.run_deck(deck, Path(workdir), cache)
+    seconds.update(chain=time.perf_counter() - start, chain_cached=result.cached)
     table, where = result.tables["waves.txt"], f"deck {deck.name}"
     found = {chain.tag: measure_chain(table, chain, arc, vdd, thresholds, config, where) for chain in chains}
     record = {
         "cell": arc.cell, "pin": arc.pin, "sense": arc.sense, "state": [list(pair) for pair in state],
         "temp": temp, "cin_full": cin_full, "cin_eff": ceff,
-        "natural": {}, "driven": [], "capacitor": {},
+        "natural": {}, "driven": [], "capacitor": {}, "wall_s": seconds,
     }
     for chain in chains:
         edges = {edge: asdict(figures) for edge, figures in found[chain.tag].items()}

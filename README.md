@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 13 release bins that pass playback committed in `models/cards/` (`reports/cards.md`); and the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 13 release bins that pass playback committed in `models/cards/` (`reports/cards.md`); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); and step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -28,12 +28,15 @@ Other commands:
 | `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
 | `laveff select [--commit]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` |
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
-| `laveff run --sample` | the CI sample: sweeps, fits of the three sample bins (with the trust-region stage), temperature coefficients and selection into `build/models/cards/` |
+| `laveff run --sample` | the CI sample: sweeps, fits of the three sample bins (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 and a21oi_1 effort tables into `build/models/effort/` |
+| `laveff effort [--cell C] [--temp T] [--out DIR]` | pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; a cell not named keeps its rows, and tau then comes from the table's inv_2 rows |
+| `laveff report effort [--commit]` | `effort.md` with the LE lines and the held-out error histograms |
 | `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
 | `laveff study thesis`, `laveff study ga`, `laveff study first-fit` | the thesis recomputation, the GA settings study, the first fit report |
-| `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback` | a signoff bench, at the corner that signoff sets |
+| `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback`, `laveff bench effort_<cell>` | a signoff bench, at the corner that signoff sets |
 | `laveff benchmark sweep` | wall time and model loads of the whole sweep, with no cache |
 | `laveff benchmark evaluator` | evaluator and ngspice BSIM3 DC points per second on one core, and their ratio |
+| `laveff benchmark effort` | wall time and model loads of the one-netlist chain of one arc against one deck per h |
 | `laveff --jobs N ...` | worker processes, one ngspice thread each (default: all cores, at least 1) |
 
 ## Tools
@@ -45,7 +48,7 @@ Other commands:
 | OpenSTA, Yosys | reading and mapping the Liberty (next release) |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 
-The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit and pytest, at the versions pinned in `pyproject.toml`. All of them are served here.
+The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser and pytest, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units); the rest of that file is never read.
 
 ## Sweep bench
 
@@ -62,6 +65,23 @@ One deck per device and temperature loads the kit once, places one instance of e
 Results are cached in `build/cache/` by the SHA-256 of the deck, the `ngspice -v` line and every model file that the deck loads. Each deck runs in a folder of its own under `build/run/`, named by deck, deck hash and process, so concurrent runs on one build folder never share one. A run that passes is cached and its folder removed. A failed run keeps its deck and log there and is never cached. A sweep whose `.op` check differs by more than 0.1% is an error that names both decks, and neither is cached. An unreadable cache entry is removed and run again. Each ngspice runs in a process group of its own and is killed when its worker dies.
 
 The runner fails a deck on any ngspice error line, and also on the lines that ngspice prints and then carries on from (a dropped instance line, failed gmin or source stepping, a failed DC solution, a singular matrix).
+
+## Logical effort
+
+Each arc of `config/cells.toml` is measured at every side state that sensitises it, at each of the six temperatures, on the committed extracted netlist with the kit models. Two decks run per arc, side state and temperature. `decks/pin_cap.sp` drives the pin from a ramp for the full-swing pin capacitance, and holds an h = 6 chain with a sensor at the output of the device under test for the effective Cin (charge into the copies up to its output's 50% crossing, per copy and half swing). `decks/effort_chain.sp` then holds every chain of the arc in one transient: h = 1, 2, 3, 4, 6 and 8 copies, the slew chains with driver stages at fanout 1 and 8, and one chain per edge whose device drives a capacitor of 6 effective Cin. Delay and slew are taken at the header's thresholds.
+
+d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau the mean of inv_2's rise and fall slopes at that temperature. The slowest side state of each arc and edge, by its summed training delays, goes in the table with its name. The effort benches simulate h = 3, 6 and the capacitor point on signoff's own extraction of each cell and compare them with the table's prediction. `holdout_excess`, the worst error in % among points off by more than 2 ps, must be at most 5 at every corner.
+
+| column of `models/effort/sky130_fd_sc_hd_tt_<T>.csv` | meaning |
+| --- | --- |
+| cell, arc, sense, edge, side_state | output edge, Liberty timing sense, the slowest side state |
+| g, p | logical effort and parasitic delay in units of tau |
+| tau | ns |
+| cin_eff, cin_full | effective and full-swing capacitance of the arc's pin on this row's input edge, pF |
+| load_cin | effective Cin of one load copy on this row's output edge (what h counts), pF |
+| slew_s0, slew_s1 | output slew line s0 + s1 h, ns |
+| k_delay, k_slew | first-order change of delay and output slew per unit change of input slew |
+| residual, residual_pct | worst misfit of the line over the training h, ns and % of the line at h = 1 |
 
 ## Outputs
 
