@@ -72,8 +72,14 @@ def effort_bench(cell):
     header, temp, folder, netlist_path = holdout.environment()
     if kit.is_extrapolated(temp):
         print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
+    config = netlist.settings()
     for prefix, tables in EFFORT_SETS.items():
-        if prefix and cell not in netlist.settings()["sample_cells"]:
+        if prefix and cell not in config["sample_cells"]:
+            continue
+        if prefix and cell != config["tau_cell"] and temp not in config["sample_temps"]:
+            # listed in signoff/pending (plan:sample_effort)
+            print(f"# {prefix}: the CI sample builds {cell} at {config['sample_temps']} C only, so its "
+                  f"table is not judged at {temp} C")
             continue
         holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), prefix)
     return 0

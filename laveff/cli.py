@@ -79,14 +79,18 @@ def cmd_run(args):
     sweep.sweep_all(devices, kit.temperatures(), build, args.jobs, not args.no_cache, sizes=sizes, kit_name=args.kit)
     records = fit.fit_all(pairs, training, build, args.jobs, cap="ci" if args.sample else "release",
                           runs=2 if args.sample else None)
-    tempco.fit_all_tempco(records, build, args.jobs)
+    tempco.fit_all_tempco(records, build, args.jobs, tempco.ci_config() if args.sample else "tempco.toml")
     select_cards(build, out, args.jobs, args.commit and not args.sample)
-    effort_out = kit.ROOT / "models" / "effort" if args.commit and not args.sample else build / "models" / "effort"
-    # the CI sample keeps the two first cells; the others are judged from their committed tables
-    effort_cells = effort_netlist.settings()["sample_cells"] if args.sample else None
-    effort_run.build(effort_cells, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)
     if args.sample:
+        # inv_2 at every temperature, the other sample cells where config/effort.toml says
+        config = effort_netlist.settings()
+        effort_out = build / "models" / "effort"
+        effort_run.build(config["sample_cells"], config["sample_temps"], build, effort_out, args.jobs, not args.no_cache)
+        others = [temp for temp in kit.temperatures() if temp not in config["sample_temps"]]
+        effort_run.build([config["tau_cell"]], others, build, effort_out, args.jobs, not args.no_cache)
         return 0
+    effort_out = kit.ROOT / "models" / "effort" if args.commit else build / "models" / "effort"
+    effort_run.build(None, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)
     args.what = "sweeps"
     return cmd_report(args)
 

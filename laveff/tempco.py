@@ -79,6 +79,14 @@ def settings(name="tempco.toml"):
             "powers": peer.settings()["powers"]}
 
 
+def ci_config(name="tempco.toml"):
+    """The configuration with the [ci] starts and evaluations in place of [fit]'s."""
+    config = kit.load_config(name)
+    config["fit"] = dict(config["fit"], restarts=kit.entry(name, config, "ci", "restarts", kind=int),
+                         max_nfev=kit.entry(name, config, "ci", "max_nfev", kind=int))
+    return config
+
+
 # TEMPERATURES
 
 def neighbours(temp, training=None):

@@ -15,6 +15,7 @@ def settings():
     found = {
         "cells": kit.entry(where, config, "cells", kind=list),
         "sample_cells": kit.entry(where, config, "sample_cells", kind=list),
+        "sample_temps": kit.entry(where, config, "sample_temps", kind=list),
         "tau_cell": kit.entry(where, config, "tau_cell", kind=str),
         "training_h": kit.entry(where, config, "training_h", kind=list),
         "held_out_h": kit.entry(where, config, "held_out_h", kind=list),
