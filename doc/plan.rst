@@ -150,3 +150,37 @@ stage on records fitted before it existed. On the 18 release records it
 brought 13 bins under the playback bounds at every corner they serve, against
 2 before it (reports/cards.md). The even 25 mV training Vgs axis
 that the review proposed instead of a band near vth is not built.
+
+Logical effort as built (step 5)
+--------------------------------
+
+Each arc, side state and temperature runs two decks. The first,
+decks/pin_cap.sp, drives the pin straight from a ramp source for the
+full-swing capacitance and holds an h = 6 chain whose device under test
+drives its copies through a zero-volt sensor, which gives the effective Cin.
+The second, decks/effort_chain.sp, holds every chain of the arc in one
+transient.
+
+- Both driver stages of a chain sit at the chain's fanout. The first
+  driver's extra copies drive nothing. Each extra copy on the second driver
+  drives one more copy, as each load copy of the device under test does.
+- Slew chains run at every training h with driver fanout 1 and 8, leaving
+  out the two that equal a plain chain (h = 1 at fanout 1, h = 8 at
+  fanout 8).
+- One capacitor chain per output edge has a capacitor of 6 effective Cin of
+  that edge in place of the copies.
+- The ramp source rises at 0.1 ns and falls at 2.6 ns over 50 ps, and the
+  transient runs to 5.1 ns with a 2 ps largest step. On inv_2 at 25 C a
+  1 ps step moves no delay by more than 0.05%, a 4 ps step by 0.22% and a
+  10 ps step by 1.1%. The output must settle within 5% of its rail before
+  the second edge, and the second edge needs only its 80% crossing.
+- The table holds one row per arc and output edge, at the side state with
+  the largest sum of training delays, named in the row.
+
+The plan's CI sample, the LE of inv_2 and a21oi_1 at all six temperatures,
+does not fit in CI's hour beside the effort benches of six cells at six
+corners. Following the plan's rule that the sample shrinks before a gate
+does, the sample builds inv_2 at all six temperatures and a21oi_1 at 25 C,
+its temperature coefficients run one start with 200 evaluations a power
+step, and the a21oi_1 length fault rebuilds only the 25 C rows. The full
+a21oi_1 tables are still judged at every corner from the committed tables.

@@ -70,3 +70,11 @@ def test_repeated_row_fails(tmp_path):
     path = written(tmp_path, [row(), row()])
     with pytest.raises(table.TableError, match="repeats"):
         table.read(path, HEADER)
+
+
+def test_rows_read_back_are_written_again_unchanged(tmp_path):
+    # a rebuild of one cell keeps the other cells' rows as read from the old table
+    first = written(tmp_path, [row(), row(cell="sky130_fd_sc_hd__a21oi_1")])
+    kept = table.read(first, HEADER)
+    again = table.write(kept, tmp_path / "again.csv", HEADER, "a test")
+    assert again.read_text() == first.read_text()

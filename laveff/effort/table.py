@@ -96,6 +96,21 @@ def _output(cell):
 
 # CSV
 
+def flat(row):
+    """A fitted row as the table's columns, in SI units; a row read from a table is one already."""
+    if "terms" not in row:
+        return row
+    return {
+        **{key: row[key] for key in TEXT},
+        "g": row["g"], "p": row["p"], "tau": row["tau"],
+        "cin_eff": row["cin_eff"], "cin_full": row["cin_full"], "load_cin": row["load_cin"],
+        "slew_s0": row["terms"].s0, "slew_s1": row["terms"].s1,
+        "k_delay": row["terms"].k_delay, "k_slew": row["terms"].k_slew,
+        "residual": row["line"].residual,
+        "residual_pct": 100 * row["line"].residual / min(delays_of_row(row)),
+    }
+
+
 def write(rows, path, header, generator):
     """One temperature's table in the header's units; the first line names its generator."""
     buffer = io.StringIO()
@@ -103,17 +118,12 @@ def write(rows, path, header, generator):
                  f"{header.cap_unit_f:g} F\n")
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(COLUMNS)
-    for row in rows:
-        values = {
-            **{key: row[key] for key in TEXT},
-            "g": row["g"], "p": row["p"], "tau": row["tau"] / header.time_unit_s,
-            "cin_eff": row["cin_eff"] / header.cap_unit_f, "cin_full": row["cin_full"] / header.cap_unit_f,
-            "load_cin": row["load_cin"] / header.cap_unit_f,
-            "slew_s0": row["terms"].s0 / header.time_unit_s, "slew_s1": row["terms"].s1 / header.time_unit_s,
-            "k_delay": row["terms"].k_delay, "k_slew": row["terms"].k_slew,
-            "residual": row["line"].residual / header.time_unit_s,
-            "residual_pct": 100 * row["line"].residual / min(delays_of_row(row)),
-        }
+    for row in map(flat, rows):
+        values = dict(row)
+        for key in TIMES:
+            values[key] = row[key] / header.time_unit_s
+        for key in CAPACITANCES:
+            values[key] = row[key] / header.cap_unit_f
         writer.writerow([values[key] if key in TEXT else f"{values[key]:.6g}" for key in COLUMNS])
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(buffer.getvalue())
