@@ -8,7 +8,10 @@ found by running the sweep bench as a new user and in a hostile environment
 (F1 to F8). The F rows change the runner and the command line, not the
 architecture. Last, the review of the trust-region stage after the polish and
 of 25 mV training Vgs steps (T1 to T7), by one reviewer with the
-requirements, the plan and the proposal. A row whose part
+requirements, the plan and the proposal. Last, the review of the plan note
+"Logical effort as built" in doc/plan.rst (E1 to E7), by one reviewer with
+the requirements and the plan, who ran 17 small ngspice decks of their own
+on the committed extracted cells. A row whose part
 is not built yet says so in its last column and has a row in signoff/pending.
 
 .. list-table::
@@ -324,3 +327,57 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - low
      - The wording is "the three sample bins".
      - doc and help texts.
+   * - E1
+     - A 2.5 ns window is too short for mux2i_1 S to Y at h = 8: at 25 C the
+       rising output reaches 80% only at 5.225 ns, past the stop, and at
+       25 C (A0 = 1, A1 = 0) it is at 1.025 V when the second edge starts.
+     - high
+     - mux2i_1 gets its own window, edges 5 ns apart (windows in
+       config/effort.toml); the settle check on the first edge and the 80%
+       crossing of the second stay and fail a run that does not meet them.
+     - laveff effort run of mux2i_1 with the longer window; the settle check
+       in tests/test_effort_chain.py.
+   * - E2
+     - One row per arc and edge at the state with the largest summed
+       training delay hides slower states: mux2i_1 S at 150 C, the state
+       not chosen is 22% slower at h = 1 and 5.4% at h = 3.
+     - high
+     - Every side state has its own row, one marked slowest, and every row
+       is judged by the effort bench.
+     - tests/test_effort_table.py (one slowest mark per arc and edge); the
+       effort benches print a figure per side state.
+   * - E3
+     - A first-order input-slew term misses inv_2 h = 3 with a fanout-4
+       driver by 5.7% and extrapolates to +18.8% at a 448 ps input slew.
+     - medium
+     - None yet: the slew terms serve only the path bench, which is not
+       built, and no gate uses them now.
+     - plan:paths in signoff/pending; held-out slew points come with it.
+   * - E4
+     - The capacitor point sits at h = 6, where the effective Cin is
+       measured, so it partly checks itself (inv_2: +2.5% at h = 1, -1.2%
+       at h = 6 against copies).
+     - medium
+     - None yet; a second capacitor point at h = 3 is listed.
+     - review:capacitor_h3 in signoff/pending.
+   * - E5
+     - The CI sample builds a21oi_1 at 25 C only, so a fault that shows at
+       one corner only passes CI's fresh build there.
+     - medium
+     - The sample bench says plainly at which corners it does not judge;
+       the committed a21oi_1 tables are judged at every corner.
+     - plan:sample_effort in signoff/pending.
+   * - E6
+     - One start with 200 evaluations for the sample's temperature
+       coefficients can miss playback at 0 C.
+     - medium-low
+     - Playback does not judge the sample cards (plan:sample), so no gate
+       depends on them.
+     - plan:sample in signoff/pending.
+   * - E7
+     - The first driver's extra copies drive nothing: one load copy each
+       moves the inv_2 input slew at h = 6 by 6.5% and its delay by 1.0%.
+     - low
+     - None: the fit and the effort benches use the same chain, so the
+       prediction is made and judged on one definition.
+     - Not a gate.

@@ -120,6 +120,11 @@ def cmd_tempco(args):
     records = sorted((Path(args.build) / "fits").glob("*.json"))
     if not records:
         raise kit.KitError(f"no fit records in {Path(args.build) / 'fits'}: run 'laveff fit' first")
+    if args.missing:
+        records = [path for path in records if not (Path(args.build) / "tempco" / path.name).is_file()]
+        print(f"tempco: {len(records)} fit records have no coefficients in {Path(args.build) / 'tempco'}", flush=True)
+        if not records:
+            return 0
     tempco.fit_all_tempco(records, args.build, args.jobs)
     return 0
 
@@ -312,6 +317,7 @@ def build_parser():
     p.set_defaults(func=cmd_refine)
 
     p = sub.add_parser("tempco", help="temperature coefficients of every fitted bin into BUILD/tempco")
+    p.add_argument("--missing", action="store_true", help="only fit records with no coefficients in BUILD/tempco")
     p.set_defaults(func=cmd_tempco)
 
     p = sub.add_parser("select", help="play every fitted bin against the kit; the bins that pass go into BUILD/models/cards")

@@ -8,7 +8,7 @@ HEADER = SimpleNamespace(time_unit_s=1e-9, cap_unit_f=1e-12)
 
 
 def row(cell="sky130_fd_sc_hd__inv_2", edge="rise"):
-    return {"cell": cell, "arc": "A->Y", "sense": "negative_unate", "edge": edge, "side_state": "-",
+    return {"cell": cell, "arc": "A->Y", "sense": "negative_unate", "edge": edge, "side_state": "-", "slowest": "yes",
             "g": 1.1, "p": 0.6, "tau": 21e-12, "cin_eff": 3.8e-15, "cin_full": 4.7e-15, "load_cin": 4.4e-15,
             "terms": model.SlewTerms(7e-12, 29e-12, 0.49, 0.14, 7.5e-12),
             "line": model.Line(24.8e-12, 13.1e-12, 0.4e-12)}
@@ -78,3 +78,21 @@ def test_rows_read_back_are_written_again_unchanged(tmp_path):
     kept = table.read(first, HEADER)
     again = table.write(kept, tmp_path / "again.csv", HEADER, "a test")
     assert again.read_text() == first.read_text()
+
+
+def test_every_state_is_kept_and_one_is_marked(tmp_path):
+    other = dict(row(), side_state="B=1", slowest="no")
+    back = table.read(written(tmp_path, [row(), other]), HEADER)
+    assert [(item["side_state"], item["slowest"]) for item in back] == [("-", "yes"), ("B=1", "no")]
+
+
+@pytest.mark.parametrize("marks", [("yes", "yes"), ("no", "no")])
+def test_an_arc_edge_needs_exactly_one_slowest_state(tmp_path, marks):
+    rows = [dict(row(), slowest=marks[0]), dict(row(), side_state="B=1", slowest=marks[1])]
+    with pytest.raises(table.TableError, match="marked slowest"):
+        table.read(written(tmp_path, rows), HEADER)
+
+
+def test_garbled_slowest_mark_fails(tmp_path):
+    with pytest.raises(table.TableError, match="not yes or no"):
+        table.read(written(tmp_path, [dict(row(), slowest="maybe")]), HEADER)

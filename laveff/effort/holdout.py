@@ -49,7 +49,7 @@ def points(rows, measured, config):
 
 def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix=""):
     """Simulate the held-out points of every arc and edge of the cell and print the figures."""
-    config = netlist.settings()
+    config = netlist.settings(cell)
     thresholds = liberty_header.read()
     vdd = kit.devices()["vdd"]
     rows = table.read(table.table_path(table_folder, temp), thresholds)
@@ -65,8 +65,9 @@ def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="")
         for row in mine:
             own = [(predicted, simulated) for item, _, predicted, simulated in found if item is row]
             errors = [model.error(predicted, simulated) for predicted, simulated in own]
-            name = f"{prefix}{arc.pin.lower()}_{arc.sense[:3]}_{row['edge']}"
-            print(f"# {cell} {row['arc']} {row['sense']} {row['edge']}: side state {row['side_state']}")
+            name = f"{prefix}{arc.pin.lower()}_{arc.sense[:3]}_{netlist.state_tag(state)}_{row['edge']}"
+            marked = ", the arc's slowest" if row["slowest"] == "yes" else ""
+            print(f"# {cell} {row['arc']} {row['sense']} {row['edge']}: side state {row['side_state']}{marked}")
             print(f"{name}_worst_pct = {max(abs(pct) for pct, _ in errors):.6g}")
             print(f"{name}_worst_ps = {max(abs(seconds) for _, seconds in errors) * 1e12:.6g}", flush=True)
         everything += [(predicted, simulated) for _, _, predicted, simulated in found]

@@ -58,19 +58,21 @@ def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=No
     written = []
     for temp in temps:
         path = table.table_path(out, temp)
-        existing = table.read(path, header) if path.is_file() else []
+        kept_cells = set(config["cells"]) - set(cell_names)
+        existing = table.read(path, header) if path.is_file() and kept_cells else []
         others = [row for row in existing if row["cell"] not in cell_names]
         if config["tau_cell"] in cell_names:
-            tau, rows = table.fit_temperature(records[temp], config)
+            tau, chosen = table.fit_temperature(records[temp], config)
         else:
             taus = {row["tau"] for row in existing if row["cell"] == config["tau_cell"]}
             if len(taus) != 1:
                 raise table.TableError(f"{path}: no single tau from {config['tau_cell']} rows, so "
                                        f"{', '.join(cell_names)} cannot be fitted alone")
-            tau, rows = table.fit_temperature(records[temp], config, tau=taus.pop())
+            tau, chosen = table.fit_temperature(records[temp], config, tau=taus.pop())
+        rows = table.every_state(chosen)
         order = {name: index for index, name in enumerate(config["cells"])}
         merged = sorted(rows + others, key=lambda row: (order.get(row["cell"], len(order)), row["cell"],
-                                                         row["arc"], row["sense"], row["edge"]))
+                                                         row["arc"], row["sense"], row["edge"], row["side_state"]))
         written.append(table.write(merged, path, header, generator))
         print(f"effort {kit.temp_label(temp)}: tau {tau * 1e12:.3f} ps -> {path}", flush=True)
     return written

@@ -7,9 +7,10 @@ from laveff import kit
 from laveff.effort import cells, model
 from laveff.effort.chain import EDGES
 
-COLUMNS = ("cell", "arc", "sense", "edge", "side_state", "g", "p", "tau", "cin_eff", "cin_full", "load_cin",
+COLUMNS = ("cell", "arc", "sense", "edge", "side_state", "slowest", "g", "p", "tau", "cin_eff", "cin_full", "load_cin",
            "slew_s0", "slew_s1", "k_delay", "k_slew", "residual", "residual_pct")
-TEXT = ("cell", "arc", "sense", "edge", "side_state")
+TEXT = ("cell", "arc", "sense", "edge", "side_state", "slowest")
+SLOWEST = ("yes", "no")
 TIMES = ("tau", "slew_s0", "slew_s1", "residual")          # in the header's time unit
 CAPACITANCES = ("cin_eff", "cin_full", "load_cin")         # in its capacitive load unit
 
@@ -90,6 +91,16 @@ def fit_temperature(records, config, tau=None):
     return tau, rows
 
 
+def every_state(rows):
+    """Table rows of every side state of each fitted arc and edge; the one the arc reports is marked slowest."""
+    found = []
+    for row in rows:
+        for state, fitted in row["states"].items():
+            found.append({**{key: row[key] for key in ("cell", "arc", "sense", "edge")}, "side_state": state,
+                          "slowest": "yes" if state == row["side_state"] else "no", **fitted})
+    return found
+
+
 def _output(cell):
     return kit.load_config(cells.CELLS)["cells"][cell]["output"]
 
@@ -166,11 +177,20 @@ def read(path, header):
             elif key in CAPACITANCES:
                 number_value *= header.cap_unit_f
             row[key] = number_value
-        key = (row["cell"], row["arc"], row["sense"], row["edge"])
+        if row["slowest"] not in SLOWEST:
+            raise TableError(f"{path} line {number}: slowest is '{row['slowest']}', not yes or no")
+        key = (row["cell"], row["arc"], row["sense"], row["edge"], row["side_state"])
         if key in seen:
             raise TableError(f"{path} line {number}: {' '.join(key)} repeats")
         seen.add(key)
         rows.append(row)
+    marked = {}
+    for row in rows:
+        key = (row["cell"], row["arc"], row["sense"], row["edge"])
+        marked[key] = marked.get(key, 0) + (row["slowest"] == "yes")
+    for key, count in marked.items():
+        if count != 1:
+            raise TableError(f"{path}: {' '.join(key)} has {count} rows marked slowest, not one")
     if not rows:
         raise TableError(f"{path}: no rows")
     return rows
