@@ -94,3 +94,18 @@ def test_measure_refuses_an_output_that_has_not_settled():
     volts = np.where(time < 3e-9, 0.0, 1.8)
     with pytest.raises(measure.MeasureError, match="not within"):
         chain.settled(time, volts, 2.6e-9, 1.8, 1.8, 5, "case")
+
+
+def test_mux_select_delay_against_a_deck_written_by_hand(tmp_path):
+    cell = "sky130_fd_sc_hd__mux2i_1"
+    arc = [arc for arc in arcs_of(cell) if arc.pin == "S" and arc.sense == "positive_unate"][0]
+    config = netlist.settings(cell)
+    deck = netlist.chain_deck(arc, arc.states[0], 25, [netlist.natural(1)], cells.netlist_path(cell), config=config)
+    table = spice.run_deck(deck, tmp_path).tables["waves.txt"]
+    mine = chain.measure_chain(table, netlist.natural(1), arc, 1.8, header.read(), config, "case")
+
+    text = (CASES / "mux2i_s_chain_h1.sp").read_text()
+    text = text.replace("{{models}}", sweep.models_lines(25)).replace("{{netlist}}", str(cells.netlist_path(cell)))
+    other = spice.run_deck(spice.Deck("mux_h1", text, measures=("rise_delay", "fall_delay")), tmp_path).measures
+    for edge in ("rise", "fall"):
+        assert mine[edge].delay == pytest.approx(other[f"{edge}_delay"], rel=0.01), edge
