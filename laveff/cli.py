@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from concurrent.futures.process import BrokenProcessPool
@@ -262,7 +263,7 @@ def _bins(p, temps):
 def build_parser():
     parser = argparse.ArgumentParser(prog="laveff")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
-    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores this process may use)")
     parser.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: sky130A)")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -352,6 +353,9 @@ def main(argv=None):
     try:
         if args.jobs is not None and args.jobs < 1:
             raise kit.KitError(f"--jobs must be at least 1, not {args.jobs}")
+        if args.jobs is None:
+            # the cores this process may run on, which a CI runner or taskset can narrow
+            args.jobs = len(os.sched_getaffinity(0))
         return args.func(args)
     except (kit.KitError, spice.SpiceError, ValueError) as exc:
         print(f"laveff: {exc}", file=sys.stderr)
