@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from laveff.effort import model
+
 EDGES = ("rise", "fall")
 
 
@@ -38,12 +40,9 @@ def _edge(edge):
 
 def _finite(value, name):
     try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    return value
+        return model.number(value, name)
+    except ValueError as exc:
+        raise MeasureError(str(exc)) from None
 
 
 def _setting(thresholds, name):

@@ -26,7 +26,7 @@ class SlewTerms:
 
 # INPUT CHECKS
 
-def _number(value, where):
+def number(value, where):
     try:
         value = float(value)
     except (TypeError, ValueError):
@@ -41,12 +41,12 @@ def _training(values, where):
     for h in TRAINING_H:
         if h not in values:
             raise ValueError(f"{where} lack h = {h}")
-        found.append(_number(values[h], f"{where} at h = {h}"))
+        found.append(number(values[h], f"{where} at h = {h}"))
     return np.array(found)
 
 
 def _tau(tau):
-    tau = _number(tau, "tau")
+    tau = number(tau, "tau")
     if tau <= 0:
         raise ValueError(f"tau must be positive, not {tau:g}")
     return tau
@@ -98,14 +98,14 @@ def slew_terms(natural, driven):
 
     # Driven points at a held-out h are skipped to keep held-out data out of every fit
     steps, delays, slews = [], [], []
-    for number, point in enumerate(driven):
+    for index, point in enumerate(driven):
         try:
             point = tuple(point)
         except TypeError:
             point = ()
         if len(point) != 4:
-            raise ValueError(f"driven point {number} must hold h, input slew, delay and output slew")
-        point_h, slew_in, delay, slew_out = (_number(value, f"driven point {number}") for value in point)
+            raise ValueError(f"driven point {index} must hold h, input slew, delay and output slew")
+        point_h, slew_in, delay, slew_out = (number(value, f"driven point {index}") for value in point)
         if point_h not in TRAINING_H:
             continue
         row = TRAINING_H.index(point_h)
@@ -128,8 +128,8 @@ def slew_terms(natural, driven):
 # FIGURES
 
 def error(predicted, simulated):
-    predicted = _number(predicted, "predicted delay")
-    simulated = _number(simulated, "simulated delay")
+    predicted = number(predicted, "predicted delay")
+    simulated = number(simulated, "simulated delay")
     if simulated <= 0:
         raise ValueError(f"simulated delay must be positive, not {simulated:g}")
 
@@ -140,7 +140,7 @@ def error(predicted, simulated):
 
 
 def holdout_excess(points, floor_s=2e-12):
-    floor_s = _number(floor_s, "floor")
+    floor_s = number(floor_s, "floor")
     if floor_s < 0:
         raise ValueError(f"floor must not be negative, not {floor_s:g}")
     if not points:
