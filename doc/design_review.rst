@@ -110,7 +110,7 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - Every h chain of one arc in one netlist and one transient.
      - decks/effort_chain.sp from laveff/effort/netlist.py, one deck per
        arc, side state and temperature; tests/test_effort_chain.py checks one
-       chain delay against a deck written by hand (1%);
+       chain delay against a deck written out line by line, not from the generator (1%);
        `laveff benchmark effort` compares the one netlist with one deck per h.
    * - C1
      - Playback saw only Vbs = -0.3, -0.9, -1.5 V. At Vgs = 0.625 V,

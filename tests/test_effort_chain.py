@@ -23,7 +23,7 @@ def inv_record(tmp_path_factory):
     return chain.run_state(arc, arc.states[0], 25, cells.netlist_path(INV), folder, header.read())
 
 
-def test_chain_delay_against_a_deck_written_by_hand(inv_record, tmp_path):
+def test_chain_delay_against_a_deck_outside_the_generator(inv_record, tmp_path):
     text = (CASES / "inv2_chain_h4.sp").read_text()
     text = text.replace("{{models}}", sweep.models_lines(25)).replace("{{netlist}}", str(cells.netlist_path(INV)))
     result = spice.run_deck(spice.Deck("inv2_h4", text, measures=("fall_delay", "rise_delay")), tmp_path)
@@ -96,7 +96,7 @@ def test_measure_refuses_an_output_that_has_not_settled():
         chain.settled(time, volts, 2.6e-9, 1.8, 1.8, 5, "case")
 
 
-def test_mux_select_delay_against_a_deck_written_by_hand(tmp_path):
+def test_mux_select_delay_against_a_deck_outside_the_generator(tmp_path):
     cell = "sky130_fd_sc_hd__mux2i_1"
     arc = [arc for arc in arcs_of(cell) if arc.pin == "S" and arc.sense == "positive_unate"][0]
     config = netlist.settings(cell)

@@ -1,4 +1,4 @@
-* inv_2 chain at h = 4, written out by hand, delay by ngspice's own measure
+* inv_2 chain at h = 4, written out line by line rather than by the chain generator; delay by ngspice's own measure
 {{models}}
 .include {{netlist}}
 

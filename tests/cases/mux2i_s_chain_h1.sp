@@ -1,4 +1,4 @@
-* mux2i_1 S to Y, A0 = 1 and A1 = 0 (positive unate), chain at h = 1, written out by hand
+* mux2i_1 S to Y, A0 = 1 and A1 = 0 (positive unate), chain at h = 1, written out line by line rather than by the chain generator
 {{models}}
 .include {{netlist}}
 
