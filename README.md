@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 13 release bins that pass playback committed in `models/cards/` (`reports/cards.md`); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); and step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); and step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
