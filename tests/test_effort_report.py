@@ -70,10 +70,10 @@ def test_report_figures(tmp_path):
     assert "| 25 | 20.000 |" in text
     assert "| 150 (extrapolated) | 25.000 |" in text
     assert "150 C (extrapolated)" in text
-    assert "| A->Y | rise | - | 1.200 / 0.600 | 1.200 / 0.600 |" in text
-    assert "| A->Y | rise | 3.800 | 4.600 | 5.21 | 5.20 | h=3, 150 C (extrapolated) |" in text
-    assert "| A->Y | fall | 4.400 | 4.700 | -2.00 | -2.12 | capacitor, 25 C |" in text
-    assert "| A1->Y | rise | 3.800 | 4.600 | 4.00 | 8.00 | h=3, 25 C |" in text
+    assert "| A->Y | negative_unate | rise | - | 1.200 / 0.600 | 1.200 / 0.600 |" in text
+    assert "| A->Y | negative_unate | rise | 3.800 | 4.600 | 5.21 | 5.20 | h=3, 150 C (extrapolated) |" in text
+    assert "| A->Y | negative_unate | fall | 4.400 | 4.700 | -2.00 | -2.12 | capacitor, 25 C |" in text
+    assert "| A1->Y | negative_unate | rise | 3.800 | 4.600 | 4.00 | 8.00 | h=3, 25 C |" in text
     assert "1 of 18 held-out points are over the limit:" in text
     assert "- inv_2 A->Y rise, side state -, h=3, 150 C (extrapolated): 5.21% (5.20 ps)" in text
     assert "(effort/lines_a21oi_1.png)" in text and "(effort/errors_by_temp.png)" in text

@@ -136,8 +136,9 @@ def _method(config):
         f"Tau is the mean slope of the {short(config['tau_cell'])} rise and fall lines at each temperature, "
         f"so its g averages to 1. The fit is then checked at h = {held}, which it did not see, and with a "
         f"capacitor of {config['effective_h']} effective Cin in place of the {config['effective_h']} load copies. "
-        "Where an arc has several side states, the one with the largest sum of training delays is kept "
-        "for each output edge. The error of a held-out point is (predicted - simulated) / simulated, and a "
+        "The tables in models/effort hold every side state of an arc, and the effort benches judge each. "
+        "Where an arc has several, this report shows for each output edge the one with the largest sum of "
+        "training delays, which the tables mark as slowest. The error of a held-out point is (predicted - simulated) / simulated, and a "
         f"point is over the limit when it exceeds both {config['limit_pct']:g}% and "
         f"{config['floor_s'] * 1e12:g} ps (the [holdout] limits in config/effort.toml)."
     )
@@ -153,28 +154,28 @@ def _cell_section(cell, rows, records, temps, png):
         groups.setdefault((row["arc"], row["sense"], row["edge"], row["side_state"]), {})[row["temp"]] = row
     head = " | ".join(temp_text(temp) for temp in temps)
     lines += ["Logical effort g and parasitic delay p, as g / p:", "",
-              f"| arc | edge | side state | {head} |",
-              "| --- | --- | --- |" + " ---: |" * len(temps)]
-    for (arc, _, edge, state), by_temp in groups.items():
+              f"| arc | sense | edge | side state | {head} |",
+              "| --- | --- | --- | --- |" + " ---: |" * len(temps)]
+    for (arc, sense, edge, state), by_temp in groups.items():
         values = " | ".join(f"{by_temp[temp]['g']:.3f} / {by_temp[temp]['p']:.3f}" if temp in by_temp else ""
                             for temp in temps)
-        lines.append(f"| {arc} | {edge} | {state} | {values} |")
+        lines.append(f"| {arc} | {sense} | {edge} | {state} | {values} |")
     lines.append("")
 
     # Cin and held-out errors
     lines += [f"Input capacitance at {REFERENCE_TEMP} C, on the input edge that gives the output edge, and the "
               "worst held-out point over every temperature:", "",
-              "| arc | edge | Cin eff (fF) | Cin full (fF) | worst error (%) | worst error (ps) | point |",
-              "| --- | --- | ---: | ---: | ---: | ---: | --- |"]
+              "| arc | sense | edge | Cin eff (fF) | Cin full (fF) | worst error (%) | worst error (ps) | point |",
+              "| --- | --- | --- | ---: | ---: | ---: | ---: | --- |"]
     arcs = {}
     for row in mine:
         arcs.setdefault((row["arc"], row["sense"], row["edge"]), []).append(row)
-    for (arc, _, edge), found in arcs.items():
+    for (arc, sense, edge), found in arcs.items():
         reference = [row for row in found if row["temp"] == REFERENCE_TEMP]
         if not reference:
             raise ReportError(f"{cell} {arc} {edge}: no record at {REFERENCE_TEMP} C")
         row, point = worst(points(found))
-        lines.append(f"| {arc} | {edge} | {reference[0]['cin_eff'] * 1e15:.3f} | {reference[0]['cin_full'] * 1e15:.3f} "
+        lines.append(f"| {arc} | {sense} | {edge} | {reference[0]['cin_eff'] * 1e15:.3f} | {reference[0]['cin_full'] * 1e15:.3f} "
                      f"| {point['error_pct']:.2f} | {point['error_s'] * 1e12:.2f} | {_where(point, row['temp'])} |")
     lines.append("")
 
