@@ -287,9 +287,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
        residual calls a bin (182 s); twelve CI sample bins on 2 cores take
        26 to 42 min for the fits alone.
      - high
-     - Caps in calls, a separate CI cap of 4000 calls a step (config/ga.toml
-       [refine]). The sample is not run in CI yet.
-     - plan:sample stays pending until a CI dry run is timed.
+     - Caps in calls, a separate CI cap a step (config/ga.toml [refine],
+       4000 calls, then 2000 once CI ran the effort benches too).
+     - CI runs the sample; its stage time is printed by make check.
    * - T2
      - scipy's nfev leaves out the Jacobian's calls: 1,200 reported against
        45,640 made.
@@ -332,7 +332,7 @@ is not built yet says so in its last column and has a row in signoff/pending.
        rising output reaches 80% only at 5.225 ns, past the stop, and at
        25 C (A0 = 1, A1 = 0) it is at 1.025 V when the second edge starts.
      - high
-     - mux2i_1 gets its own window, edges 5 ns apart (windows in
+     - mux2i_1 S gets its own window, edges 5 ns apart (windows in
        config/effort.toml); the settle check on the first edge and the 80%
        crossing of the second stay and fail a run that does not meet them.
      - laveff effort run of mux2i_1 with the longer window; the settle check
@@ -364,8 +364,9 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - The CI sample builds a21oi_1 at 25 C only, so a fault that shows at
        one corner only passes CI's fresh build there.
      - medium
-     - The sample bench says plainly at which corners it does not judge;
-       the committed a21oi_1 tables are judged at every corner.
+     - None that fits CI's hour: the sample now builds inv_2 alone, at
+       every temperature. The committed a21oi_1 tables are judged at every
+       corner, and the length fault rebuilds its 25 C rows in CI.
      - plan:sample_effort in signoff/pending.
    * - E6
      - One start with 200 evaluations for the sample's temperature

@@ -45,7 +45,7 @@ Chosen values
      - 2000 generations
      - 3000
    * - cap, CI sample
-     - 500 generations
+     - 250 generations (500 until CI also ran the effort benches)
      - 300
 
 Only the diversity bounds and two caps moved. The reasons follow the results.
@@ -359,7 +359,10 @@ Caps
   runs. At 15.3 ms per generation, 500 generations cost 184 s of one core,
   about 1.5 minutes on two, and leave most of the sample's 10 minutes to the
   rest. Most of the kit gain had come by 300 generations in the convergence
-  runs, and the study's kit column is taken at this same count.
+  runs, and the study's kit column is taken at this same count. Once CI
+  also ran the effort benches of six cells at six corners, its hour no
+  longer held the 500 cap, and the sample took 250, following the plan's
+  rule that the sample shrinks before a gate does.
 - Release fits run ten seeds per bin, so 3 devices, 6 geometries and 4
   temperatures make 720 runs. At 2000 generations and the nfet rate that is
   about 22,000 s of one core (46 minutes on eight). The convergence runs reach 2000

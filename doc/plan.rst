@@ -144,7 +144,7 @@ The change went to review (T1 to T7 in doc/design_review.rst) and was then
 built: after the polish, a trust-region stage (scipy least_squares, trf)
 refines the card on the same residual and powers. Its caps count every call
 of the residual, the Jacobian's included, per power step (16,400 for release
-fits, 4,000 for the CI sample), and the step with the lowest training worst
+fits, 4,000 for the CI sample, since cut to 2,000), and the step with the lowest training worst
 is kept, or the polished card when no step beats it. `laveff refine` runs the
 stage on records fitted before it existed. On the 18 release records it
 brought 13 bins under the playback bounds at every corner they serve, against
@@ -180,7 +180,10 @@ transient.
 The plan's CI sample, the LE of inv_2 and a21oi_1 at all six temperatures,
 does not fit in CI's hour beside the effort benches of six cells at six
 corners. Following the plan's rule that the sample shrinks before a gate
-does, the sample builds inv_2 at all six temperatures and a21oi_1 at 25 C,
-its temperature coefficients run one start with 200 evaluations a power
-step, and the a21oi_1 length fault rebuilds only the 25 C rows. The full
-a21oi_1 tables are still judged at every corner from the committed tables.
+does, the sample builds inv_2 alone at all six temperatures, its GA and
+trust-region caps are 250 generations and 2,000 calls a step, its
+temperature coefficients run one start with 200 evaluations a power step,
+and the a21oi_1 length fault rebuilds only the 25 C rows. The full a21oi_1
+tables are still judged at every corner from the committed tables.
+mux2i_1 S alone gets edges 5 ns apart, because its h = 8 output needs more
+than 2.5 ns to settle at 25 and -40 C.

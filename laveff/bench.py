@@ -61,7 +61,7 @@ def run(name):
 
 
 # EFFORT TABLES judged by the effort benches: the committed tables, and the CI sample's
-# (inv_2 and a21oi_1, made by 'laveff run --sample' before signoff runs)
+# (the cells of sample_cells in config/effort.toml, made by 'laveff run --sample' before signoff runs)
 EFFORT_SETS = {"": kit.ROOT / "models" / "effort", "sample_": kit.ROOT / "build" / "models" / "effort"}
 
 

@@ -88,7 +88,8 @@ def cmd_run(args):
         effort_out = build / "models" / "effort"
         effort_run.build(config["sample_cells"], config["sample_temps"], build, effort_out, args.jobs, not args.no_cache)
         others = [temp for temp in kit.temperatures() if temp not in config["sample_temps"]]
-        effort_run.build([config["tau_cell"]], others, build, effort_out, args.jobs, not args.no_cache)
+        if others:
+            effort_run.build([config["tau_cell"]], others, build, effort_out, args.jobs, not args.no_cache)
         return 0
     effort_out = kit.ROOT / "models" / "effort" if args.commit else build / "models" / "effort"
     effort_run.build(None, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)

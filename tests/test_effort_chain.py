@@ -99,7 +99,7 @@ def test_measure_refuses_an_output_that_has_not_settled():
 def test_mux_select_delay_against_a_deck_outside_the_generator(tmp_path):
     cell = "sky130_fd_sc_hd__mux2i_1"
     arc = [arc for arc in arcs_of(cell) if arc.pin == "S" and arc.sense == "positive_unate"][0]
-    config = netlist.settings(cell)
+    config = netlist.settings(cell, "S")
     deck = netlist.chain_deck(arc, arc.states[0], 25, [netlist.natural(1)], cells.netlist_path(cell), config=config)
     table = spice.run_deck(deck, tmp_path).tables["waves.txt"]
     mine = chain.measure_chain(table, netlist.natural(1), arc, 1.8, header.read(), config, "case")

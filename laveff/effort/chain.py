@@ -112,7 +112,7 @@ def chains_of(config, ceff=None):
 
 def run_state(arc, state, temp, netlist_path, workdir, thresholds, header=None, cache=None, config=None):
     """Pin capacitance, then the chain deck with its capacitor-loaded chains. JSON-ready dict."""
-    config = config or netlist.settings(arc.cell)
+    config = config or netlist.settings(arc.cell, arc.pin)
     vdd = kit.devices()["vdd"]
     deck = netlist.pin_cap_deck(arc, state, temp, netlist_path, header, config)
     start = time.perf_counter()

@@ -49,17 +49,18 @@ def points(rows, measured, config):
 
 def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix=""):
     """Simulate the held-out points of every arc and edge of the cell and print the figures."""
-    config = netlist.settings(cell)
+    config = netlist.settings()
     thresholds = liberty_header.read()
     vdd = kit.devices()["vdd"]
     rows = table.read(table.table_path(table_folder, temp), thresholds)
     everything = []
     for (arc, state), mine in groups(rows, cell).items():
-        chains = held_out_chains(mine, config)
-        deck = netlist.chain_deck(arc, state, temp, chains, netlist_path, header_path, config, title="effort held-out")
+        own = netlist.settings(cell, arc.pin)
+        chains = held_out_chains(mine, own)
+        deck = netlist.chain_deck(arc, state, temp, chains, netlist_path, header_path, own, title="effort held-out")
         result = spice.run_deck(deck, Path(workdir))
         where = f"deck {deck.name}"
-        measured = {c.tag: chain.measure_chain(result.tables["waves.txt"], c, arc, vdd, thresholds, config, where)
+        measured = {c.tag: chain.measure_chain(result.tables["waves.txt"], c, arc, vdd, thresholds, own, where)
                     for c in chains}
         found = points(mine, measured, config)
         for row in mine:

@@ -9,8 +9,9 @@ SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 NUMDGT = 10
 
 
-def settings(cell=None):
-    """The effort configuration; with a cell, its own ramp and transient where it has them."""
+def settings(cell=None, pin=None):
+    """The effort configuration; with a cell and its input pin, the arc's own ramp and transient
+    where config/effort.toml [windows] gives them."""
     config = kit.load_config("effort.toml")
     where = "effort.toml"
     found = {
@@ -30,10 +31,10 @@ def settings(cell=None):
         found[key] = float(kit.entry(where, config, "ramp", key))
     for key in ("step", "max_step", "stop"):
         found[key] = float(kit.entry(where, config, "transient", key))
-    own = config.get("windows", {}).get(cell, {}) if cell else {}
-    for key, value in own.items():
+    own = config.get("windows", {}).get(cell, {}).get(pin, {}) if cell and pin else {}
+    for key in own:
         if key not in ("rise_start", "fall_start", "edge", "stop"):
-            raise kit.KitError(f"configuration config/{where}: windows.{cell}.{key} is not a ramp or stop time")
+            raise kit.KitError(f"configuration config/{where}: windows.{cell}.{pin}.{key} is not a ramp or stop time")
         found[key] = float(kit.entry(where, own, key))
     for key in ("training_h", "held_out_h", "driver_fanouts"):
         values = found[key]
@@ -166,7 +167,7 @@ def deck_name(kind, arc, state, temp):
 
 
 def chain_deck(arc, state, temp, chains, netlist, header=None, config=None, title="effort chain"):
-    config = config or settings(arc.cell)
+    config = config or settings(arc.cell, arc.pin)
     ports = cells.ports(Path(netlist).read_text(), arc.cell)
     tags = [chain.tag for chain in chains]
     if len(set(tags)) != len(tags):
@@ -183,7 +184,7 @@ def chain_deck(arc, state, temp, chains, netlist, header=None, config=None, titl
 
 
 def pin_cap_deck(arc, state, temp, netlist, header=None, config=None):
-    config = config or settings(arc.cell)
+    config = config or settings(arc.cell, arc.pin)
     ports = cells.ports(Path(netlist).read_text(), arc.cell)
     chain = natural(config["effective_h"])
     pin_copy = [instance("pin", arc.cell, ports, arc, state, "pin", "pin_out"),
