@@ -99,10 +99,13 @@ def markdown(worst, misses, records, tag, errors=None):
         "corner that its card serves (0 C from the 25 C card, 100 C from the 125 C card). The worst error "
         "above the kit's vth is in % of the kit current, below it in % of that geometry's Ion, over the "
         "held-out grid, and at 0 and 100 C over the training grid too. Biases are (|Vgs|, |Vds|, Vbs) in V. "
-        "A bin over 5% or 1% is left out of the written card. 150 C figures are extrapolated.",
+        "A bin over 5% or 1% is left out of the written card. 150 C figures are extrapolated. The GA columns "
+        "give the kept seed's eq. 3.9 norm and its generation count, with what stopped it. The L-M peer is "
+        "the fit from the BSIM3 defaults run beside the chain, scored in the evaluator on the held-out grid.",
         "",
-        "| device | W/L (um) | card (C) | above (%) | at | below (% Ion) | GA norm, kept seed | card from | result |",
-        "| --- | --- | ---: | ---: | --- | ---: | ---: | ---: | --- |",
+        "| device | W/L (um) | card (C) | above (%) | at | below (% Ion) | GA norm, kept seed | GA generations "
+        "| L-M peer held-out above (%) | card from | result |",
+        "| --- | --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |",
     ]
     for key in sorted(worst, key=lambda item: (item[0], item[1], item[2])):
         device, (width, length), temp = key
@@ -110,6 +113,9 @@ def markdown(worst, misses, records, tag, errors=None):
         record = by_key.get(key, {})
         kept = next((run for run in record.get("ga", []) if run["seed"] == record.get("kept_seed")), None)
         norm = f"{kept['norm']:.3g}" if kept else ""
+        generations = f"{kept['generations']} ({kept['stopped']})" if kept and "stopped" in kept else ""
+        peer_above = ((record.get("peer") or {}).get("held_out") or {}).get("above") or {}
+        peer_text = f"{peer_above['value']:.3g}" if "value" in peer_above else ""
         stage = record.get("stage", "polish")
         if stage == "refine":
             stage = f"trust region, {record['refine']['calls']} calls"
@@ -118,7 +124,7 @@ def markdown(worst, misses, records, tag, errors=None):
         label = f"{temp:g} (extrapolated)" if kit.is_extrapolated(temp) else f"{temp:g}"
         result = "left out" if key in misses else "written"
         lines.append(f"| {device} | {width:g}/{length:g} | {label} | {row['above'][0]:.3g} | "
-                     f"{_where(row['above'][1])} | {row['below'][0]:.3g} | {norm} | {stage} | {result} |")
+                     f"{_where(row['above'][1])} | {row['below'][0]:.3g} | {norm} | {generations} | {peer_text} | {stage} | {result} |")
     fitted = {(r["device"], tuple(r["geometry"]), r["temp"]) for r in records}
     missing = [(device, size, temp) for device in kit.devices()["devices"] for size in kit.geometries()
                for temp in kit.devices()["temperature"]["training"] if (device, size, temp) not in fitted]
