@@ -180,7 +180,8 @@ transient.
 The plan's CI sample, the LE of inv_2 and a21oi_1 at all six temperatures,
 does not fit in CI's hour beside the effort benches of six cells at six
 corners. Following the plan's rule that the sample shrinks before a gate
-does, the sample builds inv_2 alone at all six temperatures, its GA and
+does, the sample fits nfet_01v8 0.65/0.15 alone (at the four training
+temperatures), builds inv_2 alone at all six temperatures, its GA and
 trust-region caps are 250 generations and 2,000 calls a step, its
 temperature coefficients run one start with 200 evaluations a power step,
 and the a21oi_1 length fault rebuilds only the 25 C rows. The full a21oi_1

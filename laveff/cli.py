@@ -68,7 +68,8 @@ def cmd_run(args):
     training = kit.devices()["temperature"]["training"]
     build = Path(args.build)
     if args.sample:
-        # CI sample: the three sample bins (the cells use the nfet and hvt ones), two GA runs, CI caps
+        # CI sample: the sample devices at their cell size, two GA runs, CI caps
+        devices = kit.entry("devices.toml", kit.devices(), "sample_devices", kind=list)
         pairs = [(device, tuple(kit.device(device)["cell_size"])) for device in devices]
         sizes = sweep.unique(size for _, size in pairs)
         out = build / "models" / "cards"

@@ -28,7 +28,7 @@ Other commands:
 | `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
 | `laveff select [--commit]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` |
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
-| `laveff run --sample` | the CI sample: sweeps, fits of the three sample bins (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 and a21oi_1 effort tables into `build/models/effort/` |
+| `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables into `build/models/effort/` |
 | `laveff effort [--cell C] [--temp T] [--out DIR]` | pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; a cell not named keeps its rows, and tau then comes from the table's inv_2 rows |
 | `laveff report effort [--commit]` | `effort.md` with the LE lines and the held-out error histograms |
 | `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
