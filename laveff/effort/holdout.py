@@ -64,8 +64,8 @@ def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="")
                     for c in chains}
         found = points(mine, measured, config)
         for row in mine:
-            own = [(predicted, simulated) for item, _, predicted, simulated in found if item is row]
-            errors = [model.error(predicted, simulated) for predicted, simulated in own]
+            pairs = [(predicted, simulated) for item, _, predicted, simulated in found if item is row]
+            errors = [model.error(predicted, simulated) for predicted, simulated in pairs]
             name = f"{prefix}{arc.pin.lower()}_{arc.sense[:3]}_{netlist.state_tag(state)}_{row['edge']}"
             marked = ", the arc's slowest" if row["slowest"] == "yes" else ""
             print(f"# {cell} {row['arc']} {row['sense']} {row['edge']}: side state {row['side_state']}{marked}")
