@@ -41,6 +41,7 @@ FAILURE_PATTERNS = [
         r"no such vector",
         r"not available",
         r"\bfatal\b",
+        r"^netlist line no\. \d+\b",
     )
 ]
 
@@ -51,6 +52,7 @@ WARNING_PATTERN = re.compile(r"\bwarning\b", re.IGNORECASE)
 LISTING_LINES = {"Truncation error correction:", "Iteration limits:"}
 
 REPORTED_LINES = 12
+BLOCK_LINES = 8           # a failure line and the lines ngspice prints under it
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -237,12 +239,34 @@ def failing(line, strict=False):
     return any(pattern.search(line) for pattern in patterns)
 
 
-def check_log(log_text, where, strict=False):
-    found = []
+def failure_blocks(log_text, strict=False):
+    """Each failure line joined with the lines below it, up to a blank line or the next failure line."""
+    blocks = []
+    block = None
     for line in log_text.splitlines():
         line = line.strip()
-        if line not in found and failing(line, strict):
-            found.append(line)
+        if failing(line, strict):
+            block = [line]
+            blocks.append(block)
+        elif not line or block is None or len(block) == BLOCK_LINES:
+            block = None
+        else:
+            block.append(line)
+
+    joined = []
+    for block in blocks:
+        text = block[0]
+        for above, line in zip(block, block[1:]):
+            text += (" " if above.endswith(":") else " / ") + line
+        joined.append(text)
+    return joined
+
+
+def check_log(log_text, where, strict=False):
+    found = []
+    for block in failure_blocks(log_text, strict):
+        if block not in found:
+            found.append(block)
     if found:
         said = " | ".join(found[:REPORTED_LINES])
         if len(found) > REPORTED_LINES:
@@ -338,12 +362,19 @@ def run_deck(deck, workdir, cache=None, store=True):
             text=True, errors="replace", preexec_fn=_child_setup,
         )
         try:
-            # ngspice is stopped at its first failure line: some failures (a singular
-            # matrix with gmin = 0) otherwise leave it stepping gmin for ever
+            # ngspice is stopped once the block of its first failure line is read, which
+            # names the line and the cause: some failures (a singular matrix with gmin = 0)
+            # otherwise leave it stepping gmin for ever. The block ends at a blank line, at
+            # the end of output or after BLOCK_LINES lines.
+            block = 0
             for line in proc.stdout:
                 log.write(line)
-                if failing(line, deck.strict):
+                if block and not line.strip():
                     break
+                if block or failing(line, deck.strict):
+                    block += 1
+                    if block == BLOCK_LINES:
+                        break
         finally:
             if proc.poll() is None:
                 os.killpg(proc.pid, signal.SIGKILL)

@@ -70,6 +70,7 @@ def test_bad_run_fails_and_keeps_deck_and_log(tmp_path, name, outputs, measures,
         "Warning (Factor): KLU Matrix is SINGULAR",
         "Warning (ReFactor): KLU Matrix is SINGULAR",
         "iteration limit reached",
+        "Netlist line no. 5:",
     ],
 )
 def test_failure_line_fails(line):
@@ -204,6 +205,62 @@ def test_runner_stops_ngspice_at_its_first_failure_line(tmp_path):
     deck = case_deck("gmin_zero_singular.sp", outputs={})
     with pytest.raises(spice.SpiceError, match="singular matrix"):
         spice.run_deck(deck, tmp_path)
+
+
+# FAILURE BLOCKS
+
+@pytest.mark.parametrize("name, instance, cause", [
+    ("undefined_model.sp", "m1 d g 0 0 nomodel w=1u l=0.15u", "can't find model 'nomodel'"),
+    ("no_model_bin.sp", "Error on line 4 or its substitute: m1 d g 0 0 nch w=1u l=5u",
+     "could not find a valid modelname"),
+])
+def test_failure_names_the_instance_and_the_cause(tmp_path, name, instance, cause):
+    deck = case_deck(name, outputs={})
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run_deck(deck, tmp_path)
+    assert instance in str(caught.value) and cause in str(caught.value)
+    assert cause in (spice.run_folder(tmp_path, deck) / "ngspice.log").read_text()
+
+
+def test_card_value_that_is_not_a_number_names_its_line(tmp_path):
+    # ngspice ends this block with "fatal error in ngspice", which gives no cause
+    deck = case_deck("vth0_nan.sp", outputs={})
+    with pytest.raises(spice.SpiceError, match=re.escape("Netlist line no. 5: Undefined parameter [nan]")):
+        spice.run_deck(deck, tmp_path)
+
+
+@pytest.mark.parametrize("past", [-2, -1, 0])
+def test_runner_reads_a_failure_block_up_to_a_count(tmp_path, past):
+    count = spice.BLOCK_LINES + past
+    deck = case_deck("long_failure_block.sp", outputs={}, count=count)
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run_deck(deck, tmp_path)
+    log = (spice.run_folder(tmp_path, deck) / "ngspice.log").read_text()
+
+    read = min(count, spice.BLOCK_LINES - 1)
+    said = " / ".join(["Error: long block"] + [f"under {index}" for index in range(1, read + 1)])
+    assert f"ngspice said: {said}" in str(caught.value)
+    assert log.endswith(f"under {read}\n" + ("\n" if count < spice.BLOCK_LINES - 1 else ""))
+    assert "after the block" not in log and f"under {read + 1}" not in log
+
+
+@pytest.mark.parametrize("past", [-1, 0])
+def test_failure_block_is_reported_up_to_a_count(past):
+    count = spice.BLOCK_LINES + past
+    log = "Error on line 4 or its substitute:\n" + "".join(f"  under {index}\n" for index in range(count))
+    assert spice.failure_blocks(log)[0].count("under") == min(count, spice.BLOCK_LINES - 1)
+
+
+@pytest.mark.parametrize("log, blocks", [
+    ("Netlist line no. 5:\nUndefined parameter [nan]\nNetlist line no. 5:\nCannot compute substitute\n\nCircuit: t\n",
+     ["Netlist line no. 5: Undefined parameter [nan]", "Netlist line no. 5: Cannot compute substitute"]),
+    ("warning, can't find model 'nomodel' from line\n    m1 d g 0 0 nomodel\n\nNote: t\n",
+     ["warning, can't find model 'nomodel' from line / m1 d g 0 0 nomodel"]),
+    ("Circuit: t\nError on line 4 or its substitute:", ["Error on line 4 or its substitute:"]),
+    ("Circuit: t\n\nngspice-45 done\n", []),
+])
+def test_failure_block_ends_at_a_blank_or_failure_line(log, blocks):
+    assert spice.failure_blocks(log) == blocks
 
 
 @pytest.mark.xfail(reason="listed miss runner:extra_token in signoff/pending: ngspice prints nothing", strict=True)
