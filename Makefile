@@ -23,10 +23,11 @@ venv:
 run: venv
 	python3 -m laveff run
 
-# tests, the CI sample that the benches judge beside the committed models, then sign-off;
-# each stage prints its time
+# tests, the CI sample that the benches judge beside the committed models, sign-off, then the
+# accuracy rows of its report read once more; each stage prints its time
 check: venv
 	@start=$$SECONDS; python3 -m pytest; rc=$$?; echo "stage pytest: $$((SECONDS - start)) s"; exit $$rc
 	@start=$$SECONDS; python3 -m laveff run --sample; rc=$$?; echo "stage sample: $$((SECONDS - start)) s"; exit $$rc
 	@echo "signoff/pending:"; cat signoff/pending
 	@start=$$SECONDS; signoff run signoff/laveff.toml; rc=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$rc
+	@start=$$SECONDS; python3 -m laveff.gate; rc=$$?; echo "stage gate: $$((SECONDS - start)) s"; exit $$rc
