@@ -174,8 +174,20 @@ transient.
   1 ps step moves no delay by more than 0.05%, a 4 ps step by 0.22% and a
   10 ps step by 1.1%. The output must settle within 5% of its rail before
   the second edge, and the second edge needs only its 80% crossing.
-- The table holds one row per arc and output edge, at the side state with
-  the largest sum of training delays, named in the row.
+- The table holds one row per arc, side state and output edge. The side
+  state with the largest sum of training delays is marked slowest, and the
+  effort benches judge every row. Reading a table fails when a cell in it
+  lacks a row of any arc, side state or edge of config/cells.toml, so a cut
+  table can never pass on the rows that are left.
+
+The architecture (review R9) has the effort step read the committed netlists
+without the netgen comparison. We now run that comparison before the first
+deck, because an inv_2 netlist with one finger deleted gave a table with tau
+26.1 ps against 21.1 ps and no message. `--no-netlist-check` skips it, for a
+cell whose netlist is meant to differ from the kit's schematic. The
+a21oi_1_length_effort fault rebuilds with that option, so the patched netlist
+still reaches the effort bench and fails there on its value, while the
+a21oi_1_length_check fault covers the comparison itself.
 
 The plan's CI sample, the LE of inv_2 and a21oi_1 at all six temperatures,
 does not fit in CI's hour beside the effort benches of six cells at six

@@ -65,23 +65,40 @@ def run(name):
 EFFORT_SETS = {"": kit.ROOT / "models" / "effort", "sample_": kit.ROOT / "build" / "models" / "effort"}
 
 
+def cell_netlist():
+    """signoff's own extraction of the bench's cell."""
+    text = os.environ.get("SIGNOFF_NETLIST")
+    if not text:
+        raise kit.KitError("effort bench needs SIGNOFF_NETLIST: set 'cell' on the bench")
+    path = Path(text)
+    if not path.is_file():
+        raise kit.KitError(f"signoff netlist {path} is missing")
+    return path
+
+
 def effort_bench(cell):
     """Held-out points (h = 3, 6 and the capacitor) on signoff's extraction against the table's prediction."""
     from laveff.effort import holdout, netlist
 
-    header, temp, folder, netlist_path = holdout.environment()
+    header, temp, folder = environment()
+    netlist_path = cell_netlist()
     if kit.is_extrapolated(temp):
         print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
     config = netlist.settings()
     for prefix, tables in EFFORT_SETS.items():
-        if prefix and cell not in config["sample_cells"]:
-            continue
-        if prefix and cell != config["tau_cell"] and temp not in config["sample_temps"]:
-            # listed in signoff/pending (plan:sample_effort)
-            print(f"# {prefix}: the CI sample builds {cell} at {config['sample_temps']} C only, so its "
-                  f"table is not judged at {temp} C")
-            continue
-        holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), prefix)
+        # the release tables hold every configured cell, the sample's its own cells
+        required = config["cells"]
+        if prefix:
+            if cell not in config["sample_cells"]:
+                continue
+            if cell != config["tau_cell"] and temp not in config["sample_temps"]:
+                # listed in signoff/pending (plan:sample_effort)
+                print(f"# {prefix}: the CI sample builds {cell} at {config['sample_temps']} C only, so its "
+                      f"table is not judged at {temp} C")
+                continue
+            required = [config["tau_cell"]] + (config["sample_cells"] if temp in config["sample_temps"] else [])
+        holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"),
+                    prefix, required)
     return 0
 
 
@@ -91,7 +108,8 @@ CARD_SETS = {"": kit.ROOT / "models" / "cards"}
 
 
 def card_check_bench():
-    """Card check of every committed card through the wrappers, the alias and the scale."""
+    """Card check of every committed card through the wrappers, the alias and the scale, and every
+    bin of the fit records beside the cards (models/fits) followed to its own model."""
     from laveff import cards
 
     for prefix, cards_folder in CARD_SETS.items():
@@ -102,6 +120,10 @@ def card_check_bench():
         checked = cards.deviations(rows)
         print(f"{prefix}width_ratio_dev = {checked['width_ratio_dev']:.6g}")
         print(f"{prefix}length_ratio_dev = {checked['length_ratio_dev']:.6g}", flush=True)
+        missed = cards.unresolved_in(cards_folder, Path(cards_folder).parent / "fits")
+        for device, size, temp, reason in missed:
+            print(f"# {prefix}{device} {size[0]:g}/{size[1]:g} at {temp} C: {reason}")
+        print(f"{prefix}card_bins_unresolved = {len(missed)}", flush=True)
     return 0
 
 
@@ -116,6 +138,8 @@ def playback_bench():
         # ngspice stops on a device outside every bin, so a card that fails its check is not played
         if not cards.passed(cards.deviations(cards.card_check(card, card.parent / "kit_alias.spice"))):
             raise kit.KitError(f"{card} fails the card check (laveff bench cards), so it is not played")
+        for device, size, row in playback.holes(card):
+            print(f"# {prefix}{device} {size[0]:g}/{size[1]:g}: no bin in {card.name} ({row})")
         found = playback.run(cards_folder, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"), header)
         above, below = [], []
         for device in kit.devices()["devices"]:

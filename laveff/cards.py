@@ -2,11 +2,12 @@ import ast
 import json
 import math
 import operator
+import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from laveff import kit
+from laveff import kit, spice
 from laveff.bsim3 import card as card_writer
 from laveff.bsim3 import params
 
@@ -18,6 +19,9 @@ BIN_SLACK = 1e-9             # m, how far ngspice 45 takes a device past a bin e
 TEMPCO = ("kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt")
 REQUIRED_VALUES = ("tox", "nch", "xj", "tnom")
 RECORD_KEYS = ("device", "temp", "geometry", "values")
+PENDING = kit.ROOT / "signoff" / "pending"
+PENDING_ROW = re.compile(r"card:(\w+):(\d+(?:\.\d+)?)x(\d+(?:\.\d+)?):(m?\d+C)")
+CARD_FILE = re.compile(r"sky130_tt_(m?\d+C)\.spice")
 
 # The fits model channel current only, so the junction saturation currents are 0.
 JUNCTION_OFF = {"js": 0.0, "jsw": 0.0}
@@ -82,9 +86,35 @@ def check_record(record, where="record"):
     for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise CardError(f"{where}: {name} = {value!r} is not a finite number")
+    check_genes(device, values, where)
     if values["tnom"] != temp:
         raise CardError(f"{where}: tnom {values['tnom']:g} differs from the fit temperature {temp}")
     return device, size, temp, dict(values)
+
+
+def check_genes(device, values, where, complete=False):
+    """Every fitted gene of the record inside its range of config/genes.toml; with complete,
+    every gene of the table must be there."""
+    from laveff.ga import genes as gene_table
+
+    for gene in gene_table.load(polarity=kit.device(device)["polarity"]):
+        if gene.name not in values:
+            if complete:
+                raise CardError(f"{where}: values have no {gene.name}")
+            continue
+        value = values[gene.name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CardError(f"{where}: {gene.name} = {value!r} is not a finite number")
+        if not gene.low <= value <= gene.high:
+            raise CardError(f"{where}: {gene.name} = {value:g} lies outside its range {gene.low:g} .. {gene.high:g} "
+                            "in config/genes.toml")
+
+
+def read_record(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise CardError(f"fit record {path} cannot be read: {exc}") from None
 
 
 def load_records(folder):
@@ -94,10 +124,9 @@ def load_records(folder):
         raise CardError(f"no fit records in {folder}: run the fits first")
     records = []
     for path in paths:
-        try:
-            records.append(json.loads(path.read_text()))
-        except (OSError, json.JSONDecodeError) as exc:
-            raise CardError(f"fit record {path} cannot be read: {exc}") from None
+        records.append(read_record(path))
+        if not isinstance(records[-1], dict):
+            raise CardError(f"fit record {path} is not a JSON object")
         records[-1]["_source"] = str(path)
     return records
 
@@ -224,6 +253,7 @@ class Written:
     cards: list
     alias: Path
     figures: dict
+    unresolved: list = field(default_factory=list)
 
 
 def write_cards(records, out_folder, tempco=None, tag=None):
@@ -272,7 +302,8 @@ def write_cards(records, out_folder, tempco=None, tag=None):
             + "\n".join(alias(device) for device in devices))
     _replace(alias_path, text)
     rows = [row for path in written for row in card_check(path, alias_path)]
-    return Written(written, alias_path, deviations(rows))
+    missed = unresolved(found, out)
+    return Written(written, alias_path, {**deviations(rows), "card_bins_unresolved": len(missed)}, missed)
 
 
 def _replace(path, text):
@@ -467,9 +498,9 @@ def _scope(defaults, given, outer, where):
     return names
 
 
-def effective_size(parsed, subcircuit, width, length):
+def effective_size(parsed, subcircuit, width, length, others=None):
     """W and L in metres of the device at the end of the subcircuit chain, and its model base name."""
-    given = {"w": repr(float(width)), "l": repr(float(length))}
+    given = {**(others or {}), "w": repr(float(width)), "l": repr(float(length))}
     outer = {}
     name = subcircuit.lower()
     for _ in range(len(parsed.subcircuits) + 1):
@@ -536,7 +567,167 @@ def deviations(rows):
 
 
 def passed(figures):
-    return all(value <= RATIO_TOLERANCE for value in figures.values())
+    return all(value <= (0 if name == "card_bins_unresolved" else RATIO_TOLERANCE) for name, value in figures.items())
+
+
+# BIN RESOLUTION
+
+def _held(parsed, target, width, length):
+    """Model numbers of target whose edges hold W and L in metres."""
+    return tuple(index for index, (wmin, wmax, lmin, lmax) in sorted(parsed.models.get(target, {}).items())
+                 if wmin - BIN_SLACK <= width <= wmax + BIN_SLACK and lmin - BIN_SLACK <= length <= lmax + BIN_SLACK)
+
+
+def unresolved(keys, cards_folder):
+    """Bins (device, (W, L), temp) that the cards of the folder must hold and that do not land in
+    exactly their own model, laveff__<device>__model.<n>, through both the wrapper and the alias.
+    [(device, size, temp, reason)]"""
+    folder = Path(cards_folder)
+    geometries = kit.geometries()
+    parsed_cards = {}
+    missed = []
+    for device, size, temp in sorted(keys, key=lambda key: (key[2], key[0], key[1])):
+        path = folder / card_name(temp)
+        if temp not in parsed_cards:
+            parsed_cards[temp] = parse([path, folder / "kit_alias.spice"])
+        parsed = parsed_cards[temp]
+        own = f"{model_name(device)}.{geometries.index(tuple(size)) + 1}"
+        for name in (short_name(device), kit.device(device)["subckt"].lower()):
+            if name not in parsed.subcircuits:
+                missed.append((device, size, temp, f"{name} is not defined in {path.name} or the alias"))
+                break
+            width, length, target = effective_size(parsed, name, *size)
+            landed = [f"{target}.{index}" for index in _held(parsed, target, width, length)]
+            if landed != [own]:
+                missed.append((device, size, temp, f"{name} w={size[0]:g} l={size[1]:g} lands in "
+                                                   f"{', '.join(landed) or 'no bin'} of {path.name}, not in {own}"))
+                break
+    return missed
+
+
+def unresolved_in(cards_folder, fits_folder):
+    """unresolved() over the bins that the fit records behind the cards name."""
+    keys = [check_record(record, record["_source"])[:3] for record in load_records(fits_folder)]
+    return unresolved(keys, cards_folder)
+
+
+# PENDING BINS
+
+def card_label(card):
+    match = CARD_FILE.fullmatch(Path(card).name)
+    if not match:
+        raise CardError(f"card {card} is not named sky130_tt_<temperature>.spice")
+    return match.group(1)
+
+
+def pending_key(device, size, label):
+    return f"card:{device}:{size[0]:g}x{size[1]:g}:{label}"
+
+
+def pending_rows(path=None):
+    """The card rows of the pending list (card:<device>:<W>x<L>:<temperature>)."""
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise CardError(f"pending list {path} is missing")
+    labels = {kit.temp_label(temp) for temp in kit.devices()["temperature"]["training"]}
+    rows = set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if not words or not words[0].startswith("card:"):
+            continue
+        match = PENDING_ROW.fullmatch(words[0])
+        if (not match or len(words) < 2 or match.group(1) not in kit.devices()["devices"]
+                or (float(match.group(2)), float(match.group(3))) not in kit.geometries()
+                or match.group(4) not in labels):
+            raise CardError(f"{path} line {number}: {words[0]} is not a card row "
+                            "(card:<device>:<W>x<L>:<training temperature> and its reason)")
+        rows.add(words[0])
+    return rows
+
+
+# DECKS THAT LOAD A CARD
+
+def _instances(text, source):
+    """Subcircuit instances outside .control blocks: (where, instance, subcircuit, {name: value text})."""
+    control = False
+    for where, line in statements(text, source):
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control and word.startswith("x"):
+            values, words = _assignments(line, where)
+            if len(words) < 2:
+                raise CardError(f"{where}: instance has no subcircuit name")
+            yield where, words[0], words[-1].lower(), values
+
+
+def check_deck(text, name="deck", base=Path("."), pending=None):
+    """Stop a deck that places one of our devices where the card it loads has no bin.
+
+    Our devices are the laveff__ wrappers and, when the deck loads the alias, the kit's
+    subcircuit names. Instances are looked for in the deck and in every file it includes
+    (an extracted cell netlist, for one), apart from the card, the alias and the kit."""
+    files = spice.model_files(text, base)
+    kit_root = os.environ.get("PDK_ROOT")
+    kit_names = {kit.device(device)["subckt"].lower(): device for device in kit.devices()["devices"]}
+    card_files, alias_files, sources = [], [], [(name, text)]
+    for path in files:
+        if kit_root and path.is_relative_to(Path(kit_root).resolve()):
+            continue
+        content = path.read_text(errors="replace")
+        if re.search(rf"^\s*\.model\s+{PREFIX}", content, re.M | re.I):
+            card_files.append(path)
+        elif PREFIX in content and any(re.search(rf"^\s*\.subckt\s+{re.escape(kit_name)}\s", content, re.M | re.I)
+                                       for kit_name in kit_names):
+            alias_files.append(path)
+        else:
+            sources.append((path, content))
+    ours = {short_name(device): device for device in kit.devices()["devices"]}
+    if alias_files:
+        ours.update(kit_names)
+
+    placed = [(where, instance, subcircuit, values) for source, content in sources
+              for where, instance, subcircuit, values in _instances(content, source) if subcircuit in ours]
+    if not placed:
+        return
+    if len(card_files) != 1:
+        found = ", ".join(map(str, card_files)) or "none"
+        raise CardError(f"{placed[0][0]}: {placed[0][1]} places {placed[0][2]}, and the deck must load exactly "
+                        f"one card (it loads {found})")
+    card = card_files[0]
+    parsed = parse(card_files + alias_files)
+
+    missing = []
+    for where, instance, subcircuit, values in placed:
+        meant = [evaluate(values.get(key, "1"), {}, where) for key in ("w", "l")]
+        if subcircuit in parsed.subcircuits:
+            others = {key: value for key, value in values.items() if key not in ("w", "l", "m")}
+            width, length, target = effective_size(parsed, subcircuit, *meant, others)
+            if _held(parsed, target, width, length):
+                continue
+        missing.append((where, instance, ours[subcircuit], *meant))
+    if not missing:
+        return
+
+    where, instance, device, width, length = missing[0]
+    slack = BIN_SLACK / SCALE
+    boxes = [size for size, (wmin, wmax, lmin, lmax) in bins().items()
+             if wmin - slack <= width <= wmax + slack and lmin - slack <= length <= lmax + slack]
+    more = f"; {len(missing) - 1} more instances have no bin" if len(missing) > 1 else ""
+    if not boxes:
+        raise CardError(f"{where}: {instance} ({device} w={width:g} l={length:g}) lies outside every bin "
+                        f"of card {card}{more}")
+    rows = pending_rows(pending)
+    listed = pending or PENDING
+    named = []
+    for size in boxes:
+        key = pending_key(device, size, card_label(card))
+        named.append(f"pending row {key}" if key in rows else f"{listed} has no row {key}")
+    wanted = " or ".join(f"{size[0]:g}/{size[1]:g}" for size in boxes)
+    raise CardError(f"{where}: {instance} ({device} w={width:g} l={length:g}) needs bin {wanted}, which card "
+                    f"{card} leaves out ({', '.join(named)}){more}")
 
 
 def command(fits, out, tempco_folder=None, verdict=True):
@@ -550,8 +741,11 @@ def command(fits, out, tempco_folder=None, verdict=True):
     written = write_cards(load_records(fits), out, tempco)
     for path in written.cards + [written.alias]:
         print(f"wrote {path}")
+    for device, size, temp, reason in written.unresolved:
+        print(f"# {device} {size[0]:g}/{size[1]:g} at {temp} C: {reason}")
     figures = written.figures
     result = "pass" if passed(figures) else "FAIL"
     print(f"card check: width_ratio_dev {figures['width_ratio_dev']:.6g}, "
-          f"length_ratio_dev {figures['length_ratio_dev']:.6g} (limit {RATIO_TOLERANCE:g}): {result}")
+          f"length_ratio_dev {figures['length_ratio_dev']:.6g} (limit {RATIO_TOLERANCE:g}), "
+          f"card_bins_unresolved {figures['card_bins_unresolved']} (limit 0): {result}")
     return 0 if result == "pass" or not verdict else 1

@@ -76,7 +76,7 @@ def cmd_run(args):
     else:
         pairs = [(device, size) for device in devices for size in kit.geometries()]
         sizes = None
-        out = kit.ROOT / "models" / "cards" if args.commit else build / "models" / "cards"
+        out = build / "models" / "cards"
 
     sweep.sweep_all(devices, kit.temperatures(), build, args.jobs, not args.no_cache, sizes=sizes, kit_name=args.kit)
     records = fit.fit_all(pairs, training, build, args.jobs, cap="ci" if args.sample else "release",
@@ -103,7 +103,8 @@ def cmd_effort(args):
 
     temps = _temps(args.temp) if args.temp else kit.temperatures()
     out = Path(args.out) if args.out else effort_run.MODELS
-    effort_run.build(args.cell, sweep.unique(temps), args.build, out, args.jobs, not args.no_cache)
+    effort_run.build(args.cell, temps, args.build, out, args.jobs, not args.no_cache,
+                     check_netlists=not args.no_netlist_check)
     return 0
 
 
@@ -132,37 +133,49 @@ def cmd_tempco(args):
     return 0
 
 
-def select_cards(build, out, jobs, commit):
-    """Candidate cards played at every corner; the bins that pass are written into out, and with
-    commit also into models/ (cards, fit and tempco records) with reports/cards.md."""
+def select_cards(build, out, jobs, commit, replace=None, root=None):
+    """Candidate cards played at every corner, the bins that pass written into out and the report
+    into BUILD/reports. With commit the new release is staged under root (default: the checkout)
+    and swapped in whole: models/fits, models/tempco, models/cards, reports/cards.md and
+    reports/cards/. replace (DEVICE:W/L:T texts) limits a commit to those bins, see release.plan."""
     from laveff import cards, release, report
 
+    build = Path(build)
+    root = Path(root or kit.ROOT)
     records = cards.load_records(build / "fits")
+    kept = []
+    if commit:
+        records, kept = release.plan(records, root, release.parse_bins(replace) if replace else None)
+        # the committed cards come from the swap only
+        out = build / "models" / "cards"
+    elif replace:
+        raise kit.KitError("--replace names the bins of a commit, so it needs --commit")
+
     errors = {}
     worst, misses = release.select(records, build / "tempco", out, build / "select", jobs, errors=errors)
     rows = release.miss_rows(misses)
     (build / "misses.txt").write_text("".join(row + "\n" for row in rows))
     print("\n".join(rows))
     print(f"cards: {len(worst) - len(misses)} of {len(worst)} bins pass playback -> {out}")
+
     tag = report.run_tag()
-    folder = kit.ROOT / "reports" if commit else build / "reports"
+    folder = build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cards.md"
-    path.write_text(release.markdown(worst, misses, records, tag, errors))
+    path.write_text(release.markdown(worst, misses, records + kept, tag, errors, len(kept) if replace else None))
     print(f"wrote {path}")
     for written in release.histograms(errors, folder / "cards", tag) or []:
         print(f"wrote {written}")
-    if commit and len(misses) < len(worst):
-        release.export(records, misses, build / "tempco", kit.ROOT / "models", tag)
-        command = cards.command(kit.ROOT / "models" / "fits", kit.ROOT / "models" / "cards",
-                                kit.ROOT / "models" / "tempco")
-        if command:
-            raise cards.CardError("card check failed on the committed cards")
+
+    if commit:
+        count = release.commit(records, misses, build / "tempco", folder, root, tag, kept)
+        print(f"committed {count} bins ({len(kept)} kept as they were) into {root / 'models'} "
+              f"fits, tempco and cards, with {root / 'reports' / 'cards.md'} and its histograms")
 
 
 def cmd_select(args):
     build = Path(args.build)
-    select_cards(build, build / "models" / "cards", args.jobs, args.commit)
+    select_cards(build, build / "models" / "cards", args.jobs, args.commit, args.replace)
     return 0
 
 
@@ -282,16 +295,20 @@ def build_parser():
 
     p = sub.add_parser("run", help="every step built so far, on the default configuration")
     p.add_argument("--no-cache", action="store_true")
-    p.add_argument("--commit", action="store_true", help="write the committed reports/ and models/cards too")
+    p.add_argument("--commit", action="store_true", help="commit the release as 'select --commit' does, "
+                   "then write models/effort and the sweep report into reports/")
     p.add_argument("--sample", action="store_true", help="the fixed CI sample, cards into build/models/cards")
     p.set_defaults(func=cmd_run, out=None)
 
     p = sub.add_parser("effort", help="logical effort tables of the cells, one per temperature")
     p.add_argument("--cell", action="append", help="cell name, repeatable (default: config/effort.toml); "
-                   "other cells keep their rows in the table")
+                   "every other cell keeps its rows in the table")
     p.add_argument("--temp", action="append", help="temperature in C, repeatable (default: all six)")
     p.add_argument("--out", default=None, help="table folder (default: models/effort)")
     p.add_argument("--no-cache", action="store_true")
+    p.add_argument("--no-netlist-check", action="store_true",
+                   help="skip the netgen comparison of each cell's committed netlist with the kit's schematic, "
+                        "for a netlist that is meant to differ from it")
     p.set_defaults(func=cmd_effort)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
@@ -323,8 +340,15 @@ def build_parser():
     p.add_argument("--missing", action="store_true", help="only fit records with no coefficients in BUILD/tempco")
     p.set_defaults(func=cmd_tempco)
 
-    p = sub.add_parser("select", help="play every fitted bin against the kit; the bins that pass go into BUILD/models/cards")
-    p.add_argument("--commit", action="store_true", help="write the committed reports/cards.md")
+    p = sub.add_parser("select", help="play every fitted bin against the kit; the bins that pass go into "
+                       "BUILD/models/cards and the report into BUILD/reports")
+    p.add_argument("--commit", action="store_true", help="also replace models/fits, models/tempco, models/cards, "
+                   "reports/cards.md and reports/cards/ together, once the new set is written and its card check "
+                   "passes. The commit is refused before any playback unless the build holds every bin of "
+                   "config/devices.toml.")
+    p.add_argument("--replace", action="append", metavar="DEVICE:W/L:T",
+                   help="with --commit, a bin to replace (T in C), repeatable. Only the named bins are played and "
+                   "reported, a named bin that misses is left out, and every other committed bin is kept as it is.")
     p.set_defaults(func=cmd_select)
 
     p = sub.add_parser("fit", help="GA, polish and L-M peer of every bin into BUILD/fits")

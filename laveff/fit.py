@@ -307,6 +307,8 @@ def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None, mi
     workers; one JSON record per bin in BUILD/fits. missing_only: bins that have a
     record already are left as they are."""
     training = kit.devices()["temperature"]["training"]
+    for device in sweep.unique(device for device, _ in pairs):
+        kit.device(device)
     for temp in temps:
         if temp not in training:
             raise kit.KitError(f"{temp} C is not a training temperature: fits run at {training} only")
@@ -359,11 +361,20 @@ def _refine_job(args):
 
 def refine_records(paths, build="build", jobs=None, cap="release"):
     """The trust-region stage on fit records made before it existed; each record is rewritten."""
-    tasks = []
+    from laveff import cards
+
+    # every record is checked here, because a worker's error comes back as a traceback with no file named
+    tasks, sweeps = [], []
     for path in paths:
-        record = json.loads(Path(path).read_text())
+        record = cards.read_record(path)
+        device, _, temp, values = cards.check_record(record, str(path))
+        cards.check_genes(device, values, str(path), complete=True)
         if "refine" not in record:
             tasks.append((str(path), str(build), cap))
+            sweeps.append((path, device, temp))
+    for path, device, temp in sweeps:
+        if not sweep.sweep_path(Path(build) / "sweeps", device, temp).is_file():
+            raise kit.KitError(f"{path}: sweep of {device} at {temp} C is missing: run 'laveff sweep' first")
     if not tasks:
         return []
     with ProcessPoolExecutor(max_workers=min(jobs or os.cpu_count() or 1, len(tasks))) as pool:

@@ -49,10 +49,35 @@ def bins(path):
     return found
 
 
+def holes(path, pending=None):
+    """Swept geometries of every device that the card leaves out, each with its pending row.
+    [(device, (W, L), row)]; a hole with no row fails."""
+    from laveff import cards
+
+    held = bins(path)
+    label = cards.card_label(path)
+    rows = cards.pending_rows(pending)
+    found, unlisted = [], []
+    for device in kit.devices()["devices"]:
+        for size in kit.geometries():
+            if size not in held.get(device, []):
+                row = cards.pending_key(device, size, label)
+                if row in rows:
+                    found.append((device, size, row))
+                else:
+                    unlisted.append(row)
+    if unlisted:
+        raise kit.KitError(f"card {path} leaves out bins that {pending or cards.PENDING} does not list: "
+                           f"{', '.join(unlisted)}")
+    return found
+
+
 # DECK
 
 def playback_deck(device, temp, sizes, card, header=None):
     """The sweep deck with a card device beside each kit device, under the same sources."""
+    from laveff import cards
+
     instances, probes = [], []
     for index, (width, length) in enumerate(sizes):
         instances.append(f"vc{index} d c{index} 0")
@@ -60,7 +85,9 @@ def playback_deck(device, temp, sizes, card, header=None):
         probes.append(f"i(vc{index})")
     extra = {"title": "playback", "prefix": "playback", "strict": True,
              "models": [f".include {Path(card).resolve()}"], "instances": instances, "probes": probes}
-    return sweep.sweep_deck(device, temp, sizes, header, extra)
+    deck = sweep.sweep_deck(device, temp, sizes, header, extra)
+    cards.check_deck(deck.text, deck.name)
+    return deck
 
 
 # FIGURES

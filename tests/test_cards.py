@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -46,7 +47,7 @@ def test_card_names_run_and_bins(written):
         assert f".subckt laveff__{device} d g s b " in text
         assert len(re.findall(rf"^\.model laveff__{device}__model\.\d ", text, re.M)) == 6
     assert "laveff__pfet_01v8 " not in text
-    assert written.figures == {"width_ratio_dev": 0.0, "length_ratio_dev": 0.0}
+    assert written.figures == {"width_ratio_dev": 0.0, "length_ratio_dev": 0.0, "card_bins_unresolved": 0}
 
 
 def test_bins_tile_the_swept_plane():
@@ -90,6 +91,12 @@ def test_temperature_coefficients_go_to_their_bin(tmp_path):
     (lambda r: r["values"].update(kt1=-0.2), "only the temperature fit"),
     (lambda r: r["values"].update(tnom=27.0), "tnom 27 differs"),
     (lambda r: r["values"].update(vth00=0.5), "unknown parameter vth00"),
+    (lambda r: r["values"].update(vth0=3.0), "vth0 = 3 lies outside its range 0.2 .. 0.9"),
+    (lambda r: r["values"].update(u0=-0.02), "u0 = -0.02 lies outside its range 0.005 .. 0.08"),
+    (lambda r: r["values"].update(vth0=0.9 + 1e-9), "vth0 = 0.9 lies outside"),
+    (lambda r: r["values"].update(vth0=0.2 - 1e-9), "vth0 = 0.2 lies outside"),
+    (lambda r: r["values"].update(vth0=-0.5), "vth0 = -0.5 lies outside its range 0.2 .. 0.9"),
+    (lambda r: r["values"].update(u0=float("inf")), "u0 = inf is not a finite number"),
 ])
 def test_missing_or_garbled_record_fails(tmp_path, change, words):
     record = made_up("nfet_01v8", (0.65, 0.15), 25)
@@ -97,6 +104,43 @@ def test_missing_or_garbled_record_fails(tmp_path, change, words):
     with pytest.raises(cards.CardError, match=words):
         cards.write_cards([record], tmp_path, tag="t")
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("device, name, value", [
+    ("nfet_01v8", "vth0", 0.9), ("nfet_01v8", "vth0", 0.2), ("nfet_01v8", "u0", 0.005),
+    ("pfet_01v8", "vth0", -1.3), ("pfet_01v8_hvt", "vth0", -0.2), ("pfet_01v8", "u0", 0.04),
+])
+def test_genes_on_their_bounds_are_written(tmp_path, device, name, value):
+    record = made_up(device, (0.65, 0.15), 25)
+    record["values"][name] = value
+    written = cards.write_cards([record], tmp_path, tag="t")
+    assert f" {name}={value:.12g}" in written.cards[0].read_text()
+
+
+def test_pfet_gene_out_of_its_own_range_fails(tmp_path):
+    record = made_up("pfet_01v8_hvt", (0.65, 0.15), 25)
+    record["values"]["vth0"] = 0.5
+    with pytest.raises(cards.CardError, match="vth0 = 0.5 lies outside its range -1.3 .. -0.2"):
+        cards.write_cards([record], tmp_path, tag="t")
+
+
+@pytest.mark.parametrize("gene, value", [("vth0", 3.0), ("u0", -0.02)])
+def test_cards_command_refuses_a_gene_out_of_range(tmp_path, gene, value):
+    fits = tmp_path / "fits"
+    fits.mkdir()
+    for size in kit.geometries()[:2]:
+        (fits / f"nfet_01v8_{size[0]:g}x{size[1]:g}_025C.json").write_text(json.dumps(made_up("nfet_01v8", size, 25)))
+    bad = fits / "nfet_01v8_0.65x0.15_025C.json"
+    record = json.loads(bad.read_text())
+    record["values"][gene] = value
+    bad.write_text(json.dumps(record))
+    done = subprocess.run([sys.executable, "-m", "laveff", "--build", str(tmp_path / "build"), "cards",
+                           "--fits", str(fits), "--out", str(tmp_path / "cards")],
+                          cwd=kit.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"laveff: {bad}: {gene} = {value:g} lies outside its range "
+                                        f"{'0.2 .. 0.9' if gene == 'vth0' else '0.005 .. 0.08'} in config/genes.toml"]
+    assert not (tmp_path / "cards").exists()
 
 
 def test_unreadable_or_doubled_records_fail(tmp_path):
@@ -227,8 +271,7 @@ def test_outside_every_bin_stops_ngspice(written, tmp_path, outside, inside):
                 f"x0 d g 0 0 laveff__nfet_01v8 w={size[0]:g} l={size[1]:g}\n.control\nop\n.endc")
 
     run(tmp_path, "inside", body(inside))
-    # the runner stops ngspice at this line, before it names the missing model
-    with pytest.raises(spice.SpiceError, match="Error on line"):
+    with pytest.raises(spice.SpiceError, match="Error on line .* could not find a valid modelname"):
         run(tmp_path, "outside", body(outside))
 
 

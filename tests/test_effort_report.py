@@ -138,3 +138,36 @@ def test_cli_fails_in_one_line(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "report", "effort"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "no effort record" in error
+
+
+@pytest.mark.parametrize("key, edge, value", [("cin_eff", "rise", -4.419e-15), ("cin_full", "fall", 0.0),
+                                              ("cin_eff", "fall", "4.4e-15")])
+def test_a_capacitance_of_zero_or_less_fails_naming_the_file(tmp_path, key, edge, value):
+    found = records()
+    found["a21oi_025.json"][key][edge] = value
+    folder = folder_of(tmp_path, found)
+    with pytest.raises(report.ReportError, match=f"{folder / 'a21oi_025.json'}: {key} {edge} is .*not a positive number"):
+        report.write(folder, tmp_path / "out", "a tag")
+
+
+def test_a_tiny_positive_capacitance_is_taken(tmp_path):
+    found = records()
+    found["a21oi_025.json"]["cin_full"]["rise"] = 1e-21
+    report.write(folder_of(tmp_path, found), tmp_path / "out", "a tag")
+
+
+def test_fit_errors_name_the_records_folder(tmp_path):
+    found = records()
+    del found["inv_025.json"]
+    folder = folder_of(tmp_path, found)
+    with pytest.raises(report.ReportError, match=f"{folder}"):
+        report.write(folder, tmp_path / "out", "a tag")
+
+
+def test_a_cell_without_its_reference_temperature_names_the_records_folder(tmp_path):
+    found = records()
+    found["a21oi_150.json"] = {**found["a21oi_025.json"], "temp": 150}
+    del found["a21oi_025.json"]
+    folder = folder_of(tmp_path, found)
+    with pytest.raises(report.ReportError, match=f"effort records in {folder}: .*no record at 25 C"):
+        report.write(folder, tmp_path / "out", "a tag")

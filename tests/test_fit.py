@@ -1,7 +1,12 @@
+import json
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
 from laveff import fit, kit
+from laveff.ga import genes as gene_table
 
 CONFIG = {"subset": {"max_points": 400, "vds": [0.05, 1.0], "near_vth": 2, "vgs_step": 0.2,
                      "below_vth": [0.1, 0.3]}}
@@ -74,3 +79,92 @@ def test_points_refuse_garbled_input(field, value, words):
 @pytest.mark.parametrize("points, norm", [(17, 0.05), (34, 0.1), (296, 0.05 * 296 / 17)])
 def test_stop_norm_keeps_the_thesis_per_point_tolerance(points, norm):
     assert fit.stop_norm(points) == pytest.approx(norm)
+
+
+# COMMAND LINE REFUSALS
+
+def laveff(build, *words):
+    done = subprocess.run([sys.executable, "-m", "laveff", "--build", str(build), "--jobs", "1", *words],
+                          cwd=kit.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return done.returncode, done.stderr.splitlines()
+
+
+def fit_record(device="nfet_01v8", size=(0.65, 0.15), temp=25):
+    """A record as fit_record writes it before the trust-region stage, every gene at its low end."""
+    polarity = kit.device(device)["polarity"]
+    values = {gene.name: gene.low for gene in gene_table.load(polarity=polarity)}
+    values.update(gene_table.fixed(polarity=polarity), tox=4.1e-9, tnom=float(temp))
+    return {"device": device, "temp": temp, "geometry": list(size), "values": values, "stage": "polish"}
+
+
+def write_fits(build, *changes):
+    fits = build / "fits"
+    fits.mkdir(parents=True)
+    paths = []
+    for size, change in zip(kit.geometries(), changes):
+        record = fit_record(size=size)
+        change(record)
+        path = fits / f"nfet_01v8_{size[0]:g}x{size[1]:g}_025C.json"
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        paths.append(path)
+    return paths
+
+
+def keep(record):
+    pass
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda r: r["values"].pop("k1"), ": values have no k1"),
+    (lambda r: r["values"].update(vth0=3.0), ": vth0 = 3 lies outside its range 0.2 .. 0.9 in config/genes.toml"),
+    (lambda r: r["values"].update(u0=-0.02), ": u0 = -0.02 lies outside its range 0.005 .. 0.08 in config/genes.toml"),
+    (lambda r: r.pop("geometry"), " has no geometry"),
+])
+@pytest.mark.parametrize("sample", [True, False])
+def test_refine_refuses_a_bad_record_before_any_work(tmp_path, change, words, sample):
+    build = tmp_path / "build"
+    _, bad = write_fits(build, keep, change)
+    before = bad.read_text()
+    code, err = laveff(build, "refine", *(["--sample"] if sample else []))
+    assert code == 1
+    assert err == [f"laveff: {bad}{words}"]
+    assert bad.read_text() == before
+
+
+def test_refine_names_a_truncated_record(tmp_path):
+    build = tmp_path / "build"
+    _, bad = write_fits(build, keep, keep)
+    bad.write_text(bad.read_text()[:200])
+    code, err = laveff(build, "refine")
+    assert code == 1 and len(err) == 1
+    assert err[0].startswith(f"laveff: fit record {bad} cannot be read: ")
+
+
+def test_refine_of_good_records_asks_for_their_sweep(tmp_path):
+    build = tmp_path / "build"
+    first, _ = write_fits(build, keep, keep)
+    code, err = laveff(build, "refine")
+    assert code == 1
+    assert err == [f"laveff: {first}: sweep of nfet_01v8 at 25 C is missing: run 'laveff sweep' first"]
+
+
+def test_fit_of_an_unknown_device_names_the_known_ones(tmp_path):
+    code, err = laveff(tmp_path / "build", "fit", "--device", "nokit")
+    known = ", ".join(kit.devices()["devices"])
+    assert code == 1
+    assert err == [f"laveff: unknown device 'nokit': known are {known}"]
+    assert not (tmp_path / "build").exists()
+
+
+def test_refine_of_a_swept_bin_lacking_k1_gives_one_line(tmp_path):
+    build = tmp_path / "build"
+    code, err = laveff(build, "sweep", "--device", "nfet_01v8", "--temp", "25", "--geometry", "0.65/0.15")
+    assert code == 0, err
+    record = fit_record(size=(0.65, 0.15))
+    del record["values"]["k1"]
+    path = build / "fits" / "nfet_01v8_0.65x0.15_025C.json"
+    path.parent.mkdir()
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    code, err = laveff(build, "refine", "--sample")
+    assert code == 1
+    assert err == [f"laveff: {path}: values have no k1"]

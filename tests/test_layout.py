@@ -205,7 +205,6 @@ def test_missing_layout(tmp_path, capsys, kit_without_layouts, scratch_outputs):
     "words, message",
     [
         (["extract", "--cell", "sky130_fd_sc_hd__inv_99"], "cell 'sky130_fd_sc_hd__inv_99' is not in the kit's schematic"),
-        (["extract", "--cell", "sky130_fd_sc_hd__inv_4"], "cell 'sky130_fd_sc_hd__inv_4' is not listed in config/cells.toml"),
         (["--kit", "nokit", "extract"], "unknown kit 'nokit'"),
         (["--kit", "nokit", "extract", "--check"], "unknown kit 'nokit'"),
     ],
@@ -213,6 +212,17 @@ def test_missing_layout(tmp_path, capsys, kit_without_layouts, scratch_outputs):
 def test_bad_cell_or_kit_gives_one_line(tmp_path, capsys, scratch_outputs, words, message):
     code, _, err = run_cli(tmp_path, capsys, *words)
     assert code == 1 and len(err.splitlines()) == 1 and message in err
+    assert not (tmp_path / "extracted").exists()
+
+
+def test_a_kit_cell_that_config_does_not_list_gives_one_line(tmp_path, capsys, scratch_outputs, monkeypatch):
+    # nokit_cell stands for a kit cell outside config/cells.toml, so that adding any real cell there
+    # leaves this test alone
+    known = layout.schematic_cells()
+    monkeypatch.setattr(layout, "schematic_cells", lambda kit_name=None: {*known, "nokit_cell"})
+    code, _, err = run_cli(tmp_path, capsys, "extract", "--cell", "nokit_cell")
+    assert code == 1 and len(err.splitlines()) == 1
+    assert "cell 'nokit_cell' is not listed in config/cells.toml" in err
     assert not (tmp_path / "extracted").exists()
 
 

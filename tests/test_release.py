@@ -1,4 +1,7 @@
+import json
+import shutil
 import struct
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -43,6 +46,46 @@ def test_a_miss_is_listed_with_its_figures():
     [row] = release.miss_rows(misses)
     assert row.startswith("card:nfet_01v8:0.65x0.15:125C")
     assert "7.82% above vth at 100 C (training grid)" in row and "0.31% of Ion below" in row
+
+
+class InProcess:
+    def __init__(self, max_workers):
+        assert max_workers >= 1
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *problem):
+        return False
+
+    def map(self, function, items):
+        return list(map(function, items))
+
+
+@pytest.mark.parametrize("labels, corners", [
+    (["025C"], [0, 25]), (["125C"], [100, 125]), (["m40C", "150C"], [-40, 150]),
+])
+def test_select_plays_only_the_corners_of_the_cards_it_writes(tmp_path, monkeypatch, labels, corners):
+    cases = Path(__file__).resolve().parent / "cases" / "commit"
+    records = []
+    for label in labels:
+        name = f"nfet_01v8_2x0.15_{label}.json"
+        records.append({**json.loads((cases / "fits" / name).read_text()), "_source": str(cases / "fits" / name)})
+        (tmp_path / "tempco").mkdir(exist_ok=True)
+        shutil.copy(cases / "tempco" / name, tmp_path / "tempco" / name)
+    played = []
+
+    def play(folder, temp, workdir):
+        played.append(temp)
+        key = ("nfet_01v8", (2.0, 0.15), "held_out")
+        return {key: figures(1.0, 0.1)}, {key: (np.array([1.0]), np.array([0.1]))}
+
+    monkeypatch.setattr(release, "ProcessPoolExecutor", InProcess)
+    monkeypatch.setattr(playback, "play", play)
+    worst, misses = release.select(records, tmp_path / "tempco", tmp_path / "out", tmp_path / "work", tag="test run")
+    assert sorted(played) == corners
+    assert sorted(worst) == sorted({("nfet_01v8", (2.0, 0.15), playback.card_temperature(temp)) for temp in corners})
+    assert not misses
 
 
 # PER-POINT ERRORS

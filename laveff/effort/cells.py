@@ -1,6 +1,7 @@
 import itertools
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from laveff import kit
 
@@ -216,3 +217,14 @@ def ports(netlist_text, cell):
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
             return fields[2:]
     raise CellError(f"no .subckt {cell} in the netlist")
+
+
+def check_ports(arcs, netlist_file):
+    """Every pin that an arc names is a port of the cell's netlist, so no deck runs with an open input."""
+    for arc in arcs:
+        found = ports(Path(netlist_file).read_text(), arc.cell)
+        named = [arc.pin, arc.output] + [pin for state in arc.states for pin, _ in state]
+        for pin in named:
+            if pin not in found:
+                raise CellError(f"configuration config/{CELLS}: cells.{arc.cell} names pin {pin}, which is not "
+                                f"a port of {netlist_file} ({' '.join(found)})")

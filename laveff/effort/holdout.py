@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 from laveff import kit, spice
@@ -7,7 +6,7 @@ from laveff.effort import cells, chain, header as liberty_header, model, netlist
 PREFIX = "sky130_fd_sc_hd__"
 
 
-def groups(rows, cell):
+def groups(rows, cell, where="the effort table"):
     """Rows of one cell by (arc, side state): one deck each."""
     arcs = cells.load([cell])[cell]
     found = {}
@@ -17,13 +16,13 @@ def groups(rows, cell):
         pin = row["arc"].split("->")[0]
         matches = [arc for arc in arcs if arc.pin == pin and arc.sense == row["sense"]]
         if len(matches) != 1:
-            raise table.TableError(f"{cell}: table arc {row['arc']} {row['sense']} is not in config/cells.toml")
+            raise table.TableError(f"{where}: {cell} arc {row['arc']} {row['sense']} is not in config/cells.toml")
         state = cells.parse_state(row["side_state"], f"{cell} {row['arc']}")
         if state not in matches[0].states:
-            raise table.TableError(f"{cell} {row['arc']}: side state {row['side_state']} does not sensitise it")
+            raise table.TableError(f"{where}: {cell} {row['arc']} side state {row['side_state']} does not sensitise it")
         found.setdefault((matches[0], state), []).append(row)
     if not found:
-        raise table.TableError(f"no row of {cell} in the effort table")
+        raise table.TableError(f"no row of {cell} in {where}")
     return found
 
 
@@ -47,14 +46,16 @@ def points(rows, measured, config):
     return found
 
 
-def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix=""):
-    """Simulate the held-out points of every arc and edge of the cell and print the figures."""
+def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="", required=()):
+    """Simulate the held-out points of every arc and edge of the cell and print the figures.
+    The table must hold every row of the cell and of each required cell."""
     config = netlist.settings()
     thresholds = liberty_header.read()
     vdd = kit.devices()["vdd"]
-    rows = table.read(table.table_path(table_folder, temp), thresholds)
+    path = table.table_path(table_folder, temp)
+    rows = table.read(path, thresholds, required=list(dict.fromkeys([cell, *required])))
     everything = []
-    for (arc, state), mine in groups(rows, cell).items():
+    for (arc, state), mine in groups(rows, cell, path).items():
         own = netlist.settings(cell, arc.pin)
         chains = held_out_chains(mine, own)
         deck = netlist.chain_deck(arc, state, temp, chains, netlist_path, header_path, own, title="effort held-out")
@@ -75,16 +76,3 @@ def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="")
     excess, _ = model.holdout_excess(everything, config["floor_s"])
     print(f"{prefix}holdout_excess = {excess:.6g}", flush=True)
     return excess
-
-
-def environment():
-    from laveff import bench
-
-    header, temp, folder = bench.environment()
-    netlist_text = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist_text:
-        raise kit.KitError("effort bench needs SIGNOFF_NETLIST: set 'cell' on the bench")
-    path = Path(netlist_text)
-    if not path.is_file():
-        raise kit.KitError(f"signoff netlist {path} is missing")
-    return header, temp, folder, path

@@ -11,7 +11,6 @@ from laveff.effort.chain import EDGES
 REFERENCE_TEMP = 25
 PLOT_TEMPS = (25, 150)
 FIGURE = {"figsize": (6.0, 4.0), "dpi": 100}
-KEYS = ("cell", "pin", "sense", "state", "temp", "cin_full", "cin_eff", "natural", "driven", "capacitor")
 
 
 class ReportError(ValueError):
@@ -19,33 +18,6 @@ class ReportError(ValueError):
 
 
 # RECORDS
-
-def _check(record, path, config):
-    if not isinstance(record, dict):
-        raise ReportError(f"effort record {path} is not a JSON object")
-    try:
-        _check_keys(record, path, config)
-    except (AttributeError, TypeError):
-        raise ReportError(f"effort record {path} is garbled: a key holds the wrong kind of value") from None
-
-
-def _check_keys(record, path, config):
-    for key in KEYS:
-        if key not in record:
-            raise ReportError(f"effort record {path} lacks '{key}'")
-    for key in ("cin_full", "cin_eff", "capacitor"):
-        for edge in EDGES:
-            if edge not in record[key]:
-                raise ReportError(f"effort record {path} lacks {key} {edge}")
-    for h in config["training_h"] + config["held_out_h"]:
-        for edge in EDGES:
-            if "delay" not in record["natural"].get(str(h), {}).get(edge, {}):
-                raise ReportError(f"effort record {path} lacks the delay at h = {h}, {edge}")
-    for edge in EDGES:
-        for key in ("h", "delay"):
-            if key not in record["capacitor"][edge]:
-                raise ReportError(f"effort record {path} lacks capacitor {edge} {key}")
-
 
 def load(folder, config):
     """Records by temperature, and each record by (cell, pin, sense, side state, temperature)."""
@@ -59,7 +31,10 @@ def load(folder, config):
             record = json.loads(path.read_text())
         except json.JSONDecodeError as problem:
             raise ReportError(f"effort record {path} is not valid JSON: {problem}") from None
-        _check(record, path, config)
+        try:
+            table.check_record(record, path, config)
+        except table.TableError as problem:
+            raise ReportError(str(problem)) from None
         key = (record["cell"], record["pin"], record["sense"],
                cells.state_text(tuple(map(tuple, record["state"]))), record["temp"])
         if key in index:
@@ -69,13 +44,13 @@ def load(folder, config):
     return by_temp, {key: record for key, (_, record) in index.items()}
 
 
-def fit(by_temp, config):
+def fit(by_temp, config, folder="the records"):
     taus, rows = {}, []
     for temp in sorted(by_temp):
         try:
             taus[temp], found = table.fit_temperature(by_temp[temp], config)
         except (KeyError, TypeError, ValueError) as problem:
-            raise ReportError(f"effort records at {temp:g} C cannot be fitted: {problem!r}") from None
+            raise ReportError(f"effort records in {folder} at {temp:g} C cannot be fitted: {problem!r}") from None
         rows += [{**row, "temp": temp} for row in found]
     return taus, rows
 
@@ -323,7 +298,7 @@ def histogram(groups, path, title, config, tag):
 def write(records_folder, out_folder, tag):
     config = netlist.settings()
     by_temp, records = load(records_folder, config)
-    taus, rows = fit(by_temp, config)
+    taus, rows = fit(by_temp, config, records_folder)
     out_folder = Path(out_folder)
     images = out_folder / "effort"
     order = cell_order(rows, config)
@@ -331,11 +306,13 @@ def write(records_folder, out_folder, tag):
             "by_cell": "effort/errors_by_cell.png", "by_temp": "effort/errors_by_temp.png"}
     source = Path(records_folder).resolve()
     source = source.relative_to(kit.ROOT) if source.is_relative_to(kit.ROOT) else source
-    text = markdown(taus, rows, records, config, tag, source, pngs)
-
-    images.mkdir(parents=True, exist_ok=True)
-    for cell in order:
-        lines_plot(cell, rows, records, config, out_folder / pngs[cell], tag)
+    try:
+        text = markdown(taus, rows, records, config, tag, source, pngs)
+        images.mkdir(parents=True, exist_ok=True)
+        for cell in order:
+            lines_plot(cell, rows, records, config, out_folder / pngs[cell], tag)
+    except ReportError as problem:
+        raise ReportError(f"effort records in {records_folder}: {problem}") from None
     found = points(rows)
     by_cell = {short(cell): [point["error_pct"] for row, point in found if row["cell"] == cell] for cell in order}
     by_temp_errors = {temp_text(temp): [point["error_pct"] for row, point in found if row["temp"] == temp]

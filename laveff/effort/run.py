@@ -1,6 +1,8 @@
+import fcntl
 import json
 import os
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from laveff import kit, report, spice
@@ -38,13 +40,68 @@ def tasks_of(cell_names, temps, build, use_cache):
     return tasks
 
 
-def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=None, use_cache=True, generator=None):
-    """Effort tables at each temperature. Cells not named keep their rows; tau then comes
-    from the table's own tau cell rows, which must be there."""
-    config = netlist.settings()
-    cell_names = cell_names or config["cells"]
-    temps = temps or kit.temperatures()
-    header = liberty_header.read()
+# INPUT CHECKS
+# everything that can be checked is checked before the first deck, because one arc state takes minutes
+
+def checked_temps(temps):
+    known = kit.temperatures()
+    found = []
+    for temp in temps or known:
+        if temp not in known:
+            raise kit.KitError(f"temperature {temp} C is not one of the configured temperatures "
+                               f"{', '.join(f'{t:g}' for t in known)} C (config/devices.toml)")
+        if temp not in found:
+            found.append(temp)
+    return found
+
+
+def compare_netlists(cell_names, workdir):
+    """netgen on each cell's committed netlist against the kit's schematic, as 'laveff extract --check'."""
+    from laveff import layout
+
+    hint = "; --no-netlist-check characterises a netlist that is meant to differ from the kit's schematic"
+    try:
+        results = layout.check(cell_names, workdir, cells.EXTRACTED)
+    except layout.LayoutError as problem:
+        raise layout.LayoutError(f"{problem}{hint}") from None
+    for result in results:
+        if not result.passed:
+            raise layout.LayoutError(f"{cells.EXTRACTED / (result.cell + '.spice')} differs from the kit's schematic: "
+                                     f"{'; '.join(result.problems)}{hint}")
+
+
+def table_tau(path, header, tau_cell, cell_names):
+    """tau of the rows that a table already holds, for a build that leaves the tau cell out."""
+    ways = (f"add --cell {tau_cell} to this run, or write into a table folder (--out) whose tables "
+            f"already hold its rows")
+    if not Path(path).is_file():
+        raise table.TableError(f"{', '.join(cell_names)} need tau from {tau_cell} rows, and {path} does not exist: {ways}")
+    rows = table.read(path, header)
+    taus = {row["tau"] for row in rows if row["cell"] == tau_cell}
+    if len(taus) != 1:
+        said = "no" if not taus else f"{len(taus)} different"
+        raise table.TableError(f"{path} holds {said} tau of {tau_cell} rows, so {', '.join(cell_names)} "
+                               f"cannot be fitted alone: {ways}")
+    return taus.pop()
+
+
+@contextmanager
+def locked(folder):
+    """Whole-folder lock over read, merge and write, so that two builds on one table folder
+    never write back rows that the other has just replaced."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    handle = os.open(folder, os.O_RDONLY)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+    finally:
+        os.close(handle)
+
+
+# BUILD
+
+def simulate(cell_names, temps, build_folder, jobs, use_cache, config):
     tasks = tasks_of(cell_names, temps, build_folder, use_cache)
     workers = min(jobs or os.cpu_count() or 1, len(tasks))
     print(f"effort: {len(tasks)} arc states x temperatures, {workers} workers", flush=True)
@@ -52,27 +109,48 @@ def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=No
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for cell, arc, state, temp, path in pool.map(_job, tasks):
             print(f"effort {cell} {arc} [{state}] {temp} C -> {path}", flush=True)
-            records[temp].append(json.loads(Path(path).read_text()))
+            records[temp].append(table.check_record(json.loads(Path(path).read_text()), path, config))
+    return records
 
-    generator = generator or f"laveff effort, run {report.run_tag()}"
-    written = []
-    for temp in temps:
-        path = table.table_path(out, temp)
-        kept_cells = set(config["cells"]) - set(cell_names)
-        existing = table.read(path, header) if path.is_file() and kept_cells else []
+
+def merge(records, cell_names, temp, out, header, config, generator):
+    """Rows of the built cells at one temperature, with every other cell's rows kept as read."""
+    path = table.table_path(out, temp)
+    with locked(out):
+        existing = table.read(path, header) if path.is_file() else []
         others = [row for row in existing if row["cell"] not in cell_names]
+        kept = list(dict.fromkeys(row["cell"] for row in others))
+        print(f"effort {kit.temp_label(temp)}: kept as read from {path}: {', '.join(kept) or 'no cell'}", flush=True)
         if config["tau_cell"] in cell_names:
-            tau, chosen = table.fit_temperature(records[temp], config)
+            tau, chosen = table.fit_temperature(records, config)
         else:
-            taus = {row["tau"] for row in existing if row["cell"] == config["tau_cell"]}
-            if len(taus) != 1:
-                raise table.TableError(f"{path}: no single tau from {config['tau_cell']} rows, so "
-                                       f"{', '.join(cell_names)} cannot be fitted alone")
-            tau, chosen = table.fit_temperature(records[temp], config, tau=taus.pop())
+            tau = table_tau(path, header, config["tau_cell"], cell_names)
+            tau, chosen = table.fit_temperature(records, config, tau=tau)
         rows = table.every_state(chosen)
         order = {name: index for index, name in enumerate(config["cells"])}
         merged = sorted(rows + others, key=lambda row: (order.get(row["cell"], len(order)), row["cell"],
                                                          row["arc"], row["sense"], row["edge"], row["side_state"]))
-        written.append(table.write(merged, path, header, generator))
-        print(f"effort {kit.temp_label(temp)}: tau {tau * 1e12:.3f} ps -> {path}", flush=True)
-    return written
+        table.write(merged, path, header, generator)
+    print(f"effort {kit.temp_label(temp)}: tau {tau * 1e12:.3f} ps -> {path}", flush=True)
+    return path
+
+
+def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=None, use_cache=True, generator=None,
+          check_netlists=True):
+    """Effort tables at each temperature. Every row of a cell not named is kept as read; tau then
+    comes from the table's own tau cell rows, which must be there."""
+    config = netlist.settings()
+    cell_names = list(dict.fromkeys(cell_names or config["cells"]))
+    temps = checked_temps(temps)
+    header = liberty_header.read()
+    for cell, arcs in cells.load(cell_names).items():
+        cells.check_ports(arcs, cells.netlist_path(cell))
+    if check_netlists:
+        compare_netlists(cell_names, Path(build_folder) / "extract")
+    if config["tau_cell"] not in cell_names:
+        for temp in temps:
+            table_tau(table.table_path(out, temp), header, config["tau_cell"], cell_names)
+
+    records = simulate(cell_names, temps, build_folder, jobs, use_cache, config)
+    generator = generator or f"laveff effort, run {report.run_tag()}"
+    return [merge(records[temp], cell_names, temp, out, header, config, generator) for temp in temps]

@@ -15,7 +15,7 @@ make check    # tests, then sign-off
 
 Each target first makes the project's venv in `.venv` (or in `VENV=...`) when it is missing or when `pyproject.toml` has changed since it was made, so these two commands are the whole set-up on a machine with ngspice, `signoff` and `$PDK_ROOT`.
 
-`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest, prints `signoff/pending` and runs `signoff run signoff/laveff.toml`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
+`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback and the effort benches) is not a pass or stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
 
 Other commands:
 
@@ -26,10 +26,10 @@ Other commands:
 | `laveff fit [--device D] [--temp T] [--geometry W/L] [--sample]` | GA (ten runs, release cap), L-M polish, trust-region stage and L-M peer of each bin into `build/fits/` |
 | `laveff refine [--sample]` | the trust-region stage on fit records made without it |
 | `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
-| `laveff select [--commit]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` |
+| `laveff select [--commit [--replace DEVICE:W/L:T]]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` into `build/reports/`. With `--commit` it then replaces `models/fits`, `models/tempco`, `models/cards`, `reports/cards.md` and `reports/cards/` together, once the whole new set is written and passes the card check. A build that lacks any release bin is refused before playback, unless `--replace` names the bins to replace, and every other committed bin is then kept as it is |
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
 | `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables into `build/models/effort/` |
-| `laveff effort [--cell C] [--temp T] [--out DIR]` | pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; a cell not named keeps its rows, and tau then comes from the table's inv_2 rows |
+| `laveff effort [--cell C] [--temp T] [--out DIR] [--no-netlist-check]` | netgen comparison of each cell's committed netlist with the kit's schematic, then pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; every cell not named keeps its rows as read, and tau then comes from the table's inv_2 rows |
 | `laveff report effort [--commit]` | `effort.md` with the LE lines and the held-out error histograms |
 | `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
 | `laveff study thesis`, `laveff study ga`, `laveff study first-fit` | the thesis recomputation, the GA settings study, the first fit report |
@@ -83,6 +83,18 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 | slew_s0, slew_s1 | output slew line s0 + s1 h, ns |
 | k_delay, k_slew | first-order change of delay and output slew per unit change of input slew |
 | residual, residual_pct | worst misfit of the line over the training h, ns and % of the line at h = 1 |
+
+Before the first deck, `laveff effort` checks what it can: the temperatures against `config/devices.toml`, every pin that an arc names against the ports of the cell's netlist, the netlist itself against the kit's schematic (netgen, as `laveff extract --check` runs it), and, when inv_2 is not among the cells built, that every target table already holds inv_2 rows with one positive tau. `--no-netlist-check` leaves out the netgen step for a netlist that is meant to differ from the kit's schematic. Two runs on one table folder take turns on a lock of the folder while they read, merge and write a table, and each run prints the cells whose rows it kept as read.
+
+### Bringing in a new cell
+
+A new hd cell needs configuration only. The steps, in order:
+
+1. `config/cells.toml`: the cell's output, its Liberty function and its arcs with every side state that sensitises each. The arcs are checked against the function.
+2. `laveff extract --cell C`: the Magic extraction into `cells/extracted/` and its netgen comparison. Commit the netlist.
+3. `config/effort.toml`: the cell in `cells`, and a `[windows]` entry where its slowest chain needs more than the default transient.
+4. `laveff effort --cell C`: its rows at all six temperatures, merged into the committed tables. The other cells keep their rows.
+5. `signoff/laveff.toml`: a `[[cell]]` entry with `parasitics = "c"`, a `[[bench]]` entry `effort_<short name>` with `cell` set, and a `[[spec]]` row on its `holdout_excess`.
 
 ## Outputs
 
