@@ -11,7 +11,9 @@ of 25 mV training Vgs steps (T1 to T7), by one reviewer with the
 requirements, the plan and the proposal. Last, the review of the plan note
 "Logical effort as built" in doc/plan.rst (E1 to E7), by one reviewer with
 the requirements and the plan, who ran 17 small ngspice decks of their own
-on the committed extracted cells. A row whose part
+on the committed extracted cells. Last, the third round of the architecture
+review (S1 to S4) on the slew surface, paths and kit comparison, whose rows
+here say what the first two surface cells (inv_2 and a21oi_1) cover. A row whose part
 is not built yet says so in its last column and has a row in signoff/pending.
 
 .. list-table::
@@ -382,3 +384,46 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - None: the fit and the effort benches use the same chain, so the
        prediction is made and judged on one definition.
      - Not a gate.
+   * - S1
+     - inv_2 at h = 3, equal 20-80% input slew: a gate-driven chain gives
+       52.59 ps on the fall at 25 C against 48.93 ps for a ramp into
+       3 load_cin, so a surface stored relative to the ramp at natural slew
+       misses every ramp-driven check by that offset.
+     - high
+     - The surface stores R(h, s) = d_ramp - tau (g h + p) and its slew
+       twin. Ramp-driven figures are the LE line plus R; a gate-driven
+       stage is the LE line plus R(h, s) - R(h, s_nat(h)), with s_nat a line
+       of its own in every table row from the chain's measured input slews.
+     - tests/test_effort_surface.py, the gate-driven form at s_nat(h) is the
+       LE line, and LE + R at a grid point against a ramp deck written
+       without the generator (tests/test_surface_deck.py). Paths use the
+       gate-driven form when plan:paths is built.
+   * - S2
+     - 29 arc and side-state pairs at six corners with one deck each cost
+       at least 270 model loads, 34 minutes on 2 cores in loads alone.
+     - high
+     - Every grid and held-out point of one cell and temperature sits in one
+       deck; a bench runs one held-out deck a surface cell and corner. The
+       cost of separate decks is measured in doc/plan.rst.
+     - doc/plan.rst, "Slew surfaces"; CI stage times in the closing runs.
+   * - S3
+     - inv_2 fall at 25 C, 0.988 ns ramp into 0.988 fF: -18.63 ps, while the
+       kit's last interval interpolated in (h, log s) gives -27.93 ps. A
+       percentage cannot judge a delay at or below zero.
+     - medium
+     - Every held-out point is judged by its error over max(5% of |d|, 2 ps),
+       printed as holdout_ratio with a bound of 1 in every effort spec row.
+       The slew axis gains a middle line in every interval above 0.1 ns and
+       the load axis in every interval.
+     - tests/test_effort_surface.py, holdout_ratio at and past its limits in
+       both orders, and interpolation in the last interval; the effort
+       benches' held-out surface points.
+   * - S4
+     - The top of inv_2's index_2 is 0.33143 pF at 25 C and 0.34425 pF at
+       100 C, so an axis built from the 25 C index leaves the 100 C top
+       point outside; the kit also writes 0.3314308 and 0.331431.
+     - medium
+     - The load axis reaches the lowest and highest index_2 of both tt
+       libraries, and a query within 1e-6 of a grid line is on it.
+     - tests/test_effort_surface.py, the 100 C top point inside the axis,
+       and 0.3314308 against a line at 0.331431.

@@ -200,3 +200,106 @@ and the a21oi_1 length fault rebuilds only the 25 C rows. The full a21oi_1
 tables are still judged at every corner from the committed tables.
 mux2i_1 S alone gets edges 5 ns apart, because its h = 8 output needs more
 than 2.5 ns to settle at 25 and -40 C.
+
+Slew surfaces (step 5)
+----------------------
+
+The cells of ``[surface]`` in config/effort.toml, inv_2 and a21oi_1 so far,
+carry a residual surface R(h, s) for every arc, side state and edge, as the
+architecture's third review round fixed it (S1 to S4). One deck per cell and
+temperature, decks/effort_surface.sp, holds every grid and held-out point as
+a cell instance of its own, driven from a shared ramp source per slew and
+loaded by a capacitor. ngspice measures every crossing, so the deck writes
+no waveform.
+
+The grid was set by held-out error on inv_2, measured on our extraction in
+runs of 2026-12-23 on the working tree after commit ef78fee:
+
+- The kit's seven slews with a middle line in every interval above 0.1 ns
+  (11 lines) and its seven loads (7 lines) left a worst held-out ratio of
+  0.91 to 1.29 over the six temperatures, at slow input into a middle load
+  (inv_2 fall, s = 0.80 ns, h = 2: -5.5 ps on 83 ps). Splitting every slew
+  interval instead (13 by 8 lines) still gave 1.00 at 25 C, and linear
+  interpolation in s in place of log s gave 1.27.
+- A middle line in every load interval as well (11 by 13 lines) brought the
+  worst to 0.21 on the fall and 0.60 on the rise at 25 C, where the rise
+  worst sits at a fast input into the smallest loads (1.2 ps on 32.8 ps).
+  This is the grid built. Delay against load is curved at slow input, so
+  the load lines matter more than the slew lines.
+
+The largest transient step was chosen against a 1 ps run of the inv_2 deck
+at 25 C (88 points, 11 by 7 grid):
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - worst delay change
+     - worst output slew change
+   * - 2 ps
+     - 0.040 ps (0.13%)
+     - 2.6%
+   * - 5 ps
+     - 0.30 ps (0.94%)
+     - 11%
+   * - 10 ps
+     - 1.04 ps (5.0%)
+     - 11%
+
+We keep 2 ps. The slew changes sit on the fastest edges into the smallest
+loads, a few ps long. The runs shared the machine with other jobs, so their
+wall times (148 s at 1 ps, 46 s at 5 ps) are only a rough guide.
+
+Memory sets how many decks can run at once. An inv_2 surface deck (156
+points) peaked at 0.46 GB resident, an a21oi_1 deck (780 points) at about
+3.1 GB, and a nor2_4 chain deck at 3.0 GB. On 2026-12-23 six a21oi_1 surface
+decks beside five chain decks and a CI run ran the 24 GB machine out of
+memory, and the kernel killed ngspice. `laveff effort` runs every chain deck
+before the first surface deck, so at most ``--jobs`` decks of one kind run
+together, 18 GB at six workers.
+
+The CI sample builds no surface, because an a21oi_1 surface deck holds 780
+points (plan:sample_surface in signoff/pending). The a21oi_1 length fault
+rebuilds the 25 C rows with ``--no-surface``, and the effort bench adds the
+stored residual to the rebuilt LE line, so the fault still shows on the
+bench's figures. tests/test_effort_surface.py holds every committed surface
+to its committed table rows.
+
+The form study (``laveff study surface``, its form part run on 2026-12-23
+against the committed surfaces) scores the table and a six-coefficient slew
+law, R = c0 + c1 h + (c2 + c3 h) s + (c4 + c5 h) s^2 fitted to the same grid,
+on the same held-out points, as |error| over its allowance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, T
+     - table worst
+     - table median
+     - law worst
+     - law median
+   * - inv_2, 25 C
+     - 0.60
+     - 0.08
+     - 5.99
+     - 2.08
+   * - inv_2, 150 C
+     - 0.30
+     - 0.08
+     - 5.31
+     - 2.00
+   * - a21oi_1, 25 C
+     - 0.59
+     - 0.11
+     - 4.79
+     - 0.85
+   * - a21oi_1, 150 C
+     - 0.57
+     - 0.05
+     - 4.63
+     - 1.19
+
+The law cannot follow R over two decades of load and slew, so the table is
+kept. The deck-cost part of the study (one held-out deck a cell against one
+an arc state) was not run in this release; its figures are still to come,
+and the row plan:surface_deck_cost in signoff/pending says so.

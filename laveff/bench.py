@@ -77,8 +77,9 @@ def cell_netlist():
 
 
 def effort_bench(cell):
-    """Held-out points (h = 3, 6 and the capacitor) on signoff's extraction against the table's prediction."""
-    from laveff.effort import holdout, netlist
+    """Held-out points (h = 3, 6, the capacitor and the surfaces' points between grid lines) on signoff's
+    extraction against the table's prediction."""
+    from laveff.effort import holdout, netlist, surface
 
     header, temp, folder = environment()
     netlist_path = cell_netlist()
@@ -97,8 +98,10 @@ def effort_bench(cell):
                       f"table is not judged at {temp} C")
                 continue
             required = [config["tau_cell"]] + (config["sample_cells"] if temp in config["sample_temps"] else [])
+        # the CI sample builds no surface (plan:sample_surface)
+        with_surfaces = not prefix and cell in surface.settings()["cells"]
         holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"),
-                    prefix, required)
+                    prefix, required, with_surfaces)
     return 0
 
 

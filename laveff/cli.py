@@ -52,7 +52,10 @@ def cmd_report(args):
     if args.what == "effort":
         from laveff.effort import report as effort_report
 
-        paths = effort_report.write(Path(args.build) / "effort" / "records", report_folder(args), report.run_tag())
+        from laveff.effort import run as effort_run
+
+        tables = Path(args.tables) if args.tables else effort_run.MODELS
+        paths = effort_report.write(Path(args.build) / "effort" / "records", report_folder(args), report.run_tag(), tables)
     else:
         paths = report.sweep_report(Path(args.build) / "sweeps", report_folder(args))
     for path in paths:
@@ -87,10 +90,13 @@ def cmd_run(args):
         # inv_2 at every temperature, the other sample cells where config/effort.toml says
         config = effort_netlist.settings()
         effort_out = build / "models" / "effort"
-        effort_run.build(config["sample_cells"], config["sample_temps"], build, effort_out, args.jobs, not args.no_cache)
+        # no slew surface, so that CI ends within its hour (plan:sample_surface)
+        effort_run.build(config["sample_cells"], config["sample_temps"], build, effort_out, args.jobs, not args.no_cache,
+                         surfaces=False)
         others = [temp for temp in kit.temperatures() if temp not in config["sample_temps"]]
         if others:
-            effort_run.build([config["tau_cell"]], others, build, effort_out, args.jobs, not args.no_cache)
+            effort_run.build([config["tau_cell"]], others, build, effort_out, args.jobs, not args.no_cache,
+                             surfaces=False)
         return 0
     effort_out = kit.ROOT / "models" / "effort" if args.commit else build / "models" / "effort"
     effort_run.build(None, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)
@@ -104,7 +110,7 @@ def cmd_effort(args):
     temps = _temps(args.temp) if args.temp else kit.temperatures()
     out = Path(args.out) if args.out else effort_run.MODELS
     effort_run.build(args.cell, temps, args.build, out, args.jobs, not args.no_cache,
-                     check_netlists=not args.no_netlist_check)
+                     check_netlists=not args.no_netlist_check, surfaces=not args.no_surface)
     return 0
 
 
@@ -220,6 +226,12 @@ def cmd_study(args):
         from laveff import thesis
 
         return thesis.run(report_folder(args))
+    if args.what == "surface":
+        from laveff.effort import run as effort_run, study as surface_study
+
+        tables = Path(args.tables) if args.tables else effort_run.MODELS
+        return surface_study.run(tables, Path(args.build) / "study" / "surface",
+                                 report_folder(args) / "surface_study.md")
     from laveff import fit, report
 
     config = kit.load_config("fit.toml")["first_fit"]
@@ -291,6 +303,8 @@ def build_parser():
     p.add_argument("what", choices=["sweeps", "effort"])
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
+    p.add_argument("--tables", default=None, help="effort tables and their surfaces, for 'effort' "
+                   "(default: models/effort)")
     p.set_defaults(func=cmd_report)
 
     p = sub.add_parser("run", help="every step built so far, on the default configuration")
@@ -309,6 +323,7 @@ def build_parser():
     p.add_argument("--no-netlist-check", action="store_true",
                    help="skip the netgen comparison of each cell's committed netlist with the kit's schematic, "
                         "for a netlist that is meant to differ from it")
+    p.add_argument("--no-surface", action="store_true", help="leave the slew surfaces as they are")
     p.set_defaults(func=cmd_effort)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
@@ -326,8 +341,10 @@ def build_parser():
     p.add_argument("--check", action="store_true", help="only compare the committed netlists with the kit")
     p.set_defaults(func=cmd_extract)
 
-    p = sub.add_parser("study", help="thesis recomputation, GA settings study or first fit report (into BUILD/reports)")
-    p.add_argument("what", choices=["thesis", "first-fit", "ga"])
+    p = sub.add_parser("study", help="thesis recomputation, GA settings study, first fit report or the slew "
+                       "surface study, table against a slew law and one deck against many (into BUILD/reports)")
+    p.add_argument("what", choices=["thesis", "first-fit", "ga", "surface"])
+    p.add_argument("--tables", default=None, help="effort tables and surfaces for 'surface' (default: models/effort)")
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_study)

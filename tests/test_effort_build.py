@@ -74,6 +74,7 @@ def jobs(monkeypatch, tmp_path):
     calls.touch()
     monkeypatch.setitem(CALLS, "path", calls)
     monkeypatch.setattr(run, "_job", fake_job)
+    monkeypatch.setattr(run, "build_surfaces", lambda *args, **kwargs: [])
     return lambda: calls.read_text().splitlines()
 
 

@@ -171,3 +171,58 @@ def test_a_cell_without_its_reference_temperature_names_the_records_folder(tmp_p
     folder = folder_of(tmp_path, found)
     with pytest.raises(report.ReportError, match=f"effort records in {folder}: .*no record at 25 C"):
         report.write(folder, tmp_path / "out", "a tag")
+
+
+# SLEW SURFACES
+
+def surface_tables(tmp_path):
+    """inv_2 tables at 25 and 150 C with a surface each: residual 3 ps at every grid point and a
+    held-out point 4 ps off on the rise (ratio 2) and on the line on the fall."""
+    from types import SimpleNamespace
+
+    from laveff.effort import model, surface, table
+
+    header = SimpleNamespace(time_unit_s=1e-9, cap_unit_f=1e-12)
+    folder = tmp_path / "tables"
+    for temp in (25, 150):
+        rows = [{"cell": INV, "arc": "A->Y", "sense": "negative_unate", "edge": edge, "side_state": "-",
+                 "slowest": "yes", "g": 1.0, "p": 0.5, "tau": 20 * PS, "cin_eff": 4e-15, "cin_full": 4.5e-15,
+                 "load_cin": 4e-15, "slew_s0": 7 * PS, "slew_s1": 30 * PS, "snat_s0": 9 * PS, "snat_s1": 25 * PS,
+                 "residual": 0.1 * PS, "residual_pct": 0.3} for edge in ("rise", "fall")]
+        table.write(rows, table.table_path(folder, temp), header, "a test")
+        found = []
+        for edge in ("rise", "fall"):
+            for kind, h, s, extra in [("grid", h, s, 0.0) for h in (1.0, 4.0) for s in (0.01e-9, 1e-9)] + \
+                    [("held_out", 2.0, 0.1e-9, 4.0 if edge == "rise" else 0.0)]:
+                line = model.predict(1.0, 0.5, 20 * PS, h)
+                found.append({"cell": INV, "arc": "A->Y", "sense": "negative_unate", "edge": edge, "side_state": "-",
+                              "kind": kind, "s": s, "load": h * 4e-15, "h": h, "delay": line + (3 + extra) * PS,
+                              "out_slew": 40 * PS, "residual": (3 + extra) * PS, "slew_residual": 1 * PS})
+        surface.write(found, surface.surface_path(folder, INV, temp), header, "a test")
+    return folder
+
+
+def test_report_gives_the_surface_errors(tmp_path, monkeypatch):
+    from laveff.effort import surface
+
+    monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
+    folder = surface_tables(tmp_path)
+    report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)
+    text = (tmp_path / "out" / "effort.md").read_text()
+    assert "## Slew surfaces" in text
+    # LE line 20 ps x 2.5 = 50 ps, held-out delay 50 + 7 = 57 ps, predicted 50 + 3: 4 / max(2.85, 2) = 1.40
+    assert "| cell | 25 C | 150 C (extrapolated) |" in text
+    assert "| inv_2 | 1.40 (A->Y rise, s 0.1 ns, h 2) | 1.40 (A->Y rise, s 0.1 ns, h 2) |" in text
+    for name in ("surface_inv_2.png", "surface_errors_by_cell.png", "surface_errors_by_temp.png"):
+        assert (tmp_path / "out" / "effort" / name).stat().st_size < 100_000
+        assert f"effort/{name}" in text
+
+
+def test_report_without_a_surface_file_fails(tmp_path, monkeypatch):
+    from laveff.effort import surface
+
+    monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
+    folder = surface_tables(tmp_path)
+    surface.surface_path(folder, INV, 150).unlink()
+    with pytest.raises(surface.SurfaceError, match="missing"):
+        report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)

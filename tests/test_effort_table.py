@@ -14,7 +14,7 @@ def row(cell="sky130_fd_sc_hd__inv_2", edge="rise"):
     return {"cell": cell, "arc": "A->Y", "sense": "negative_unate", "edge": edge, "side_state": "-", "slowest": "yes",
             "g": 1.1, "p": 0.6, "tau": 21e-12, "cin_eff": 3.8e-15, "cin_full": 4.7e-15, "load_cin": 4.4e-15,
             "terms": model.SlewTerms(7e-12, 29e-12, 0.49, 0.14, 7.5e-12),
-            "line": model.Line(24.8e-12, 13.1e-12, 0.4e-12)}
+            "line": model.Line(24.8e-12, 13.1e-12, 0.4e-12), "snat": model.Line(21.5e-12, 8.2e-12, 0.3e-12)}
 
 
 def cell_rows(cell, **changes):

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from laveff import kit, spice
-from laveff.effort import cells, chain, header as liberty_header, model, netlist, table
+from laveff.effort import cells, chain, header as liberty_header, model, netlist, surface, table
 
 PREFIX = "sky130_fd_sc_hd__"
 
@@ -46,15 +46,60 @@ def points(rows, measured, config):
     return found
 
 
-def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="", required=()):
-    """Simulate the held-out points of every arc and edge of the cell and print the figures.
-    The table must hold every row of the cell and of each required cell."""
+def row_name(prefix, arc, state, edge):
+    return f"{prefix}{arc.pin.lower()}_{arc.sense[:3]}_{netlist.state_tag(state)}_{edge}"
+
+
+def surface_points(cell, found):
+    """The held-out points of a cell's surfaces, one instance for both edges of each."""
+    arcs = {(arc.name, arc.sense): arc for arc in cells.load([cell])[cell]}
+    points, seen = [], set()
+    for (arc_name, sense, _, side_state), mine in found.items():
+        arc = arcs[(arc_name, sense)]
+        state = cells.parse_state(side_state, f"{cell} {arc_name}")
+        for row in mine.held:
+            key = (arc_name, sense, side_state, row["s"], row["load"])
+            if key not in seen:
+                seen.add(key)
+                points.append(surface.Point(f"p{len(points)}", arc, state, row["s"], row["load"], "held_out"))
+    if not points:
+        raise table.TableError(f"{cell}: its surfaces hold no held-out point")
+    return points
+
+
+def surface_run(cell, rows, table_folder, netlist_path, header_path, temp, workdir, thresholds, prefix):
+    """Ramp-driven held-out points between the surface's grid lines: (label, predicted, simulated) pairs."""
+    config = surface.settings()
+    found = surface.load(table_folder, cell, temp, thresholds, rows, check=False)
+    points = surface_points(cell, found)
+    deck = surface.surface_deck(cell, points, temp, netlist_path, thresholds, config, header_path,
+                                title="effort surface held-out")
+    result = spice.run_deck(deck, Path(workdir))
+    measured = surface.measured(result, points, thresholds, config, f"deck {deck.name}")
+    by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row for row in rows if row["cell"] == cell}
+    pairs = {}
+    for point in points:
+        for edge, (delay, _) in measured[point.tag].items():
+            key = (point.arc.name, point.arc.sense, edge, cells.state_text(point.state))
+            row = by_key[key]
+            h = point.load / row["load_cin"]
+            label = f"s {point.s * 1e9:.4g} ns, h {h:.4g}"
+            pairs.setdefault((point.arc, point.state, edge), []).append(
+                (label, surface.ramp_delay(row, found[key], h, point.s), delay))
+    return pairs
+
+
+def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="", required=(), surfaces=False):
+    """Simulate the held-out points of every arc and edge of the cell, and with surfaces the held-out
+    points of its slew surfaces, and print the figures. The table must hold every row of the cell
+    and of each required cell."""
     config = netlist.settings()
     thresholds = liberty_header.read()
     vdd = kit.devices()["vdd"]
     path = table.table_path(table_folder, temp)
     rows = table.read(path, thresholds, required=list(dict.fromkeys([cell, *required])))
-    everything = []
+    limits = (config["limit_pct"], config["floor_s"])
+    chained, everything = [], []
     for (arc, state), mine in groups(rows, cell, path).items():
         own = netlist.settings(cell, arc.pin)
         chains = held_out_chains(mine, own)
@@ -67,12 +112,27 @@ def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="",
         for row in mine:
             pairs = [(predicted, simulated) for item, _, predicted, simulated in found if item is row]
             errors = [model.error(predicted, simulated) for predicted, simulated in pairs]
-            name = f"{prefix}{arc.pin.lower()}_{arc.sense[:3]}_{netlist.state_tag(state)}_{row['edge']}"
+            name = row_name(prefix, arc, state, row["edge"])
             marked = ", the arc's slowest" if row["slowest"] == "yes" else ""
             print(f"# {cell} {row['arc']} {row['sense']} {row['edge']}: side state {row['side_state']}{marked}")
             print(f"{name}_worst_pct = {max(abs(pct) for pct, _ in errors):.6g}")
-            print(f"{name}_worst_ps = {max(abs(seconds) for _, seconds in errors) * 1e12:.6g}", flush=True)
-        everything += [(predicted, simulated) for _, _, predicted, simulated in found]
-    excess, _ = model.holdout_excess(everything, config["floor_s"])
-    print(f"{prefix}holdout_excess = {excess:.6g}", flush=True)
-    return excess
+            print(f"{name}_worst_ps = {max(abs(seconds) for _, seconds in errors) * 1e12:.6g}")
+            print(f"{name}_worst_ratio = {model.holdout_ratio(pairs, *limits)[0]:.6g}", flush=True)
+        chained += [(predicted, simulated) for _, _, predicted, simulated in found]
+    everything += chained
+
+    if surfaces:
+        for (arc, state, edge), found in surface_run(cell, rows, table_folder, netlist_path, header_path, temp,
+                                                     workdir, thresholds, prefix).items():
+            ratio, worst = model.holdout_ratio([(predicted, simulated) for _, predicted, simulated in found], *limits)
+            label, predicted, simulated = found[worst]
+            print(f"# {cell} {arc.name} {edge} surface, side state {cells.state_text(state)}: worst at {label}, "
+                  f"{predicted * 1e12:.2f} ps predicted, {simulated * 1e12:.2f} ps simulated")
+            print(f"{row_name(prefix, arc, state, edge)}_surface_worst_ratio = {ratio:.6g}", flush=True)
+            everything += [(predicted, simulated) for _, predicted, simulated in found]
+
+    excess, _ = model.holdout_excess(chained, config["floor_s"])
+    ratio, _ = model.holdout_ratio(everything, *limits)
+    print(f"{prefix}holdout_excess = {excess:.6g}")
+    print(f"{prefix}holdout_ratio = {ratio:.6g}", flush=True)
+    return ratio

@@ -154,6 +154,30 @@ def holdout_excess(points, floor_s=2e-12):
     return figure, worst
 
 
+def allowance(simulated, limit_pct=5.0, floor_s=2e-12):
+    """What a held-out point may miss by: limit_pct of |d| or floor_s, whichever is larger."""
+    return max(limit_pct / 100.0 * abs(number(simulated, "simulated delay")), floor_s)
+
+
+def holdout_ratio(points, limit_pct=5.0, floor_s=2e-12):
+    """Worst error over allowance of (predicted, simulated) pairs, and its index. Unlike a percentage
+    this judges a delay at or below zero too (slow input into a small load)."""
+    limit_pct = number(limit_pct, "limit")
+    floor_s = number(floor_s, "floor")
+    if limit_pct <= 0 or floor_s <= 0:
+        raise ValueError("limit and floor must be positive")
+    if not points:
+        raise ValueError("no held-out points")
+
+    figure, worst = -1.0, None
+    for index, (predicted, simulated) in enumerate(points):
+        predicted = number(predicted, "predicted delay")
+        ratio = _round(abs(predicted - number(simulated, "simulated delay")) / allowance(simulated, limit_pct, floor_s))
+        if ratio > figure:
+            figure, worst = ratio, index
+    return figure, worst
+
+
 def slowest(delays_by_state):
     if not delays_by_state:
         raise ValueError("no side-input states to choose from")

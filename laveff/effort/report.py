@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from laveff import kit
-from laveff.effort import cells, netlist, table
+from laveff.effort import cells, model, netlist, surface, table
 from laveff.effort.chain import EDGES
 
 REFERENCE_TEMP = 25
@@ -272,18 +272,22 @@ def lines_plot(cell, rows, records, config, path, tag):
     plt.close(fig)
 
 
-def histogram(groups, path, title, config, tag):
+PERCENT = "held-out error, (predicted - simulated) / simulated (%)"
+RATIO = "held-out error over its allowance, (predicted - simulated) / max(5% |d|, 2 ps)"
+
+
+def histogram(groups, path, title, limit, tag, axis_label=PERCENT, limit_text=None):
     plt = _pyplot()
     fig, ax = plt.subplots(figsize=FIGURE["figsize"], dpi=FIGURE["dpi"])
     values = [np.array(errors) for errors in groups.values()]
     everything = np.concatenate(values)
-    reach = max(config["limit_pct"], float(np.max(np.abs(everything)))) * 1.1
+    reach = max(limit, float(np.max(np.abs(everything)))) * 1.1
     ax.hist(values, bins=np.linspace(-reach, reach, 31), stacked=True, label=list(groups))
     for side in (-1, 1):
-        ax.axvline(side * config["limit_pct"], color="k", ls="--", lw=0.8)
-    ax.set_xlabel("held-out error, (predicted - simulated) / simulated (%)", fontsize=8)
+        ax.axvline(side * limit, color="k", ls="--", lw=0.8)
+    ax.set_xlabel(axis_label, fontsize=8)
     ax.set_ylabel("points", fontsize=8)
-    ax.set_title(f"{title}, {len(everything)} points; dashed at the {config['limit_pct']:g}% limit", fontsize=8)
+    ax.set_title(f"{title}, {len(everything)} points; dashed at {limit_text or f'the {limit:g}% limit'}", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
@@ -293,9 +297,88 @@ def histogram(groups, path, title, config, tag):
     plt.close(fig)
 
 
+# SURFACES
+
+def surface_errors(tables_folder, temps, thresholds, config):
+    """Every held-out surface point of the surface cells, as (cell, temp, row, predicted, ratio)."""
+
+    found = []
+    for cell in surface.settings()["cells"]:
+        for temp in temps:
+            rows = [row for row in table.read(table.table_path(tables_folder, temp), thresholds) if row["cell"] == cell]
+            by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row for row in rows}
+            for key, mine in surface.load(tables_folder, cell, temp, thresholds, rows).items():
+                for held in mine.held:
+                    predicted = surface.ramp_delay(by_key[key], mine, held["h"], held["s"])
+                    allowance = model.allowance(held["delay"], config["limit_pct"], config["floor_s"])
+                    found.append((cell, temp, held, predicted, (predicted - held["delay"]) / allowance))
+    if not found:
+        raise ReportError(f"no held-out surface point in {tables_folder}")
+    return found
+
+
+def surface_section(found, temps, pngs):
+    lines = ["## Slew surfaces", "",
+             "Each surface cell has a residual table R(h, s) = d - tau (g h + p) for every arc, side state and edge, "
+             "simulated with a straight ramp of 20-80% slew s into a capacitor of h load copies' effective Cin, on a "
+             "grid that spans the kit's tt delay tables at 25 and 100 C. A ramp-driven delay is predicted as "
+             "tau (g h + p) + R(h, s), bilinear in h and log s between grid lines. Each point below lies between grid "
+             "lines in both axes and is judged by its error over max(5% of |d|, 2 ps); a ratio over 1 misses.", "",
+             "| cell | " + " | ".join(temp_text(temp) for temp in temps) + " |",
+             "| --- |" + " ---: |" * len(temps)]
+    for cell in dict.fromkeys(item[0] for item in found):
+        cells_text = []
+        for temp in temps:
+            mine = [item for item in found if item[0] == cell and item[1] == temp]
+            worst = max(mine, key=lambda item: abs(item[4]))
+            held = worst[2]
+            cells_text.append(f"{abs(worst[4]):.2f} ({held['arc']} {held['edge']}, s {held['s'] * 1e9:.3g} ns, "
+                              f"h {held['h']:.3g})")
+        lines.append(f"| {short(cell)} | " + " | ".join(cells_text) + " |")
+    lines += ["", "Worst |error| / allowance per cell and temperature, with its point.", ""]
+    for cell in dict.fromkeys(item[0] for item in found):
+        lines += [f"![Slew surface of {short(cell)}]({pngs['surface_' + short(cell)]})", ""]
+    lines += [f"![Surface held-out errors by cell]({pngs['surface_by_cell']})", "",
+              f"![Surface held-out errors by temperature]({pngs['surface_by_temp']})", ""]
+    return lines
+
+
+def surface_plot(cell, tables_folder, thresholds, temps, path, tag):
+    """R(h, s) against s at every h line, the slowest side state of each arc and edge, at two temperatures."""
+
+    plt = _pyplot()
+    temps = [temp for temp in PLOT_TEMPS if temp in temps] or temps[:1]
+    fig, axes = plt.subplots(len(temps), 2, figsize=FIGURE["figsize"], dpi=FIGURE["dpi"], sharex=True, squeeze=False)
+    for line, temp in enumerate(temps):
+        rows = [row for row in table.read(table.table_path(tables_folder, temp), thresholds) if row["cell"] == cell]
+        found = surface.load(tables_folder, cell, temp, thresholds, rows)
+        for column, edge in enumerate(EDGES):
+            ax = axes[line][column]
+            slowest = [row for row in rows if row["edge"] == edge and row["slowest"] == "yes"]
+            for number, row in enumerate(slowest):
+                grid = found[(row["arc"], row["sense"], edge, row["side_state"])].delay
+                for index, h in enumerate(grid.h[::3]):
+                    ax.plot(grid.s * 1e9, grid.values[3 * index] * 1e12, "-", color=f"C{number % 10}", lw=0.8,
+                            alpha=0.4 + 0.6 * index / max(1, len(grid.h[::3]) - 1),
+                            label=row["arc"] if index == 0 else None)
+            ax.set_xscale("log")
+            ax.set_title(f"{edge}, {temp_text(temp)}", fontsize=7)
+            ax.tick_params(labelsize=6)
+            ax.grid(alpha=0.3)
+        axes[line][0].set_ylabel("R (ps)", fontsize=7)
+    for ax in axes[-1]:
+        ax.set_xlabel("input slew s (ns), lines darker as h grows", fontsize=7)
+    axes[0][0].legend(fontsize=6)
+    fig.suptitle(f"{short(cell)}: residual over the LE line, slowest side state of each arc", fontsize=8)
+    fig.text(0.01, 0.01, f"run {tag}", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    _save(fig, path)
+    plt.close(fig)
+
+
 # REPORT
 
-def write(records_folder, out_folder, tag):
+def write(records_folder, out_folder, tag, tables_folder=None):
     config = netlist.settings()
     by_temp, records = load(records_folder, config)
     taus, rows = fit(by_temp, config, records_folder)
@@ -313,12 +396,30 @@ def write(records_folder, out_folder, tag):
             lines_plot(cell, rows, records, config, out_folder / pngs[cell], tag)
     except ReportError as problem:
         raise ReportError(f"effort records in {records_folder}: {problem}") from None
+    if tables_folder is not None:
+        from laveff.effort import header as liberty_header
+
+        thresholds = liberty_header.read()
+        temps = sorted(taus)
+        found = surface_errors(tables_folder, temps, thresholds, config)
+        surface_cells = list(dict.fromkeys(item[0] for item in found))
+        pngs.update({f"surface_{short(cell)}": f"effort/surface_{short(cell)}.png" for cell in surface_cells})
+        pngs.update(surface_by_cell="effort/surface_errors_by_cell.png", surface_by_temp="effort/surface_errors_by_temp.png")
+        text = text.rstrip("\n") + "\n\n" + "\n".join(surface_section(found, temps, pngs))
+        for cell in surface_cells:
+            surface_plot(cell, tables_folder, thresholds, temps, out_folder / pngs[f"surface_{short(cell)}"], tag)
+        for key, title, groups in (
+                ("surface_by_cell", "Surface held-out errors by cell",
+                 {short(cell): [item[4] for item in found if item[0] == cell] for cell in surface_cells}),
+                ("surface_by_temp", "Surface held-out errors by temperature",
+                 {temp_text(temp): [item[4] for item in found if item[1] == temp] for temp in temps})):
+            histogram(groups, out_folder / pngs[key], title, 1.0, tag, RATIO, "the bound of 1")
     found = points(rows)
     by_cell = {short(cell): [point["error_pct"] for row, point in found if row["cell"] == cell] for cell in order}
     by_temp_errors = {temp_text(temp): [point["error_pct"] for row, point in found if row["temp"] == temp]
                       for temp in sorted(taus)}
-    histogram(by_cell, out_folder / pngs["by_cell"], "Held-out errors by cell", config, tag)
-    histogram(by_temp_errors, out_folder / pngs["by_temp"], "Held-out errors by temperature", config, tag)
+    histogram(by_cell, out_folder / pngs["by_cell"], "Held-out errors by cell", config["limit_pct"], tag)
+    histogram(by_temp_errors, out_folder / pngs["by_temp"], "Held-out errors by temperature", config["limit_pct"], tag)
 
     report = out_folder / "effort.md"
     report.write_text(text)

@@ -6,7 +6,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from laveff import kit, report, spice
-from laveff.effort import cells, chain, header as liberty_header, netlist, table
+from laveff.effort import cells, chain, header as liberty_header, netlist, surface, table
 
 MODELS = kit.ROOT / "models" / "effort"
 
@@ -38,6 +38,23 @@ def tasks_of(cell_names, temps, build, use_cache):
                 for temp in temps:
                     tasks.append((arc, state, temp, str(path), str(build), use_cache))
     return tasks
+
+
+def _surface_job(args):
+    """Every grid and held-out point of one cell at one temperature, residuals against the table's rows."""
+    cell, temp, netlist_path, build, out, use_cache, generator = args
+    thresholds = liberty_header.read()
+    config = surface.settings()
+    rows = [row for row in table.read(table.table_path(out, temp), thresholds) if row["cell"] == cell]
+    slews, loads = surface.grid_axes(cell, config)
+    points = surface.points_of(cells.load([cell])[cell], slews, loads)
+    deck = surface.surface_deck(cell, points, temp, netlist_path, thresholds, config)
+    cache = spice.Cache(Path(build) / "cache") if use_cache else None
+    result = spice.run_deck(deck, Path(build) / "run", cache)
+    found = surface.measured(result, points, thresholds, config, f"deck {deck.name}")
+    path = surface.write(surface.rows_of(points, found, rows), surface.surface_path(out, cell, temp), thresholds,
+                         generator)
+    return cell, temp, len(points), str(path)
 
 
 # INPUT CHECKS
@@ -136,9 +153,10 @@ def merge(records, cell_names, temp, out, header, config, generator):
 
 
 def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=None, use_cache=True, generator=None,
-          check_netlists=True):
-    """Effort tables at each temperature. Every row of a cell not named is kept as read; tau then
-    comes from the table's own tau cell rows, which must be there."""
+          check_netlists=True, surfaces=True):
+    """Effort tables at each temperature, then the slew surfaces of the cells that config/effort.toml
+    gives them. Every row and surface of a cell not named is kept as read; tau then comes from the
+    table's own tau cell rows, which must be there."""
     config = netlist.settings()
     cell_names = list(dict.fromkeys(cell_names or config["cells"]))
     temps = checked_temps(temps)
@@ -153,4 +171,24 @@ def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=No
 
     records = simulate(cell_names, temps, build_folder, jobs, use_cache, config)
     generator = generator or f"laveff effort, run {report.run_tag()}"
-    return [merge(records[temp], cell_names, temp, out, header, config, generator) for temp in temps]
+    written = [merge(records[temp], cell_names, temp, out, header, config, generator) for temp in temps]
+    if surfaces:
+        written += build_surfaces([cell for cell in cell_names if cell in surface.settings()["cells"]], temps,
+                                  build_folder, out, jobs, use_cache, generator)
+    return written
+
+
+def build_surfaces(cell_names, temps, build_folder, out, jobs, use_cache, generator):
+    """Slew surfaces of the cells at each temperature, one deck each, from the rows now in the tables."""
+    tasks = [(cell, temp, str(cells.netlist_path(cell)), str(build_folder), str(out), use_cache, generator)
+             for cell in cell_names for temp in temps]
+    if not tasks:
+        return []
+    workers = min(jobs or os.cpu_count() or 1, len(tasks))
+    print(f"effort: {len(tasks)} slew surfaces, {workers} workers", flush=True)
+    written = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for cell, temp, count, path in pool.map(_surface_job, tasks):
+            print(f"effort surface {cell} {temp} C, {count} points -> {path}", flush=True)
+            written.append(path)
+    return written

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); and step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); and the slew surfaces of inv_2 and a21oi_1 at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -30,7 +30,8 @@ Other commands:
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
 | `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables into `build/models/effort/` |
 | `laveff effort [--cell C] [--temp T] [--out DIR] [--no-netlist-check]` | netgen comparison of each cell's committed netlist with the kit's schematic, then pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; every cell not named keeps its rows as read, and tau then comes from the table's inv_2 rows |
-| `laveff report effort [--commit]` | `effort.md` with the LE lines and the held-out error histograms |
+| `laveff report effort [--commit] [--tables DIR]` | `effort.md` with the LE lines, the held-out error histograms, and the slew surfaces with their held-out errors by cell and by temperature |
+| `laveff study surface [--tables DIR]` | the surface table against a six-coefficient slew law on the same held-out points, and one held-out deck a cell against one an arc state, into `surface_study.md` |
 | `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
 | `laveff study thesis`, `laveff study ga`, `laveff study first-fit` | the thesis recomputation, the GA settings study, the first fit report |
 | `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback`, `laveff bench effort_<cell>` | a signoff bench, at the corner that signoff sets |
@@ -70,7 +71,7 @@ The runner fails a deck on any ngspice error line, and also on the lines that ng
 
 Each arc of `config/cells.toml` is measured at every side state that sensitises it, at each of the six temperatures, on the committed extracted netlist with the kit models. Two decks run per arc, side state and temperature. `decks/pin_cap.sp` drives the pin from a ramp for the full-swing pin capacitance, and holds an h = 6 chain with a sensor at the output of the device under test for the effective Cin (charge into the copies up to its output's 50% crossing, per copy and half swing). `decks/effort_chain.sp` then holds every chain of the arc in one transient: h = 1, 2, 3, 4, 6 and 8 copies, the slew chains with driver stages at fanout 1 and 8, and one chain per edge whose device drives a capacitor of 6 effective Cin. Delay and slew are taken at the header's thresholds.
 
-d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau the mean of inv_2's rise and fall slopes at that temperature. Every side state gets its own row, and the one with the largest summed training delays is marked as the arc's slowest. The effort benches simulate h = 3, 6 and the capacitor point of every row on signoff's own extraction of each cell and compare them with the table's prediction. `holdout_excess`, the worst error in % among points off by more than 2 ps, must be at most 5 at every corner.
+d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau the mean of inv_2's rise and fall slopes at that temperature. Every side state gets its own row, and the one with the largest summed training delays is marked as the arc's slowest. The effort benches simulate h = 3, 6 and the capacitor point of every row on signoff's own extraction of each cell and compare them with the table's prediction. Every held-out point is judged by its error over its allowance, max(5% of |d|, 2 ps), and `holdout_ratio`, the worst of these, must be at most 1 at every corner. `holdout_excess`, the worst error in % among the chain points off by more than 2 ps, is still printed.
 
 | column of `models/effort/sky130_fd_sc_hd_tt_<T>.csv` | meaning |
 | --- | --- |
@@ -81,8 +82,21 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 | cin_eff, cin_full | effective and full-swing capacitance of the arc's pin on this row's input edge, pF |
 | load_cin | effective Cin of one load copy on this row's output edge (what h counts), pF |
 | slew_s0, slew_s1 | output slew line s0 + s1 h, ns |
-| k_delay, k_slew | first-order change of delay and output slew per unit change of input slew |
+| snat_s0, snat_s1 | the chain's natural input slew line s0 + s1 h, from its own measured input slews, ns |
 | residual, residual_pct | worst misfit of the line over the training h, ns and % of the line at h = 1 |
+
+### Slew surfaces
+
+The LE line holds at each stage's natural input slew. The cells of `[surface]` in `config/effort.toml` (inv_2 and a21oi_1 so far) also get a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of every arc, side state and edge of the cell in one transient. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and is stored as h = C / load_cin of the row. A ramp-driven delay is predicted as tau (g h + p) + R(h, s), bilinear in h and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(h, s) - R(h, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner.
+
+| column of `models/effort/surface/<cell>_<T>.csv` | meaning |
+| --- | --- |
+| cell, arc, sense, edge, side_state | the table row that the point belongs to |
+| kind | grid, or held_out for a point between grid lines |
+| s | 20-80% slew of the input ramp, ns |
+| load, h | output capacitor in pF, and the same over the row's load_cin |
+| delay, out_slew | ramp-driven delay and output slew, ns |
+| residual, slew_residual | delay less tau (g h + p), and output slew less slew_s0 + slew_s1 h, ns |
 
 Before the first deck, `laveff effort` checks what it can: the temperatures against `config/devices.toml`, every pin that an arc names against the ports of the cell's netlist, the netlist itself against the kit's schematic (netgen, as `laveff extract --check` runs it), and, when inv_2 is not among the cells built, that every target table already holds inv_2 rows with one positive tau. `--no-netlist-check` leaves out the netgen step for a netlist that is meant to differ from the kit's schematic. Two runs on one table folder take turns on a lock of the folder while they read, merge and write a table, and each run prints the cells whose rows it kept as read.
 
