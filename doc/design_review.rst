@@ -427,3 +427,15 @@ is not built yet says so in its last column and has a row in signoff/pending.
        libraries, and a query within 1e-6 of a grid line is on it.
      - tests/test_effort_surface.py, the 100 C top point inside the axis,
        and 0.3314308 against a line at 0.331431.
+   * - S5
+     - Found by the project's CI on e8be389, not by the review: the
+       a21oi_1_length_effort fault rebuilds the 25 C table with X3 twice as
+       long, A1's Cin grows, and the held-out point at 0.5 fF maps to
+       h = 0.179, below the surface's first h line 0.207. The bench stopped
+       with no value, so the fault was not caught as a failed row.
+     - high
+     - The surface is read on its load axis in farads, as simulated, and h
+       is taken from the table only for the LE line. A table rebuilt with
+       another Cin reads the surface at the same load.
+     - tests/test_effort_surface.py, a table whose Cin doubled reads the
+       surface at the load; the signoff fault a21oi_1_length_effort.

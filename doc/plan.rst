@@ -206,7 +206,10 @@ Slew surfaces (step 5)
 
 The cells of ``[surface]`` in config/effort.toml, inv_2 and a21oi_1 so far,
 carry a residual surface R(h, s) for every arc, side state and edge, as the
-architecture's third review round fixed it (S1 to S4). One deck per cell and
+architecture's third review round fixed it (S1 to S4). The surface is read
+on its load axis in farads, with h of the row's Cin for the LE line only
+(S5), so a table rebuilt with another Cin still reads it at the load that
+was simulated. One deck per cell and
 temperature, decks/effort_surface.sp, holds every grid and held-out point as
 a cell instance of its own, driven from a shared ramp source per slew and
 loaded by a capacitor. ngspice measures every crossing, so the deck writes

@@ -177,7 +177,8 @@ def test_gate_driven_stage_at_its_natural_slew_is_the_le_line(tmp_path):
             assert surface.gate_slew(row, mine, h, natural) == pytest.approx(surface.natural_slew(row, h))
         # away from it the gate-driven form moves by the residual's change only
         h, s = 2.0, 0.5 * NS
-        shift = mine.delay.at(h, s) - mine.delay.at(h, surface.natural_input_slew(row, h))
+        load = h * ROW["load_cin"]
+        shift = mine.delay.at(load, s) - mine.delay.at(load, surface.natural_input_slew(row, h))
         assert surface.gate_delay(row, mine, h, s) - model.predict(1.0, 0.5, 20 * PS, h) == pytest.approx(shift)
         assert shift != pytest.approx(0.0)
 
@@ -230,6 +231,21 @@ def test_a_stale_surface_is_read_as_stored_when_asked(tmp_path):
     mine = found[("A->Y", "negative_unate", row["edge"], "-")]
     # the new line plus the residual as stored, so a rebuilt line shows in the prediction
     assert surface.ramp_delay(row, mine, 1.0, 0.01 * NS) == pytest.approx(20 * PS * 1.6 + RESIDUAL["rise"] * PS * 1.01)
+
+
+def test_a_table_with_a_new_cin_reads_the_surface_at_the_same_load(tmp_path):
+    # a rebuilt table whose Cin doubled (a longer gate): the point's h halves and falls below the
+    # surface's first h line, yet the surface is read at the load that was simulated
+    surface.write(file_rows(), tmp_path / "surface" / "inv_2_025C.csv", HEADER, "a test")
+    moved = [{**row, "load_cin": 2 * row["load_cin"]} for row in table_rows()]
+    found = surface.load(tmp_path, "sky130_fd_sc_hd__inv_2", 25, HEADER, moved, check=False)
+    row = {**moved[0]}
+    mine = found[("A->Y", "negative_unate", row["edge"], "-")]
+    load = 1.5 * ROW["load_cin"]
+    h = load / row["load_cin"]
+    assert h < H_AXIS[0]
+    expected = model.predict(1.0, 0.5, 20 * PS, h) + RESIDUAL["rise"] * PS * 1.1
+    assert surface.ramp_delay(row, mine, h, 0.1 * NS) == pytest.approx(expected, rel=1e-9)
 
 
 def test_the_committed_surfaces_belong_to_the_committed_tables():

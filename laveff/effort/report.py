@@ -309,7 +309,8 @@ def surface_errors(tables_folder, temps, thresholds, config):
             by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row for row in rows}
             for key, mine in surface.load(tables_folder, cell, temp, thresholds, rows).items():
                 for held in mine.held:
-                    predicted = surface.ramp_delay(by_key[key], mine, held["h"], held["s"])
+                    line = by_key[key]
+                    predicted = surface.ramp_delay(line, mine, held["load"] / line["load_cin"], held["s"])
                     allowance = model.allowance(held["delay"], config["limit_pct"], config["floor_s"])
                     found.append((cell, temp, held, predicted, (predicted - held["delay"]) / allowance))
     if not found:
@@ -319,10 +320,10 @@ def surface_errors(tables_folder, temps, thresholds, config):
 
 def surface_section(found, temps, pngs):
     lines = ["## Slew surfaces", "",
-             "Each surface cell has a residual table R(h, s) = d - tau (g h + p) for every arc, side state and edge, "
+             "Each surface cell has a residual table R(C, s) = d - tau (g h + p), h = C / Cin, for every arc, side state and edge, "
              "simulated with a straight ramp of 20-80% slew s into a capacitor of h load copies' effective Cin, on a "
              "grid that spans the kit's tt delay tables at 25 and 100 C. A ramp-driven delay is predicted as "
-             "tau (g h + p) + R(h, s), bilinear in h and log s between grid lines. Each point below lies between grid "
+             "tau (g h + p) + R(C, s), bilinear in C and log s between grid lines. Each point below lies between grid "
              "lines in both axes and is judged by its error over max(5% of |d|, 2 ps); a ratio over 1 misses.", "",
              "| cell | " + " | ".join(temp_text(temp) for temp in temps) + " |",
              "| --- |" + " ---: |" * len(temps)]
@@ -344,7 +345,7 @@ def surface_section(found, temps, pngs):
 
 
 def surface_plot(cell, tables_folder, thresholds, temps, path, tag):
-    """R(h, s) against s at every h line, the slowest side state of each arc and edge, at two temperatures."""
+    """R(C, s) against s at every load line, the slowest side state of each arc and edge, at two temperatures."""
 
     plt = _pyplot()
     temps = [temp for temp in PLOT_TEMPS if temp in temps] or temps[:1]
@@ -357,9 +358,9 @@ def surface_plot(cell, tables_folder, thresholds, temps, path, tag):
             slowest = [row for row in rows if row["edge"] == edge and row["slowest"] == "yes"]
             for number, row in enumerate(slowest):
                 grid = found[(row["arc"], row["sense"], edge, row["side_state"])].delay
-                for index, h in enumerate(grid.h[::3]):
+                for index, _ in enumerate(grid.x[::3]):
                     ax.plot(grid.s * 1e9, grid.values[3 * index] * 1e12, "-", color=f"C{number % 10}", lw=0.8,
-                            alpha=0.4 + 0.6 * index / max(1, len(grid.h[::3]) - 1),
+                            alpha=0.4 + 0.6 * index / max(1, len(grid.x[::3]) - 1),
                             label=row["arc"] if index == 0 else None)
             ax.set_xscale("log")
             ax.set_title(f"{edge}, {temp_text(temp)}", fontsize=7)

@@ -51,7 +51,7 @@ def compare_forms(tables_folder, cell, temp, thresholds, limits):
         line = by_key[key]
         for held in mine.held:
             base = model.predict(line["g"], line["p"], line["tau"], held["h"])
-            for form, predicted in (("table", base + mine.delay.at(held["h"], held["s"])),
+            for form, predicted in (("table", base + mine.delay.at(held["load"], held["s"])),
                                     ("law", base + law(coefficients, held["h"], held["s"]))):
                 ratios[form].append(abs(predicted - held["delay"]) / model.allowance(held["delay"], *limits))
     return {form: (max(values), float(np.median(values)), len(values)) for form, values in ratios.items()}

@@ -259,18 +259,20 @@ def read(path, header):
 # INTERPOLATION
 
 class Grid:
-    """R(h, s) of one arc, side state and edge on its grid, bilinear in (h, log s)."""
+    """R(C, s) of one arc, side state and edge on its grid, bilinear in (C, log s). The first axis is the
+    load in farads, as simulated, so a surface never depends on the Cin of a later table."""
 
-    def __init__(self, h_axis, s_axis, values, name="surface"):
-        self.h = np.asarray(h_axis, dtype=float)
+    def __init__(self, x_axis, s_axis, values, name="surface", x_name="load"):
+        self.x = np.asarray(x_axis, dtype=float)
         self.s = np.asarray(s_axis, dtype=float)
         self.values = np.asarray(values, dtype=float)
         self.name = name
-        if self.h.ndim != 1 or self.s.ndim != 1 or self.h.size < 2 or self.s.size < 2:
-            raise SurfaceError(f"{name}: a grid needs two lines or more in h and in s")
-        if self.values.shape != (self.h.size, self.s.size):
-            raise SurfaceError(f"{name}: values are {self.values.shape}, the axes {self.h.size} x {self.s.size}")
-        if np.any(np.diff(self.h) <= 0) or np.any(np.diff(self.s) <= 0) or self.s[0] <= 0:
+        self.x_name = x_name
+        if self.x.ndim != 1 or self.s.ndim != 1 or self.x.size < 2 or self.s.size < 2:
+            raise SurfaceError(f"{name}: a grid needs two lines or more in {x_name} and in s")
+        if self.values.shape != (self.x.size, self.s.size):
+            raise SurfaceError(f"{name}: values are {self.values.shape}, the axes {self.x.size} x {self.s.size}")
+        if np.any(np.diff(self.x) <= 0) or np.any(np.diff(self.s) <= 0) or self.s[0] <= 0:
             raise SurfaceError(f"{name}: axes must rise, and s must be positive")
         if not np.all(np.isfinite(self.values)):
             raise SurfaceError(f"{name}: a value is not finite")
@@ -289,22 +291,22 @@ class Grid:
         index = int(np.searchsorted(axis, value) - 1)
         return index, None
 
-    def at(self, h, s):
-        i, share_h = self._place(self.h, h, "h", self.name)
+    def at(self, x, s):
+        i, share_x = self._place(self.x, x, self.x_name, self.name)
         j, share_s = self._place(self.s, s, "s", self.name)
-        if share_h is None:
-            share_h = (h - self.h[i]) / (self.h[i + 1] - self.h[i])
+        if share_x is None:
+            share_x = (x - self.x[i]) / (self.x[i + 1] - self.x[i])
         if share_s is None:
             share_s = math.log(s / self.s[j]) / math.log(self.s[j + 1] / self.s[j])
         low = self.values[i, j] * (1 - share_s) + self.values[i, j + 1] * share_s
         high = self.values[i + 1, j] * (1 - share_s) + self.values[i + 1, j + 1] * share_s
-        return float(low * (1 - share_h) + high * share_h)
+        return float(low * (1 - share_x) + high * share_x)
 
 
 @dataclass
 class Surface:
-    delay: Grid          # R(h, s)
-    slew: Grid           # S(h, s)
+    delay: Grid          # R(C, s)
+    slew: Grid           # S(C, s)
     held: list           # held-out rows of the file
 
 
@@ -316,19 +318,19 @@ def surfaces(rows, path="surface"):
     found = {}
     for key, mine in groups.items():
         grid = [row for row in mine if row["kind"] == "grid"]
-        h_axis = sorted({row["h"] for row in grid})
+        load_axis = sorted({row["load"] for row in grid})
         s_axis = sorted({row["s"] for row in grid})
         where = f"{path}: {' '.join(key)}"
-        if len(grid) != len(h_axis) * len(s_axis):
-            raise SurfaceError(f"{where}: {len(grid)} grid rows do not fill {len(h_axis)} h by {len(s_axis)} s")
-        delay = np.full((len(h_axis), len(s_axis)), np.nan)
+        if len(grid) != len(load_axis) * len(s_axis):
+            raise SurfaceError(f"{where}: {len(grid)} grid rows do not fill {len(load_axis)} loads by {len(s_axis)} s")
+        delay = np.full((len(load_axis), len(s_axis)), np.nan)
         slew = np.full_like(delay, np.nan)
         for row in grid:
-            i, j = h_axis.index(row["h"]), s_axis.index(row["s"])
+            i, j = load_axis.index(row["load"]), s_axis.index(row["s"])
             delay[i, j], slew[i, j] = row["residual"], row["slew_residual"]
         if np.isnan(delay).any():
             raise SurfaceError(f"{where}: a grid point repeats, so another is missing")
-        found[key] = Surface(Grid(h_axis, s_axis, delay, where), Grid(h_axis, s_axis, slew, where),
+        found[key] = Surface(Grid(load_axis, s_axis, delay, where), Grid(load_axis, s_axis, slew, where),
                              [row for row in mine if row["kind"] == "held_out"])
     return found
 
@@ -367,22 +369,29 @@ def natural_input_slew(row, h):
     return row["snat_s0"] + row["snat_s1"] * h
 
 
+def _load(row, h):
+    """The load in farads of h copies of the row's Cin: the surface's own axis."""
+    return h * row["load_cin"]
+
+
 def ramp_delay(row, found, h, s):
     """A ramp of slew s into h load copies' worth of capacitor."""
-    return model.predict(row["g"], row["p"], row["tau"], h) + found.delay.at(h, s)
+    return model.predict(row["g"], row["p"], row["tau"], h) + found.delay.at(_load(row, h), s)
 
 
 def ramp_slew(row, found, h, s):
-    return natural_slew(row, h) + found.slew.at(h, s)
+    return natural_slew(row, h) + found.slew.at(_load(row, h), s)
 
 
 def gate_delay(row, found, h, s):
     """A stage driven by a gate of output slew s: the ramp's offset from a gate at the same slew
     cancels against the surface at the chain's own input slew."""
     natural = natural_input_slew(row, h)
-    return model.predict(row["g"], row["p"], row["tau"], h) + found.delay.at(h, s) - found.delay.at(h, natural)
+    load = _load(row, h)
+    return model.predict(row["g"], row["p"], row["tau"], h) + found.delay.at(load, s) - found.delay.at(load, natural)
 
 
 def gate_slew(row, found, h, s):
     natural = natural_input_slew(row, h)
-    return natural_slew(row, h) + found.slew.at(h, s) - found.slew.at(h, natural)
+    load = _load(row, h)
+    return natural_slew(row, h) + found.slew.at(load, s) - found.slew.at(load, natural)

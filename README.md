@@ -87,7 +87,7 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 
 ### Slew surfaces
 
-The LE line holds at each stage's natural input slew. The cells of `[surface]` in `config/effort.toml` (inv_2 and a21oi_1 so far) also get a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of every arc, side state and edge of the cell in one transient. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and is stored as h = C / load_cin of the row. A ramp-driven delay is predicted as tau (g h + p) + R(h, s), bilinear in h and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(h, s) - R(h, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner.
+The LE line holds at each stage's natural input slew. The cells of `[surface]` in `config/effort.toml` (inv_2 and a21oi_1 so far) also get a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of every arc, side state and edge of the cell in one transient. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it), so a table rebuilt with another Cin reads the surface at the load that was simulated. A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner.
 
 | column of `models/effort/surface/<cell>_<T>.csv` | meaning |
 | --- | --- |
