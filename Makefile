@@ -6,6 +6,8 @@ VENV ?= .venv
 STAMP := $(VENV)/pyproject.sha256
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND ?= Agg
+# pytest workers; CI has two cores
+TEST_JOBS ?= 2
 
 .PHONY: run check venv
 
@@ -26,7 +28,7 @@ run: venv
 # tests, the CI sample that the benches judge beside the committed models, sign-off, then the
 # accuracy rows of its report read once more; each stage prints its time
 check: venv
-	@start=$$SECONDS; python3 -m pytest; rc=$$?; echo "stage pytest: $$((SECONDS - start)) s"; exit $$rc
+	@start=$$SECONDS; python3 -m pytest -n $(TEST_JOBS); rc=$$?; echo "stage pytest: $$((SECONDS - start)) s"; exit $$rc
 	@start=$$SECONDS; python3 -m laveff run --sample; rc=$$?; echo "stage sample: $$((SECONDS - start)) s"; exit $$rc
 	@echo "signoff/pending:"; cat signoff/pending
 	@start=$$SECONDS; signoff run signoff/laveff.toml; rc=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$rc

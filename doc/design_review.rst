@@ -438,4 +438,76 @@ is not built yet says so in its last column and has a row in signoff/pending.
        is taken from the table only for the LE line. A table rebuilt with
        another Cin reads the surface at the same load.
      - tests/test_effort_surface.py, a table whose Cin doubled reads the
-       surface at the load; the signoff fault a21oi_1_length_effort.
+       surface at the load.
+
+Fourth round, on the changes for the remaining surfaces and CI time: one
+surface deck an arc state, pytest on two workers, and the question whether
+held-out chain decks should be split one a chain. The reviewer was given the
+requirements, the plan and the proposed changes with their measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S6
+     - The CI estimate of the changes was not a measured run, and splitting
+       the chain decks, which it counted, was still open.
+     - high
+     - The chain decks are not split (S7). The landing CI run is timed on
+       two cores and its stage times go in the closing note.
+     - The clean-clone CI run before landing.
+   * - S7
+     - Held-out chain decks split one a chain (80.5 s against 152.5 s for
+       a21oi_1 at 25 C) moved A2->Y fall at h = 6 and both capacitor chains
+       by +0.48 to +0.51 ps. That edge starts from the DC solution, where
+       the node between the A1 and A2 nfets is held only by leakage, so the
+       solution moves with the size of the circuit.
+     - medium
+     - Not split: chain decks stay one an arc state, as in the build. The
+       first-edge dependence on the DC solution stays open in
+       signoff/pending (review:first_edge_dc) until an input conditioning
+       cycle is measured against both layouts.
+     - signoff/pending, review:first_edge_dc.
+   * - S8
+     - A surface put together from several decks could be written with one
+       arc state or point missing, and the kit comparison and paths would
+       take the slowest side state from fewer states.
+     - medium
+     - Before a file is written, every configured arc state must hold its
+       full list of points with both output edges, or the build fails and
+       writes nothing. Every bench and report reads a surface with the
+       residual check, so a table and surface from different builds fail.
+     - tests/test_effort_build.py, a surface short of one point is not
+       written, and a five-deck build of a21oi_1 on a 2 by 2 grid writes one
+       file with every arc state.
+   * - S9
+     - Under the a21oi_1 length fault the 25 C table is rebuilt and the
+       stored surface is not, so the bench adds residuals of another line.
+       Outside the fault, a table and a surface from different netlists
+       combine without a word.
+     - medium
+     - Every bench reads the surface with the residual check, and the
+       fault rebuilds the 25 C surface with the table.
+     - tests/test_effort_surface.py, a surface older than its table row
+       fails; the signoff fault a21oi_1_length_effort.
+   * - S10
+     - Build decks load ``.lib sky130.lib.spice tt`` (8.8 s) and signoff's
+       decks the kit's combined/continuous files (0.3 s), and no figure
+       showed they give the same delay.
+     - low
+     - Run: the 65 held-out surface points of a21oi_1 at 25 C, one deck an
+       arc state, on both model sets gave the same delays and slews to the
+       printed digit (largest difference 0.0 ps), 2026-12-23.
+     - The run named.
+   * - S11
+     - A worker pool returns decks in the order they finish, so a surface
+       written in that order would change between runs with equal inputs.
+     - low
+     - Points are sorted by their tag, which follows the configured arcs,
+       states and grid, before the file is written.
+     - No test of two pool sizes.

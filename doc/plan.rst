@@ -253,20 +253,21 @@ We keep 2 ps. The slew changes sit on the fastest edges into the smallest
 loads, a few ps long. The runs shared the machine with other jobs, so their
 wall times (148 s at 1 ps, 46 s at 5 ps) are only a rough guide.
 
-Memory sets how many decks can run at once. An inv_2 surface deck (156
-points) peaked at 0.46 GB resident, an a21oi_1 deck (780 points) at about
-3.1 GB, and a nor2_4 chain deck at 3.0 GB. On 2026-12-23 six a21oi_1 surface
-decks beside five chain decks and a CI run ran the 24 GB machine out of
-memory, and the kernel killed ngspice. `laveff effort` runs every chain deck
-before the first surface deck, so at most ``--jobs`` decks of one kind run
-together, 18 GB at six workers.
+Memory sets how many decks can run at once. A surface deck takes about
+4.4 MB a point: an inv_2 deck (156 points) peaked at 0.46 GB resident, and
+a21oi_1 in one deck (780 points) at about 3.1 GB, where an o22ai_1 deck of
+the whole cell (1872 points) would take about 8 GB. A nor2_4 chain deck
+peaked at 3.0 GB. On 2026-12-23 six whole-cell a21oi_1 surface decks beside
+five chain decks and a CI run ran the 24 GB machine out of memory, and the
+kernel killed ngspice. `laveff effort` runs every chain deck before the first
+surface deck, and a surface deck now holds one arc state (156 points).
 
-The CI sample builds no surface, because an a21oi_1 surface deck holds 780
-points (plan:sample_surface in signoff/pending). The a21oi_1 length fault
-rebuilds the 25 C rows with ``--no-surface``, and the effort bench adds the
-stored residual to the rebuilt LE line, so the fault still shows on the
-bench's figures. tests/test_effort_surface.py holds every committed surface
-to its committed table rows.
+The CI sample builds no surface, to keep CI within its hour
+(plan:sample_surface in signoff/pending). The a21oi_1 length fault rebuilds
+the 25 C rows and the 25 C surface from the patched netlist, because every
+bench refuses a surface whose residuals do not match its table rows (review
+S5). tests/test_effort_surface.py holds every committed surface to its
+committed table rows.
 
 The form study (``laveff study surface``, its form part run on 2026-12-23
 against the committed surfaces) scores the table and a six-coefficient slew
@@ -303,6 +304,29 @@ on the same held-out points, as |error| over its allowance:
      - 1.19
 
 The law cannot follow R over two decades of load and slew, so the table is
-kept. The deck-cost part of the study (one held-out deck a cell against one
-an arc state) was not run in this release; its figures are still to come,
-and the row plan:surface_deck_cost in signoff/pending says so.
+kept.
+
+The deck cost was measured on 2026-12-23 with the 65 held-out surface points
+of a21oi_1 at 25 C, on one core each, with signoff's model files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - decks
+     - wall time
+   * - one for the cell
+     - 71.0 s
+   * - one an arc state (5)
+     - 32.6 s
+   * - one a point (65)
+     - 49.9 s
+
+Delays agreed within 0.04 ps and slews within 0.07 ps between the three.
+A model load costs 0.3 s with signoff's files and 8.8 s with
+``.lib sky130.lib.spice tt``, so loads do not dominate here, and a deck of
+fewer instances takes fewer Newton steps a time point. ``laveff study
+surface`` gave 84.8 s against 65.4 s for the same comparison with the
+``.lib`` load. Surface decks are therefore one an arc state, in the build and
+in the benches, and a surface file is written once all decks of its cell and
+temperature are in (review S8). Both model sets gave the same delays on these
+points to the printed digit (review S10).

@@ -230,3 +230,48 @@ def test_a_cell_with_no_row_names_the_table():
 
     with pytest.raises(table.TableError, match="no row of sky130_fd_sc_hd__nand3_1 in /some/table.csv"):
         holdout.groups([], NAND3, "/some/table.csv")
+
+
+# SURFACE DECKS
+
+def test_a_surface_is_built_one_deck_an_arc_state_and_written_once(monkeypatch, tmp_path, capsys):
+    # a 2 by 2 grid keeps the five a21oi_1 decks small; the forked workers see the patch
+    import numpy as np
+    from laveff.effort import surface
+    monkeypatch.setattr(surface, "grid_axes",
+                        lambda cell, config=None: (np.array([0.02e-9, 0.2e-9]), np.array([2e-15, 8e-15])))
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    committed = table.table_path(kit.ROOT / "models" / "effort", 25)
+    (tables / committed.name).write_text(committed.read_text())
+    written = run.build_surfaces([A21OI], [25], tmp_path / "build", tables, 2, False, "a test")
+    out = capsys.readouterr().out
+    assert "1 slew surfaces in 5 decks" in out
+    assert len(written) == 1
+    rows = surface.read(Path(written[0]), liberty_header.read())
+    states = {(row["arc"], row["side_state"]) for row in rows}
+    assert len(states) == 5
+    # four grid points and one held-out point an arc state, both output edges each
+    assert len(rows) == 5 * 5 * 2
+
+
+def fake_surface_job(args):
+    """A deck that returns no point of B1's A1=0 A2=0 state, and made-up values for the rest."""
+    from laveff.effort import surface
+    cell, arc, state, temp, *_ = args
+    points = [point for point in surface.points_of(cells.load([cell])[cell], *surface.grid_axes(cell))
+              if point.arc == arc and point.state == state]
+    if arc.pin == "B1" and cells.state_text(state) == "A1=0 A2=0":
+        points = points[:-1]
+    return cell, temp, points, {point.tag: {"rise": (1e-11, 1e-11), "fall": (1e-11, 1e-11)} for point in points}
+
+
+def test_a_surface_short_of_one_point_is_not_written(monkeypatch, tmp_path):
+    import numpy as np
+    from laveff.effort import surface
+    monkeypatch.setattr(surface, "grid_axes",
+                        lambda cell, config=None: (np.array([0.02e-9, 0.2e-9]), np.array([2e-15, 8e-15])))
+    monkeypatch.setattr(run, "_surface_job", fake_surface_job)
+    with pytest.raises(surface.SurfaceError, match="B1->Y negative_unate A1=0 A2=0 has 4 of 5 surface points"):
+        run.build_surfaces([A21OI], [25], tmp_path / "build", tmp_path / "tables", 2, False, "a test")
+    assert not (tmp_path / "tables" / "surface").exists()

@@ -70,12 +70,17 @@ def surface_points(cell, found):
 def surface_run(cell, rows, table_folder, netlist_path, header_path, temp, workdir, thresholds, prefix):
     """Ramp-driven held-out points between the surface's grid lines: (label, predicted, simulated) pairs."""
     config = surface.settings()
-    found = surface.load(table_folder, cell, temp, thresholds, rows, check=False)
+    found = surface.load(table_folder, cell, temp, thresholds, rows)
     points = surface_points(cell, found)
-    deck = surface.surface_deck(cell, points, temp, netlist_path, thresholds, config, header_path,
-                                title="effort surface held-out")
-    result = spice.run_deck(deck, Path(workdir))
-    measured = surface.measured(result, points, thresholds, config, f"deck {deck.name}")
+    groups = {}
+    for point in points:
+        groups.setdefault((point.arc, point.state), []).append(point)
+    measured = {}
+    for mine in groups.values():
+        deck = surface.surface_deck(cell, mine, temp, netlist_path, thresholds, config, header_path,
+                                    title="effort surface held-out")
+        result = spice.run_deck(deck, Path(workdir))
+        measured.update(surface.measured(result, mine, thresholds, config, f"deck {deck.name}"))
     by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row for row in rows if row["cell"] == cell}
     pairs = {}
     for point in points:

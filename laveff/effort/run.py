@@ -41,20 +41,17 @@ def tasks_of(cell_names, temps, build, use_cache):
 
 
 def _surface_job(args):
-    """Every grid and held-out point of one cell at one temperature, residuals against the table's rows."""
-    cell, temp, netlist_path, build, out, use_cache, generator = args
+    """Every grid and held-out point of one arc state of a cell at one temperature."""
+    cell, arc, state, temp, netlist_path, build, use_cache = args
     thresholds = liberty_header.read()
     config = surface.settings()
-    rows = [row for row in table.read(table.table_path(out, temp), thresholds) if row["cell"] == cell]
     slews, loads = surface.grid_axes(cell, config)
-    points = surface.points_of(cells.load([cell])[cell], slews, loads)
+    points = [point for point in surface.points_of(cells.load([cell])[cell], slews, loads)
+              if point.arc == arc and point.state == state]
     deck = surface.surface_deck(cell, points, temp, netlist_path, thresholds, config)
     cache = spice.Cache(Path(build) / "cache") if use_cache else None
     result = spice.run_deck(deck, Path(build) / "run", cache)
-    found = surface.measured(result, points, thresholds, config, f"deck {deck.name}")
-    path = surface.write(surface.rows_of(points, found, rows), surface.surface_path(out, cell, temp), thresholds,
-                         generator)
-    return cell, temp, len(points), str(path)
+    return cell, temp, points, surface.measured(result, points, thresholds, config, f"deck {deck.name}")
 
 
 # INPUT CHECKS
@@ -178,17 +175,51 @@ def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=No
     return written
 
 
+def check_surface_points(cell, temp, points, found):
+    """Every arc state of the cell, its full count of points and both edges of each, before a file is written."""
+    expected = {}
+    for point in surface.points_of(cells.load([cell])[cell], *surface.grid_axes(cell)):
+        expected.setdefault((point.arc.name, point.arc.sense, cells.state_text(point.state)), []).append(point.tag)
+    got = {}
+    for point in points:
+        got.setdefault((point.arc.name, point.arc.sense, cells.state_text(point.state)), []).append(point.tag)
+    for key, tags in expected.items():
+        if got.get(key) != tags:
+            raise surface.SurfaceError(f"{cell} {temp} C: {' '.join(key)} has {len(got.get(key, []))} of "
+                                       f"{len(tags)} surface points; no surface file is written")
+    for point in points:
+        if len(found.get(point.tag, {})) != 2:
+            raise surface.SurfaceError(f"{cell} {temp} C: {point.tag} lacks an output edge; no surface file is written")
+
+
 def build_surfaces(cell_names, temps, build_folder, out, jobs, use_cache, generator):
-    """Slew surfaces of the cells at each temperature, one deck each, from the rows now in the tables."""
-    tasks = [(cell, temp, str(cells.netlist_path(cell)), str(build_folder), str(out), use_cache, generator)
-             for cell in cell_names for temp in temps]
+    """Slew surfaces of the cells at each temperature, one deck an arc state, from the rows now in the
+    tables. A cell's file is written once all its decks at that temperature are in."""
+    arcs = cells.load(cell_names) if cell_names else {}
+    tasks = [(cell, arc, state, temp, str(cells.netlist_path(cell)), str(build_folder), use_cache)
+             for cell in cell_names for temp in temps for arc in arcs[cell] for state in arc.states]
     if not tasks:
         return []
+    left = {}
+    for cell, _, _, temp, *_ in tasks:
+        left[(cell, temp)] = left.get((cell, temp), 0) + 1
     workers = min(jobs or os.cpu_count() or 1, len(tasks))
-    print(f"effort: {len(tasks)} slew surfaces, {workers} workers", flush=True)
-    written = []
+    print(f"effort: {len(left)} slew surfaces in {len(tasks)} decks, {workers} workers", flush=True)
+    header = liberty_header.read()
+    points, found, written = {}, {}, []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for cell, temp, count, path in pool.map(_surface_job, tasks):
-            print(f"effort surface {cell} {temp} C, {count} points -> {path}", flush=True)
-            written.append(path)
+        for cell, temp, mine, measured in pool.map(_surface_job, tasks):
+            key = (cell, temp)
+            points.setdefault(key, []).extend(mine)
+            found.setdefault(key, {}).update(measured)
+            left[key] -= 1
+            if left[key]:
+                continue
+            ordered = sorted(points[key], key=lambda point: int(point.tag[1:]))
+            check_surface_points(cell, temp, ordered, found[key])
+            rows = [row for row in table.read(table.table_path(out, temp), header) if row["cell"] == cell]
+            path = surface.write(surface.rows_of(ordered, found[key], rows), surface.surface_path(out, cell, temp),
+                                 header, generator)
+            print(f"effort surface {cell} {temp} C, {len(ordered)} points -> {path}", flush=True)
+            written.append(str(path))
     return written

@@ -160,7 +160,11 @@ def surface_deck(cell, points, temp, netlist_path, thresholds, config, header=No
         "max_step": f"{config['max_step']:.6g}", "numdgt": netlist.NUMDGT,
     }
     text = spice.render(spice.template("effort_surface.sp"), values)
-    name = f"surface_{cell.split('__')[-1]}_{kit.temp_label(temp)}"
+    states = {(point.arc, point.state) for point in points}
+    if len(states) == 1:
+        name = netlist.deck_name("surface", *next(iter(states)), temp)
+    else:
+        name = f"surface_{cell.split('__')[-1]}_{kit.temp_label(temp)}"
     return spice.Deck(name, text, {}, tuple(names), options=netlist.deck_options(temp, header))
 
 
@@ -337,8 +341,8 @@ def surfaces(rows, path="surface"):
 
 def load(folder, cell, temp, header, table_rows, check=True):
     """The cell's surfaces at one temperature. With check, the stored residual must be the stored
-    delay less its table row's LE line, or the surface is older than the row. The benches predict
-    from the residual as stored, so a rebuilt line without a new surface shows in their figures."""
+    delay less its table row's LE line, or the surface is older than the row. Every bench and report
+    reads with check."""
     path = surface_path(folder, cell, temp)
     rows = read(path, header)
     by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row

@@ -15,7 +15,7 @@ make check    # tests, then sign-off
 
 Each target first makes the project's venv in `.venv` (or in `VENV=...`) when it is missing or when `pyproject.toml` has changed since it was made, so these two commands are the whole set-up on a machine with ngspice, `signoff` and `$PDK_ROOT`.
 
-`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback and the effort benches) is not a pass or stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
+`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest on two workers (`TEST_JOBS`, with pytest-xdist) and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback and the effort benches) is not a pass or stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
 
 Other commands:
 
@@ -49,7 +49,7 @@ Other commands:
 | OpenSTA, Yosys | reading and mapping the Liberty (next release) |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 
-The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser and pytest, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units); the rest of that file is never read.
+The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser, pytest and pytest-xdist, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units), and the index lines of the cell_rise and cell_fall tables of the six cells in the tt 25 C and 100 C libraries, which set the surface axes. No kit table value enters a model.
 
 ## Sweep bench
 
