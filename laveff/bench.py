@@ -57,7 +57,8 @@ def evaluator_bench():
 def run(name):
     if name.startswith("effort_"):
         return effort_bench("sky130_fd_sc_hd__" + name.removeprefix("effort_"))
-    return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench, "cards": card_check_bench}[name]()
+    return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench, "cards": card_check_bench,
+            "kitref": kitref_bench}[name]()
 
 
 # EFFORT TABLES judged by the effort benches: the committed tables, and the CI sample's
@@ -102,6 +103,17 @@ def effort_bench(cell):
         with_surfaces = not prefix and cell in surface.settings()["cells"]
         holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"),
                     prefix, required, with_surfaces)
+    return 0
+
+
+def kitref_bench():
+    """The committed LE lines and surfaces against every index point of the kit's tt tables of the
+    corner's temperature. The reference points run on the committed extraction, because the bench
+    spans six cells and signoff hands a command bench one cell's netlist."""
+    from laveff.effort import header as liberty_header, kitref
+
+    header, temp, folder = environment()
+    kitref.run(temp, EFFORT_SETS[""], header, liberty_header.read(), folder / "run")
     return 0
 
 

@@ -109,6 +109,11 @@ def cmd_effort(args):
 
     temps = _temps(args.temp) if args.temp else kit.temperatures()
     out = Path(args.out) if args.out else effort_run.MODELS
+    if args.surface_only:
+        if args.no_surface:
+            raise kit.KitError("--surface-only and --no-surface exclude each other")
+        effort_run.surfaces_only(args.cell, temps, args.build, out, args.jobs, not args.no_cache)
+        return 0
     effort_run.build(args.cell, temps, args.build, out, args.jobs, not args.no_cache,
                      check_netlists=not args.no_netlist_check, surfaces=not args.no_surface)
     return 0
@@ -324,10 +329,12 @@ def build_parser():
                    help="skip the netgen comparison of each cell's committed netlist with the kit's schematic, "
                         "for a netlist that is meant to differ from it")
     p.add_argument("--no-surface", action="store_true", help="leave the slew surfaces as they are")
+    p.add_argument("--surface-only", action="store_true",
+                   help="build the slew surfaces of the cells against the table rows as they are")
     p.set_defaults(func=cmd_effort)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
-    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards"] + [f"effort_{cell.split('__')[-1]}"
+    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards", "kitref"] + [f"effort_{cell.split('__')[-1]}"
                    for cell in kit.load_config("cells.toml")["cells"]])
     p.set_defaults(func=cmd_bench)
 

@@ -275,3 +275,9 @@ def test_a_surface_short_of_one_point_is_not_written(monkeypatch, tmp_path):
     with pytest.raises(surface.SurfaceError, match="B1->Y negative_unate A1=0 A2=0 has 4 of 5 surface points"):
         run.build_surfaces([A21OI], [25], tmp_path / "build", tmp_path / "tables", 2, False, "a test")
     assert not (tmp_path / "tables" / "surface").exists()
+
+
+def test_surfaces_only_refuses_a_cell_without_a_surface(tmp_path):
+    from laveff.effort import surface
+    with pytest.raises(surface.SurfaceError, match="sky130_fd_sc_hd__nand2_1 is not a surface cell"):
+        run.surfaces_only(["sky130_fd_sc_hd__nand2_1"], [25], tmp_path / "build", tmp_path / "tables")

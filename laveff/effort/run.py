@@ -175,6 +175,23 @@ def build(cell_names=None, temps=None, build_folder="build", out=MODELS, jobs=No
     return written
 
 
+def surfaces_only(cell_names, temps, build_folder="build", out=MODELS, jobs=None, use_cache=True, generator=None):
+    """Slew surfaces against the table rows as they stand; every named cell must be a surface cell
+    and have its rows in each table."""
+    config = netlist.settings()
+    known = surface.settings()["cells"]
+    cell_names = list(dict.fromkeys(cell_names or known))
+    others = [cell for cell in cell_names if cell not in known]
+    if others:
+        raise surface.SurfaceError(f"{others[0]} is not a surface cell of config/effort.toml [surface]")
+    temps = checked_temps(temps)
+    header = liberty_header.read()
+    for temp in temps:
+        table.read(table.table_path(out, temp), header, required=list(dict.fromkeys([config["tau_cell"], *cell_names])))
+    generator = generator or f"laveff effort, run {report.run_tag()}"
+    return build_surfaces(cell_names, temps, build_folder, out, jobs, use_cache, generator)
+
+
 def check_surface_points(cell, temp, points, found):
     """Every arc state of the cell, its full count of points and both edges of each, before a file is written."""
     expected = {}
