@@ -491,10 +491,16 @@ requirements, the plan and the proposed changes with their measured figures.
        Outside the fault, a table and a surface from different netlists
        combine without a word.
      - medium
-     - Every bench reads the surface with the residual check, and the
-       fault rebuilds the 25 C surface with the table.
-     - tests/test_effort_surface.py, a surface older than its table row
-       fails; the signoff fault a21oi_1_length_effort.
+     - Each effort bench prints surface_mismatch, the worst stored
+       residual against the stored delay less the table row's LE line, over
+       1 fs plus a millionth of the delay, and a spec row per cell
+       (surface_match_*) holds it to 1 at every corner. An error in place of
+       a figure would leave a planted table fault uncaught, because signoff
+       counts a bench that stops as no value. The reports and the kit
+       comparison read with the check and stop on a mismatch.
+     - tests/test_effort_surface.py, the mismatch just past its limit and
+       the row of a moved line on either edge; the signoff faults
+       a21oi_1_length_effort and nor2_4_p_swapped.
    * - S10
      - Build decks load ``.lib sky130.lib.spice tt`` (8.8 s) and signoff's
        decks the kit's combined/continuous files (0.3 s), and no figure

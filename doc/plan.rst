@@ -264,10 +264,12 @@ surface deck, and a surface deck now holds one arc state (156 points).
 
 The CI sample builds no surface, to keep CI within its hour
 (plan:sample_surface in signoff/pending). The a21oi_1 length fault rebuilds
-the 25 C rows and the 25 C surface from the patched netlist, because every
-bench refuses a surface whose residuals do not match its table rows (review
-S5). tests/test_effort_surface.py holds every committed surface to its
-committed table rows.
+the 25 C rows from the patched netlist and leaves the surface as it is. The
+effort bench predicts from the surface as stored and prints
+surface_mismatch, the worst stored residual against the stored delay less
+the table row's line, which its own spec row holds to 1, so a stale surface
+fails a row by value (review S9). tests/test_effort_surface.py holds every
+committed surface to its committed table rows.
 
 The form study (``laveff study surface``, its form part run on 2026-12-23
 against the committed surfaces) scores the table and a six-coefficient slew

@@ -202,10 +202,21 @@ def surface_tables(tmp_path):
     return folder
 
 
+def kit_points(tables_folder, temps, thresholds):
+    """Made-up kit comparison points: inv_2 delays off by 2, -4 and 8% at 25 C, slews by 1%."""
+    from laveff.effort import kitref
+
+    point = lambda kind, kit_ps, predicted_ps: kitref.Point(INV, "A->Y", "negative_unate", "rise", kind, 0.1e-9,
+                                                            1e-15, kit_ps * PS, predicted_ps * PS)
+    return {(INV, 25): [point("delay", 100, 102), point("delay", 100, 96), point("delay", 50, 54),
+                        point("slew", 100, 101)]}
+
+
 def test_report_gives_the_surface_errors(tmp_path, monkeypatch):
     from laveff.effort import surface
 
     monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
+    monkeypatch.setattr(report, "kit_errors", kit_points)
     folder = surface_tables(tmp_path)
     report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)
     text = (tmp_path / "out" / "effort.md").read_text()
@@ -213,7 +224,11 @@ def test_report_gives_the_surface_errors(tmp_path, monkeypatch):
     # LE line 20 ps x 2.5 = 50 ps, held-out delay 50 + 7 = 57 ps, predicted 50 + 3: 4 / max(2.85, 2) = 1.40
     assert "| cell | 25 C | 150 C (extrapolated) |" in text
     assert "| inv_2 | 1.40 (A->Y rise, s 0.1 ns, h 2) | 1.40 (A->Y rise, s 0.1 ns, h 2) |" in text
-    for name in ("surface_inv_2.png", "surface_errors_by_cell.png", "surface_errors_by_temp.png"):
+    # kit medians: |2|, |-4|, |8| gives 4.0, and the one slew 1.0
+    assert "## Kit comparison" in text
+    assert "| inv_2 | 4.0 | 1.0 |" in text and "| all | 4.0 | 1.0 |" in text
+    for name in ("surface_inv_2.png", "surface_errors_by_cell.png", "surface_errors_by_temp.png",
+                 "kit_errors_by_cell.png", "kit_errors_by_temp.png"):
         assert (tmp_path / "out" / "effort" / name).stat().st_size < 100_000
         assert f"effort/{name}" in text
 
@@ -222,6 +237,7 @@ def test_report_without_a_surface_file_fails(tmp_path, monkeypatch):
     from laveff.effort import surface
 
     monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
+    monkeypatch.setattr(report, "kit_errors", kit_points)
     folder = surface_tables(tmp_path)
     surface.surface_path(folder, INV, 150).unlink()
     with pytest.raises(surface.SurfaceError, match="missing"):

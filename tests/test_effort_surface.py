@@ -298,3 +298,24 @@ def test_forms_compared_on_the_same_held_out_points(tmp_path):
     assert forms["law"][0] == pytest.approx(0.0, abs=1e-6)
     assert forms["table"][0] > 0.01
     assert forms["table"][2] == forms["law"][2] == 4
+
+
+def test_mismatch_just_past_its_limit(tmp_path):
+    row = {"delay": 100 * PS, "h": 2.0, "residual": 100 * PS - model.predict(1.0, 0.5, 20 * PS, 2.0)}
+    line = {"g": 1.0, "p": 0.5, "tau": 20 * PS}
+    tolerance = surface.MATCH_FLOOR_S + surface.MATCH_REL * 100 * PS
+    assert surface.mismatch(row, line) == pytest.approx(0.0, abs=1e-6)
+    assert surface.mismatch({**row, "residual": row["residual"] + 0.99 * tolerance}, line) < 1
+    assert surface.mismatch({**row, "residual": row["residual"] - 1.01 * tolerance}, line) > 1
+
+
+def test_worst_mismatch_names_the_row_of_a_moved_line(tmp_path):
+    surface.write(file_rows(), tmp_path / "surface" / "inv_2_025C.csv", HEADER, "a test")
+    worst, _ = surface.worst_mismatch(tmp_path, "sky130_fd_sc_hd__inv_2", 25, HEADER, table_rows())
+    assert worst < 1
+    # p of the fall row moved by 0.1: 2 ps on every fall row, and none on the rise
+    moved = [{**row, "p": 0.6} if row["edge"] == "fall" else row for row in table_rows()]
+    worst, row = surface.worst_mismatch(tmp_path, "sky130_fd_sc_hd__inv_2", 25, HEADER, moved)
+    assert row["edge"] == "fall" and worst > 1
+    moved = [{**row, "p": 0.6} if row["edge"] == "rise" else row for row in table_rows()]
+    assert surface.worst_mismatch(tmp_path, "sky130_fd_sc_hd__inv_2", 25, HEADER, moved)[1]["edge"] == "rise"

@@ -70,7 +70,7 @@ def surface_points(cell, found):
 def surface_run(cell, rows, table_folder, netlist_path, header_path, temp, workdir, thresholds, prefix):
     """Ramp-driven held-out points between the surface's grid lines: (label, predicted, simulated) pairs."""
     config = surface.settings()
-    found = surface.load(table_folder, cell, temp, thresholds, rows)
+    found = surface.load(table_folder, cell, temp, thresholds, rows, check=False)
     points = surface_points(cell, found)
     groups = {}
     for point in points:
@@ -127,6 +127,11 @@ def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="",
     everything += chained
 
     if surfaces:
+        # a surface built against another line than the table's still gives its figures, and fails here
+        worst, row = surface.worst_mismatch(table_folder, cell, temp, thresholds, rows)
+        print(f"# {cell} surface against the table: worst at {row['arc']} {row['edge']} {row['side_state']}, "
+              f"s {row['s'] * 1e9:.4g} ns, h {row['h']:.4g}")
+        print(f"{prefix}surface_mismatch = {worst:.6g}", flush=True)
         for (arc, state, edge), found in surface_run(cell, rows, table_folder, netlist_path, header_path, temp,
                                                      workdir, thresholds, prefix).items():
             ratio, worst = model.holdout_ratio([(predicted, simulated) for _, predicted, simulated in found], *limits)

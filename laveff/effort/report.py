@@ -377,6 +377,67 @@ def surface_plot(cell, tables_folder, thresholds, temps, path, tag):
     plt.close(fig)
 
 
+# KIT COMPARISON
+
+KIT_CLIP_PCT = 50.0
+
+
+def kit_errors(tables_folder, temps, thresholds):
+    """kitref points of every cell at each temperature that the kit has a tt table of."""
+    from laveff.effort import kitlib, kitref
+
+    libraries = kitlib.libraries()
+    found = {}
+    for temp in [temp for temp in temps if temp in libraries]:
+        for cell in surface.settings()["cells"]:
+            found[(cell, temp)] = kitref.points(cell, temp, libraries[temp], tables_folder, thresholds)
+    if not found:
+        raise ReportError(f"no temperature of {temps} has a kit tt table")
+    return found
+
+
+def kit_section(found, pngs):
+    from laveff.effort import kitref
+
+    temps = sorted({temp for _, temp in found})
+    lines = ["## Kit comparison", "",
+             "Every index point of the kit's tt cell_rise and cell_fall tables (and rise_transition and "
+             "fall_transition for slews) is predicted as tau (g h + p) + R(C, s) at the arc's slowest side "
+             "state, with s from index_1 and C from index_2. The table gives the median |error| against the "
+             "kit in %, which the kitref bench holds to 10% over all six cells.", "",
+             "| cell | " + " | ".join(f"delay {temp_text(t)} | slew {temp_text(t)}" for t in temps) + " |",
+             "| --- |" + " ---: | ---: |" * len(temps)]
+    cell_names = list(dict.fromkeys(cell for cell, _ in found))
+    for cell in cell_names:
+        texts = []
+        for temp in temps:
+            mine = found[(cell, temp)]
+            texts += [f"{kitref.median(abs(p.error_pct) for p in mine if p.kind == kind):.1f}"
+                      for kind in ("delay", "slew")]
+        lines.append(f"| {short(cell)} | " + " | ".join(texts) + " |")
+    texts = []
+    for temp in temps:
+        mine = [point for (_, t), points_ in found.items() if t == temp for point in points_]
+        texts += [f"{kitref.median(abs(p.error_pct) for p in mine if p.kind == kind):.1f}" for kind in ("delay", "slew")]
+    lines += [f"| all | " + " | ".join(texts) + " |", "",
+              f"![Kit comparison by cell]({pngs['kit_by_cell']})", "",
+              f"![Kit comparison by temperature]({pngs['kit_by_temp']})", ""]
+    return lines
+
+
+def kit_histograms(found, out_folder, pngs, tag):
+    clip = lambda values: list(np.clip(values, -KIT_CLIP_PCT, KIT_CLIP_PCT))
+    delays = {key: [p.error_pct for p in points_ if p.kind == "delay"] for key, points_ in found.items()}
+    cell_names = list(dict.fromkeys(cell for cell, _ in found))
+    temps = sorted({temp for _, temp in found})
+    label = f"delay error against the kit, (predicted - kit) / kit (%), ends at +-{KIT_CLIP_PCT:g}% hold all beyond"
+    histogram({short(cell): clip(sum((v for (c, _), v in delays.items() if c == cell), [])) for cell in cell_names},
+              out_folder / pngs["kit_by_cell"], "Kit comparison by cell", 10.0, tag, label, "the 10% median bound")
+    histogram({temp_text(temp): clip(sum((v for (_, t), v in delays.items() if t == temp), [])) for temp in temps},
+              out_folder / pngs["kit_by_temp"], "Kit comparison by temperature", 10.0, tag, label,
+              "the 10% median bound")
+
+
 # REPORT
 
 def write(records_folder, out_folder, tag, tables_folder=None):
@@ -415,6 +476,10 @@ def write(records_folder, out_folder, tag, tables_folder=None):
                 ("surface_by_temp", "Surface held-out errors by temperature",
                  {temp_text(temp): [item[4] for item in found if item[1] == temp] for temp in temps})):
             histogram(groups, out_folder / pngs[key], title, 1.0, tag, RATIO, "the bound of 1")
+        kit_found = kit_errors(tables_folder, temps, thresholds)
+        pngs.update(kit_by_cell="effort/kit_errors_by_cell.png", kit_by_temp="effort/kit_errors_by_temp.png")
+        text = text.rstrip("\n") + "\n\n" + "\n".join(kit_section(kit_found, pngs))
+        kit_histograms(kit_found, out_folder, pngs, tag)
     found = points(rows)
     by_cell = {short(cell): [point["error_pct"] for row, point in found if row["cell"] == cell] for cell in order}
     by_temp_errors = {temp_text(temp): [point["error_pct"] for row, point in found if row["temp"] == temp]

@@ -15,6 +15,8 @@ COLUMNS = ("cell", "arc", "sense", "edge", "side_state", "kind", "s", "load", "h
 TEXT = ("cell", "arc", "sense", "edge", "side_state", "kind")
 KINDS = ("grid", "held_out")
 TIMES = ("s", "delay", "out_slew", "residual", "slew_residual")
+MATCH_FLOOR_S = 1e-15     # a stored residual against its table row: 1 fs plus a millionth of the delay
+MATCH_REL = 1e-6
 ON_LINE = 1e-6          # relative; the kit writes one index value as 0.3314308 and as 0.331431
 
 
@@ -339,21 +341,42 @@ def surfaces(rows, path="surface"):
     return found
 
 
-def load(folder, cell, temp, header, table_rows, check=True):
-    """The cell's surfaces at one temperature. With check, the stored residual must be the stored
-    delay less its table row's LE line, or the surface is older than the row. Every bench and report
-    reads with check."""
-    path = surface_path(folder, cell, temp)
-    rows = read(path, header)
+def mismatch(row, line):
+    """|stored residual - (stored delay - the line's LE delay)| over its tolerance; above 1 the
+    surface was built against another line than the table row's."""
+    expected = row["delay"] - model.predict(line["g"], line["p"], line["tau"], row["h"])
+    return abs(expected - row["residual"]) / (MATCH_FLOOR_S + MATCH_REL * abs(row["delay"]))
+
+
+def _paired(path, rows, cell, table_rows):
     by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row
               for row in table_rows if row["cell"] == cell}
+    pairs = []
     for row in rows:
         key = (row["arc"], row["sense"], row["edge"], row["side_state"])
         if row["cell"] != cell or key not in by_key:
             raise SurfaceError(f"{path}: {row['cell']} {' '.join(key)} has no row in the effort table")
-        line = by_key[key]
-        expected = row["delay"] - model.predict(line["g"], line["p"], line["tau"], row["h"])
-        if check and abs(expected - row["residual"]) > 1e-15 + 1e-6 * abs(row["delay"]):
+        pairs.append((row, by_key[key]))
+    return by_key, pairs
+
+
+def worst_mismatch(folder, cell, temp, header, table_rows):
+    """The largest mismatch of the cell's surface file against the table rows, and its file row."""
+    path = surface_path(folder, cell, temp)
+    _, pairs = _paired(path, read(path, header), cell, table_rows)
+    return max(((mismatch(row, line), row) for row, line in pairs), key=lambda item: item[0])
+
+
+def load(folder, cell, temp, header, table_rows, check=True):
+    """The cell's surfaces at one temperature. With check, the stored residual must be the stored
+    delay less its table row's LE line, or the surface is older than the row. The benches read
+    without it and print the mismatch as a figure of its own, so that a stale surface fails a row."""
+    path = surface_path(folder, cell, temp)
+    rows = read(path, header)
+    by_key, pairs = _paired(path, rows, cell, table_rows)
+    for row, line in pairs:
+        if check and mismatch(row, line) > 1:
+            key = (row["arc"], row["sense"], row["edge"], row["side_state"])
             raise SurfaceError(f"{path}: residual of {' '.join(key)} at s {row['s']:.4g} s, h {row['h']:.4g} "
                                "does not match the effort table's row; rebuild the surface")
     found = surfaces(rows, path)
