@@ -70,7 +70,8 @@ is not built yet says so in its last column and has a row in signoff/pending.
        check. See A1 for the load definition.
      - Capacitor-loaded point per arc and edge in every effort bench; the
        charge into the load copies is kept for every chain of the effort
-       runs. The kit lookup (kitref) is not built yet (plan:kitref).
+       runs. The kitref bench reads the kit at its index loads (C, not
+       h x Cin) at tt_025 and tt_100 (tests/test_kitref.py).
    * - R6
      - eq. 3.9 at epsilon = 0.05 over 400 points never stops a kit fit.
      - high

@@ -193,24 +193,28 @@ The plan's CI sample, the LE of inv_2 and a21oi_1 at all six temperatures,
 does not fit in CI's hour beside the effort benches of six cells at six
 corners. Following the plan's rule that the sample shrinks before a gate
 does, the sample fits nfet_01v8 0.65/0.15 alone (at the four training
-temperatures), builds inv_2 alone at all six temperatures, its GA and
+temperatures), builds inv_2 alone at 25 and 150 C, its GA and
 trust-region caps are 250 generations and 2,000 calls a step, its
 temperature coefficients run one start with 200 evaluations a power step,
 and the a21oi_1 length fault rebuilds only the 25 C rows. The full a21oi_1
-tables are still judged at every corner from the committed tables.
+tables are still judged at every corner from the committed tables. The
+sample's inv_2 table went from six temperatures to two when more surfaces
+joined the benches; in a one-core run of the sample on
+2026-12-23 the six inv_2 decks took 860 s of about 2050 s (fits 930 s).
 mux2i_1 S alone gets edges 5 ns apart, because its h = 8 output needs more
 than 2.5 ns to settle at 25 and -40 C.
 
 Slew surfaces (step 5)
 ----------------------
 
-The cells of ``[surface]`` in config/effort.toml, inv_2 and a21oi_1 so far,
-carry a residual surface R(h, s) for every arc, side state and edge, as the
-architecture's third review round fixed it (S1 to S4). The surface is read
-on its load axis in farads, with h of the row's Cin for the LE line only
-(S5), so a table rebuilt with another Cin still reads it at the load that
-was simulated. One deck per cell and
-temperature, decks/effort_surface.sp, holds every grid and held-out point as
+The cells of ``[surface]`` in config/effort.toml (inv_2, a21oi_1, nand3_1
+and nor2_4 so far, with o22ai_1 and mux2i_1 pending) carry a residual
+surface R(h, s) for every arc, side state and edge, as the architecture's
+third review round fixed it (S1 to S4). The surface is read on its load axis
+in farads, with h of the row's Cin for the LE line only (S5), so a table
+rebuilt with another Cin still reads it at the load that was simulated. One
+deck per arc, side state and temperature, decks/effort_surface.sp, holds
+every grid and held-out point as
 a cell instance of its own, driven from a shared ramp source per slew and
 loaded by a capacitor. ngspice measures every crossing, so the deck writes
 no waveform.
@@ -325,10 +329,24 @@ of a21oi_1 at 25 C, on one core each, with signoff's model files:
 
 Delays agreed within 0.04 ps and slews within 0.07 ps between the three.
 A model load costs 0.3 s with signoff's files and 8.8 s with
-``.lib sky130.lib.spice tt``, so loads do not dominate here, and a deck of
-fewer instances takes fewer Newton steps a time point. ``laveff study
+``.lib sky130.lib.spice tt``, so loads do not dominate here, and the smaller
+decks take less time a point. Why was not measured. ``laveff study
 surface`` gave 84.8 s against 65.4 s for the same comparison with the
 ``.lib`` load. Surface decks are therefore one an arc state, in the build and
 in the benches, and a surface file is written once all decks of its cell and
 temperature are in (review S8). Both model sets gave the same delays on these
 points to the printed digit (review S10).
+
+Kit comparison (step 5)
+-----------------------
+
+The kitref bench runs at tt_025 and tt_100, the two temperatures of the
+kit's tt libraries. Every index point of the kit's cell_rise and cell_fall
+tables of the surface cells is predicted from the LE line and surface of the
+arc's slowest side state, because the kit's timing groups for these cells
+carry no ``when``. A kit point lies on a grid line of the surface at 25 C
+and between lines at 100 C, where index_2 differs. The reference points (the
+first arc of each cell at index positions (1, 1), (3, 3) and (5, 5), both
+edges) run on the committed extraction, because signoff hands a command bench
+one cell's netlist and this bench spans several.
+

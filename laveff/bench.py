@@ -91,14 +91,14 @@ def effort_bench(cell):
         # the release tables hold every configured cell, the sample's its own cells
         required = config["cells"]
         if prefix:
-            if cell not in config["sample_cells"]:
+            if cell not in config["sample_cells"] and cell != config["tau_cell"]:
                 continue
-            if cell != config["tau_cell"] and temp not in config["sample_temps"]:
+            if temp not in config["sample_temps"]:
                 # listed in signoff/pending (plan:sample_effort)
-                print(f"# {prefix}: the CI sample builds {cell} at {config['sample_temps']} C only, so its "
+                print(f"# {prefix}: the CI sample builds its cells at {config['sample_temps']} C only, so its "
                       f"table is not judged at {temp} C")
                 continue
-            required = [config["tau_cell"]] + (config["sample_cells"] if temp in config["sample_temps"] else [])
+            required = list(dict.fromkeys([config["tau_cell"], *config["sample_cells"]]))
         # the CI sample builds no surface (plan:sample_surface)
         with_surfaces = not prefix and cell in surface.settings()["cells"]
         holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"),

@@ -87,16 +87,12 @@ def cmd_run(args):
     tempco.fit_all_tempco(records, build, args.jobs, tempco.ci_config() if args.sample else "tempco.toml")
     select_cards(build, out, args.jobs, args.commit and not args.sample)
     if args.sample:
-        # inv_2 at every temperature, the other sample cells where config/effort.toml says
-        config = effort_netlist.settings()
-        effort_out = build / "models" / "effort"
+        # the sample cells and the tau cell at the sample temperatures of config/effort.toml;
         # no slew surface, so that CI ends within its hour (plan:sample_surface)
-        effort_run.build(config["sample_cells"], config["sample_temps"], build, effort_out, args.jobs, not args.no_cache,
-                         surfaces=False)
-        others = [temp for temp in kit.temperatures() if temp not in config["sample_temps"]]
-        if others:
-            effort_run.build([config["tau_cell"]], others, build, effort_out, args.jobs, not args.no_cache,
-                             surfaces=False)
+        config = effort_netlist.settings()
+        cells = list(dict.fromkeys([config["tau_cell"], *config["sample_cells"]]))
+        effort_run.build(cells, config["sample_temps"], build, build / "models" / "effort", args.jobs,
+                         not args.no_cache, surfaces=False)
         return 0
     effort_out = kit.ROOT / "models" / "effort" if args.commit else build / "models" / "effort"
     effort_run.build(None, kit.temperatures(), build, effort_out, args.jobs, not args.no_cache)

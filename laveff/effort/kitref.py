@@ -150,7 +150,11 @@ def run(temp, tables_folder, header_path, header, workdir, cell_names=None):
         raise KitRefError(f"the kit ships no tt table at {temp} C (config/effort.toml [kit.libraries] "
                           f"gives {', '.join(str(t) for t in sorted(libraries))} C)")
     library = libraries[temp]
-    cell_names = cell_names or netlist.settings()["cells"]
+    cell_names = cell_names or surface.settings()["cells"]
+    left = [cell for cell in netlist.settings()["cells"] if cell not in cell_names]
+    if left:
+        # listed in signoff/pending (surface:*)
+        print(f"# no surface yet, so left out: {', '.join(short(cell) for cell in left)}")
     everything = []
     for cell in cell_names:
         mine = points(cell, temp, library, tables_folder, header)

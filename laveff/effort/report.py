@@ -404,7 +404,7 @@ def kit_section(found, pngs):
              "Every index point of the kit's tt cell_rise and cell_fall tables (and rise_transition and "
              "fall_transition for slews) is predicted as tau (g h + p) + R(C, s) at the arc's slowest side "
              "state, with s from index_1 and C from index_2. The table gives the median |error| against the "
-             "kit in %, which the kitref bench holds to 10% over all six cells.", "",
+             "kit in %, which the kitref bench holds to 10% over all the surface cells together.", "",
              "| cell | " + " | ".join(f"delay {temp_text(t)} | slew {temp_text(t)}" for t in temps) + " |",
              "| --- |" + " ---: | ---: |" * len(temps)]
     cell_names = list(dict.fromkeys(cell for cell, _ in found))

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); and the slew surfaces of inv_2 and a21oi_1 at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of inv_2, a21oi_1, nand3_1 and nor2_4 at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); and the kit comparison of those cells at 25 and 100 C (the kitref bench). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -28,7 +28,7 @@ Other commands:
 | `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
 | `laveff select [--commit [--replace DEVICE:W/L:T]]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` into `build/reports/`. With `--commit` it then replaces `models/fits`, `models/tempco`, `models/cards`, `reports/cards.md` and `reports/cards/` together, once the whole new set is written and passes the card check. A build that lacks any release bin is refused before playback, unless `--replace` names the bins to replace, and every other committed bin is then kept as it is |
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
-| `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables into `build/models/effort/` |
+| `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables at 25 and 150 C into `build/models/effort/` |
 | `laveff effort [--cell C] [--temp T] [--out DIR] [--no-netlist-check]` | netgen comparison of each cell's committed netlist with the kit's schematic, then pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; every cell not named keeps its rows as read, and tau then comes from the table's inv_2 rows |
 | `laveff report effort [--commit] [--tables DIR]` | `effort.md` with the LE lines, the held-out error histograms, and the slew surfaces with their held-out errors by cell and by temperature |
 | `laveff study surface [--tables DIR]` | the surface table against a six-coefficient slew law on the same held-out points, and one held-out deck a cell against one an arc state, into `surface_study.md` |
@@ -49,7 +49,7 @@ Other commands:
 | OpenSTA, Yosys | reading and mapping the Liberty (next release) |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 
-The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser, pytest and pytest-xdist, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units), and the index lines of the cell_rise and cell_fall tables of the six cells in the tt 25 C and 100 C libraries, which set the surface axes. No kit table value enters a model.
+The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser, pytest and pytest-xdist, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units), and the cell_rise, cell_fall, rise_transition and fall_transition tables of the six cells in the tt 25 C and 100 C libraries, whose index lines set the surface axes and whose values the kitref bench compares with. No kit table value enters a model.
 
 ## Sweep bench
 
@@ -87,9 +87,9 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 
 ### Slew surfaces
 
-The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (all six) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it), so a table rebuilt with another Cin reads the surface at the load that was simulated. A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
+The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (inv_2, a21oi_1, nand3_1 and nor2_4 so far) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it), so a table rebuilt with another Cin reads the surface at the load that was simulated. A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
 
-The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt tables for. It predicts every index point of the kit's cell_rise and cell_fall tables of the six cells from the LE line and surface of the arc's slowest side state, with s from index_1 and C from index_2, and prints median_pct (held to 10%), the median of each cell, the worst point, the same for output slews against rise_transition and fall_transition, and our own ngspice at three fixed index points a cell as a reference line. The reference points run on the committed extraction, because signoff hands a command bench one cell's netlist. `laveff report effort --tables` adds the kit comparison as a table of medians and two histograms.
+The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt tables for. It predicts every index point of the kit's cell_rise and cell_fall tables of the surface cells from the LE line and surface of the arc's slowest side state, with s from index_1 and C from index_2, and prints median_pct (held to 10%), the median of each cell, the worst point, the same for output slews against rise_transition and fall_transition, and our own ngspice at three fixed index points a cell as a reference line. The reference points run on the committed extraction, because signoff hands a command bench one cell's netlist. `laveff report effort --tables` adds the kit comparison as a table of medians and two histograms.
 
 | column of `models/effort/surface/<cell>_<T>.csv` | meaning |
 | --- | --- |
