@@ -109,7 +109,7 @@ def effort_bench(cell):
 def kitref_bench():
     """The committed LE lines and surfaces against every index point of the kit's tt tables of the
     corner's temperature. The reference points run on the committed extraction, because the bench
-    spans six cells and signoff hands a command bench one cell's netlist."""
+    spans several cells and signoff hands a command bench one cell's netlist."""
     from laveff.effort import header as liberty_header, kitref
 
     header, temp, folder = environment()
