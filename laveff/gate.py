@@ -18,8 +18,11 @@ class GateError(ValueError):
     pass
 
 
-def accuracy_rows(path):
-    """The [[spec]] rows whose figure comes from an accuracy bench, as {row: stretch}, in the file's order."""
+def load_config(path, root, seen=()):
+    """The [[spec]] rows of a configuration and of every file it includes, paths relative to root."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise GateError(f"configuration {path} includes itself")
     try:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
@@ -28,11 +31,32 @@ def accuracy_rows(path):
     except tomllib.TOMLDecodeError as exc:
         raise GateError(f"configuration {path} is not valid TOML: {exc}") from None
 
-    rows = {}
-    for number, row in enumerate(config.get("spec", []), 1):
-        name, figure = row.get("name"), row.get("figure")
+    included = config.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(item, str) and item for item in included):
+        raise GateError(f"configuration {path}: include must be a path or a list of paths")
+    spec = config.get("spec", [])
+    if not isinstance(spec, list):
+        raise GateError(f"configuration {path}: spec must be a list of [[spec]] tables")
+    rows = [(path, row) for row in spec]
+    for item in included:
+        rows += load_config(Path(root) / item, root, (*seen, path.resolve()))
+    return rows
+
+
+def accuracy_rows(path, root=kit.ROOT):
+    """The [[spec]] rows whose figure comes from an accuracy bench, in the configuration and the files
+    it includes, as {row: stretch}."""
+    rows, names = {}, set()
+    for number, (where, row) in enumerate(load_config(path, root), 1):
+        name = row.get("name") if isinstance(row, dict) else None
+        figure = row.get("figure") if isinstance(row, dict) else None
         if not isinstance(name, str) or not isinstance(figure, str) or "." not in figure:
-            raise GateError(f"configuration {path}: [[spec]] row {number} lacks a name or a BENCH.NAME figure")
+            raise GateError(f"configuration {where}: [[spec]] row {number} lacks a name or a BENCH.NAME figure")
+        if name in names:
+            raise GateError(f"configuration {where}: [[spec]] row {name} stands twice")
+        names.add(name)
         bench = figure.split(".", 1)[0]
         if any(fnmatchcase(bench, pattern) for pattern in ACCURACY_BENCHES):
             rows[name] = row.get("stretch") is True
@@ -94,9 +118,9 @@ def covers(key, design, row):
     return len(parts) == 2 or bool(star_pattern(parts[2]).fullmatch(row))
 
 
-def problems(report, config, pending):
+def problems(report, config, pending, root=kit.ROOT):
     """Lines naming each accuracy row that is not met, and the count of rows read."""
-    rows = accuracy_rows(config)
+    rows = accuracy_rows(config, root)
     design, items = spec_items(report)
     keys = pending_keys(pending)
 
@@ -123,10 +147,11 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--pending", type=Path, default=PENDING)
+    parser.add_argument("--root", type=Path, default=kit.ROOT, help="folder that include paths are relative to")
     args = parser.parse_args(argv)
 
     try:
-        found, count = problems(args.report, args.config, args.pending)
+        found, count = problems(args.report, args.config, args.pending, args.root)
     except GateError as exc:
         print(f"gate: {exc}", file=sys.stderr)
         return 1

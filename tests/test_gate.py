@@ -194,3 +194,85 @@ def test_stretch_accuracy_row_fails(tmp_path, capsys):
     config.write_text(CONFIG.read_text().replace('name = "effort_nor2_4"\n', 'name = "effort_nor2_4"\nstretch = true\n'))
     code, _, err = run_gate(tmp_path, capsys, config=config)
     assert code == 1 and named_rows(err) == {"effort_nor2_4"} and "stretch" in err
+
+
+# INCLUDED LIMITS
+
+def split_config(tmp_path, moved=("effort_a21oi_1",)):
+    """The case configuration with the named rows moved into an included limits file."""
+    blocks = CONFIG.read_text().split("[[spec]]")
+    head, rows = blocks[0], ["[[spec]]" + block for block in blocks[1:]]
+    kept = [row for row in rows if not any(f'name = "{name}"\n' in row for name in moved)]
+    limits = [row for row in rows if row not in kept]
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "limits.toml").write_text("".join(limits))
+    config = tmp_path / "signoff" / "laveff.toml"
+    config.write_text('include = "signoff/limits.toml"\n' + head + "".join(kept))
+    return config
+
+
+def run_split(tmp_path, capsys, config, report=REPORT):
+    report_path, pending_path = tmp_path / "report.json", tmp_path / "pending"
+    report_path.write_text(json.dumps(report))
+    pending_path.write_text(PENDING)
+    code = gate.main(["--report", str(report_path), "--config", str(config), "--pending", str(pending_path),
+                      "--root", str(tmp_path)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_included_rows_are_read(tmp_path, capsys):
+    code, out, err = run_split(tmp_path, capsys, split_config(tmp_path))
+    assert code == 0 and not err and "9 accuracy rows" in out
+
+
+def test_failing_row_of_the_included_file_fails(tmp_path, capsys):
+    config = split_config(tmp_path)
+    assert "effort_a21oi_1" not in config.read_text()
+    code, _, err = run_split(tmp_path, capsys, config, with_status(effort_a21oi_1="fail"))
+    assert code == 1 and named_rows(err) == {"effort_a21oi_1"}
+
+
+def test_included_row_missing_from_the_report_fails(tmp_path, capsys):
+    report = copy.deepcopy(REPORT)
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "effort_a21oi_1"]
+    code, _, err = run_split(tmp_path, capsys, split_config(tmp_path), report)
+    assert code == 1 and named_rows(err) == {"effort_a21oi_1"} and "not in the report" in err
+
+
+def test_missing_include_fails(tmp_path, capsys):
+    config = split_config(tmp_path)
+    (tmp_path / "signoff" / "limits.toml").unlink()
+    code, _, err = run_split(tmp_path, capsys, config)
+    assert code == 1 and "limits.toml can't be read" in err
+
+
+@pytest.mark.parametrize("text", ["[[spec]]\nname = ", '[[spec]]\nname = "effort_a21oi_1"\n', "\x00\xff"])
+def test_garbled_include_fails(tmp_path, capsys, text):
+    config = split_config(tmp_path)
+    (tmp_path / "signoff" / "limits.toml").write_text(text)
+    code, _, err = run_split(tmp_path, capsys, config)
+    assert code == 1 and "limits.toml" in err
+
+
+@pytest.mark.parametrize("include", ["include = 3\n", "include = ['']\n"])
+def test_include_of_the_wrong_type_fails(tmp_path, capsys, include):
+    config = split_config(tmp_path)
+    config.write_text(include + config.read_text().split("\n", 1)[1])
+    code, _, err = run_split(tmp_path, capsys, config)
+    assert code == 1 and "include must be" in err
+
+
+def test_row_in_both_files_fails(tmp_path, capsys):
+    config = split_config(tmp_path)
+    (tmp_path / "signoff" / "limits.toml").write_text(
+        (tmp_path / "signoff" / "limits.toml").read_text() + '\n[[spec]]\nname = "op_mismatch"\n'
+        'figure = "sweep.op_mismatch_pct"\nmax = 0.2\n')
+    code, _, err = run_split(tmp_path, capsys, config)
+    assert code == 1 and "op_mismatch stands twice" in err
+
+
+def test_project_configuration_reads_the_lock_copy():
+    rows = gate.accuracy_rows(gate.CONFIG)
+    assert {"playback_above", "effort_mux2i_1", "surface_match_nor2_4", "kitref_median"} <= set(rows)

@@ -15,7 +15,7 @@ make check    # tests, then sign-off
 
 Each target first makes the project's venv in `.venv` (or in `VENV=...`) when it is missing or when `pyproject.toml` has changed since it was made, so these two commands are the whole set-up on a machine with ngspice, `signoff` and `$PDK_ROOT`.
 
-`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest on two workers (`TEST_JOBS`, with pytest-xdist) and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback and the effort benches) is not a pass or stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
+`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest on two workers (`TEST_JOBS`, with pytest-xdist) and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback, the effort benches and kitref) is not a pass or stands in `signoff/pending`. The specification's limits (kind, kit, corners and the bounds of every row built so far) stand in `signoff/laveff.limits.toml`, an equal copy of the project's lock that is never edited here. `signoff/laveff.toml` includes it and adds the benches, cells and faults, and the rows of new benches until they join the lock. `signoff run` compares the copy with the lock, and the gate reads both files. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
 
 Other commands:
 
@@ -110,7 +110,7 @@ A new hd cell needs configuration only. The steps, in order:
 2. `laveff extract --cell C`: the Magic extraction into `cells/extracted/` and its netgen comparison. Commit the netlist.
 3. `config/effort.toml`: the cell in `cells`, and a `[windows]` entry where its slowest chain needs more than the default transient.
 4. `laveff effort --cell C`: its rows at all six temperatures, merged into the committed tables. The other cells keep their rows.
-5. `signoff/laveff.toml`: a `[[cell]]` entry with `parasitics = "c"`, a `[[bench]]` entry `effort_<short name>` with `cell` set, and a `[[spec]]` row on its `holdout_excess`.
+5. `signoff/laveff.toml`: a `[[cell]]` entry with `parasitics = "c"`, a `[[bench]]` entry `effort_<short name>` with `cell` set, and a `[[spec]]` row on its `holdout_ratio` (in this file until the lock takes it).
 
 ## Outputs
 
