@@ -87,6 +87,7 @@ def effort_bench(cell):
     if kit.is_extrapolated(temp):
         print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
     config = netlist.settings()
+    benches = []
     for prefix, tables in EFFORT_SETS.items():
         # the release tables hold every configured cell, the sample's its own cells
         required = config["cells"]
@@ -101,8 +102,12 @@ def effort_bench(cell):
             required = list(dict.fromkeys([config["tau_cell"], *config["sample_cells"]]))
         # the CI sample builds no surface (plan:sample_surface)
         with_surfaces = not prefix and cell in surface.settings()["cells"]
-        holdout.run(cell, tables, netlist_path, header, temp, folder / f"run_{prefix or 'release_'}".rstrip("_"),
-                    prefix, required, with_surfaces)
+        benches.append(holdout.prepare(cell, tables, netlist_path, header, temp,
+                                       folder / f"run_{prefix or 'release_'}".rstrip("_"), prefix, required, with_surfaces))
+
+    # decks once every set is read
+    for bench in benches:
+        holdout.measure(bench)
     return 0
 
 

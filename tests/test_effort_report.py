@@ -175,13 +175,18 @@ def test_a_cell_without_its_reference_temperature_names_the_records_folder(tmp_p
 
 # SLEW SURFACES
 
-def surface_tables(tmp_path):
+def surface_tables(tmp_path, monkeypatch):
     """inv_2 tables at 25 and 150 C with a surface each: residual 3 ps at every grid point and a
     held-out point 4 ps off on the rise (ratio 2) and on the line on the fall."""
     from types import SimpleNamespace
 
+    import numpy as np
+
     from laveff.effort import model, surface, table
 
+    # the build's grid of this file: two lines an axis and their middles as the one held-out point
+    monkeypatch.setattr(surface, "grid_axes", lambda cell, config=None: (np.array([0.01e-9, 1e-9]),
+                                                                         np.array([4e-15, 16e-15])))
     header = SimpleNamespace(time_unit_s=1e-9, cap_unit_f=1e-12)
     folder = tmp_path / "tables"
     for temp in (25, 150):
@@ -217,7 +222,7 @@ def test_report_gives_the_surface_errors(tmp_path, monkeypatch):
 
     monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
     monkeypatch.setattr(report, "kit_errors", kit_points)
-    folder = surface_tables(tmp_path)
+    folder = surface_tables(tmp_path, monkeypatch)
     report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)
     text = (tmp_path / "out" / "effort.md").read_text()
     assert "## Slew surfaces" in text
@@ -238,7 +243,7 @@ def test_report_without_a_surface_file_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
     monkeypatch.setattr(report, "kit_errors", kit_points)
-    folder = surface_tables(tmp_path)
+    folder = surface_tables(tmp_path, monkeypatch)
     surface.surface_path(folder, INV, 150).unlink()
     with pytest.raises(surface.SurfaceError, match="missing"):
         report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)

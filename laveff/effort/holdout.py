@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 from laveff import kit, spice
@@ -67,49 +68,88 @@ def surface_points(cell, found):
     return points
 
 
-def surface_run(cell, rows, table_folder, netlist_path, header_path, temp, workdir, thresholds, prefix):
+@dataclass
+class Bench:
+    """Every input of one effort bench on one table set, read and checked, and its decks written."""
+    cell: str
+    temp: int
+    prefix: str
+    workdir: Path
+    thresholds: object
+    chains: list              # (arc, state, table rows, chains, settings, deck)
+    surfaces: dict            # {(arc, sense, edge, side state): Surface}; empty without surfaces
+    mismatch: tuple           # (worst, file row) of the surface file, or None
+    surface_decks: list       # (points, deck)
+    by_key: dict              # the cell's table rows by (arc, sense, edge, side state)
+
+
+def surface_decks(cell, found, netlist_path, header_path, temp, thresholds):
+    """One deck of held-out points between the surface's grid lines per arc state, both edges each."""
+    config = surface.settings()
+    groups = {}
+    for point in surface_points(cell, found):
+        groups.setdefault((point.arc, point.state), []).append(point)
+    return [(mine, surface.surface_deck(cell, mine, temp, netlist_path, thresholds, config, header_path,
+                                        title="effort surface held-out"))
+            for mine in groups.values()]
+
+
+def prepare(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="", required=(), surfaces=False):
+    """Read and check the table, the netlist's ports and with surfaces the cell's surface file, and
+    write every deck. The table must hold every row of the cell and of each required cell."""
+    thresholds = liberty_header.read()
+    path = table.table_path(table_folder, temp)
+    rows = table.read(path, thresholds, required=list(dict.fromkeys([cell, *required])))
+    cells.check_ports(cells.load([cell])[cell], netlist_path)
+    chains = []
+    for (arc, state), mine in groups(rows, cell, path).items():
+        own = netlist.settings(cell, arc.pin)
+        held = held_out_chains(mine, own)
+        deck = netlist.chain_deck(arc, state, temp, held, netlist_path, header_path, own, title="effort held-out")
+        chains.append((arc, state, mine, held, own, deck))
+    found, worst, decks = {}, None, []
+    if surfaces:
+        found = surface.load(table_folder, cell, temp, thresholds, rows, check=False)
+        worst = surface.worst_mismatch(table_folder, cell, temp, thresholds, rows)
+        decks = surface_decks(cell, found, netlist_path, header_path, temp, thresholds)
+    by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row for row in rows if row["cell"] == cell}
+    return Bench(cell, temp, prefix, Path(workdir), thresholds, chains, found, worst, decks, by_key)
+
+
+def surface_run(bench):
     """Ramp-driven held-out points between the surface's grid lines: (label, predicted, simulated) pairs."""
     config = surface.settings()
-    found = surface.load(table_folder, cell, temp, thresholds, rows, check=False)
-    points = surface_points(cell, found)
-    groups = {}
-    for point in points:
-        groups.setdefault((point.arc, point.state), []).append(point)
     measured = {}
-    for mine in groups.values():
-        deck = surface.surface_deck(cell, mine, temp, netlist_path, thresholds, config, header_path,
-                                    title="effort surface held-out")
-        result = spice.run_deck(deck, Path(workdir))
-        measured.update(surface.measured(result, mine, thresholds, config, f"deck {deck.name}"))
-    by_key = {(row["arc"], row["sense"], row["edge"], row["side_state"]): row for row in rows if row["cell"] == cell}
+    for mine, deck in bench.surface_decks:
+        result = spice.run_deck(deck, bench.workdir)
+        measured.update(surface.measured(result, mine, bench.thresholds, config, f"deck {deck.name}"))
     pairs = {}
-    for point in points:
-        for edge, (delay, _) in measured[point.tag].items():
-            key = (point.arc.name, point.arc.sense, edge, cells.state_text(point.state))
-            row = by_key[key]
-            h = point.load / row["load_cin"]
-            label = f"s {point.s * 1e9:.4g} ns, h {h:.4g}"
-            pairs.setdefault((point.arc, point.state, edge), []).append(
-                (label, surface.ramp_delay(row, found[key], h, point.s), delay))
+    for mine, _ in bench.surface_decks:
+        for point in mine:
+            for edge, (delay, _) in measured[point.tag].items():
+                key = (point.arc.name, point.arc.sense, edge, cells.state_text(point.state))
+                row = bench.by_key[key]
+                h = point.load / row["load_cin"]
+                label = f"s {point.s * 1e9:.4g} ns, h {h:.4g}"
+                pairs.setdefault((point.arc, point.state, edge), []).append(
+                    (label, surface.ramp_delay(row, bench.surfaces[key], h, point.s), delay))
     return pairs
 
 
 def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="", required=(), surfaces=False):
     """Simulate the held-out points of every arc and edge of the cell, and with surfaces the held-out
-    points of its slew surfaces, and print the figures. The table must hold every row of the cell
-    and of each required cell."""
+    points of its slew surfaces, and print the figures. Every input is read before the first deck."""
+    return measure(prepare(cell, table_folder, netlist_path, header_path, temp, workdir, prefix, required, surfaces))
+
+
+def measure(bench):
     config = netlist.settings()
-    thresholds = liberty_header.read()
     vdd = kit.devices()["vdd"]
-    path = table.table_path(table_folder, temp)
-    rows = table.read(path, thresholds, required=list(dict.fromkeys([cell, *required])))
+    cell, prefix, thresholds = bench.cell, bench.prefix, bench.thresholds
     limits = (config["limit_pct"], config["floor_s"])
     chained, everything = [], []
-    for (arc, state), mine in groups(rows, cell, path).items():
-        own = netlist.settings(cell, arc.pin)
-        chains = held_out_chains(mine, own)
-        deck = netlist.chain_deck(arc, state, temp, chains, netlist_path, header_path, own, title="effort held-out")
-        result = spice.run_deck(deck, Path(workdir))
+    for arc, state, mine, chains, own, deck in bench.chains:
+        result = spice.run_deck(deck, bench.workdir)
         where = f"deck {deck.name}"
         measured = {c.tag: chain.measure_chain(result.tables["waves.txt"], c, arc, vdd, thresholds, own, where)
                     for c in chains}
@@ -126,14 +166,13 @@ def run(cell, table_folder, netlist_path, header_path, temp, workdir, prefix="",
         chained += [(predicted, simulated) for _, _, predicted, simulated in found]
     everything += chained
 
-    if surfaces:
+    if bench.mismatch is not None:
         # a surface built against another line than the table's still gives its figures, and fails here
-        worst, row = surface.worst_mismatch(table_folder, cell, temp, thresholds, rows)
+        worst, row = bench.mismatch
         print(f"# {cell} surface against the table: worst at {row['arc']} {row['edge']} {row['side_state']}, "
               f"s {row['s'] * 1e9:.4g} ns, h {row['h']:.4g}")
         print(f"{prefix}surface_mismatch = {worst:.6g}", flush=True)
-        for (arc, state, edge), found in surface_run(cell, rows, table_folder, netlist_path, header_path, temp,
-                                                     workdir, thresholds, prefix).items():
+        for (arc, state, edge), found in surface_run(bench).items():
             ratio, worst = model.holdout_ratio([(predicted, simulated) for _, predicted, simulated in found], *limits)
             label, predicted, simulated = found[worst]
             print(f"# {cell} {arc.name} {edge} surface, side state {cells.state_text(state)}: worst at {label}, "

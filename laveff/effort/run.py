@@ -194,9 +194,7 @@ def surfaces_only(cell_names, temps, build_folder="build", out=MODELS, jobs=None
 
 def check_surface_points(cell, temp, points, found):
     """Every arc state of the cell, its full count of points and both edges of each, before a file is written."""
-    expected = {}
-    for point in surface.points_of(cells.load([cell])[cell], *surface.grid_axes(cell)):
-        expected.setdefault((point.arc.name, point.arc.sense, cells.state_text(point.state)), []).append(point.tag)
+    expected = {key: [point.tag for point in mine] for key, mine in surface.points_by_state(cell).items()}
     got = {}
     for point in points:
         got.setdefault((point.arc.name, point.arc.sense, cells.state_text(point.state)), []).append(point.tag)

@@ -87,7 +87,7 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 
 ### Slew surfaces
 
-The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (inv_2, a21oi_1, nand3_1 and nor2_4 so far) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it), so a table rebuilt with another Cin reads the surface at the load that was simulated. A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
+The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (inv_2, a21oi_1, nand3_1 and nor2_4 so far) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it). A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
 
 The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt tables for. It predicts every index point of the kit's cell_rise and cell_fall tables of the surface cells from the LE line and surface of the arc's slowest side state, with s from index_1 and C from index_2, and prints median_pct (held to 10%), the median of each cell, the worst point, the same for output slews against rise_transition and fall_transition, and our own ngspice at three fixed index points a cell as a reference line. The reference points run on the committed extraction, because signoff hands a command bench one cell's netlist. `laveff report effort --tables` adds the kit comparison as a table of medians and two histograms.
 
@@ -99,6 +99,8 @@ The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt ta
 | load, h | output capacitor in pF, and the same over the row's load_cin |
 | delay, out_slew | ramp-driven delay and output slew, ns |
 | residual, slew_residual | delay less tau (g h + p), and output slew less slew_s0 + slew_s1 h, ns |
+
+A surface file is read whole or not at all. Its first line must give the units that the writer uses (times in 1e-09 s, loads in 1e-12 F). It must hold every grid and held-out point that the configuration gives each arc state, as the build derives them, with one row for each output edge, and every stored h must equal load / load_cin of its table row within a millionth. A table rebuilt with another Cin therefore needs its surfaces rebuilt. A failure names the file and the line, or the arc state and the missing point. The effort benches read the table, the surface file and the netlist's ports of every arc before their first deck.
 
 Before the first deck, `laveff effort` checks what it can: the temperatures against `config/devices.toml`, every pin that an arc names against the ports of the cell's netlist, the netlist itself against the kit's schematic (netgen, as `laveff extract --check` runs it), and, when inv_2 is not among the cells built, that every target table already holds inv_2 rows with one positive tau. `--no-netlist-check` leaves out the netgen step for a netlist that is meant to differ from the kit's schematic. Two runs on one table folder take turns on a lock of the folder while they read, merge and write a table, and each run prints the cells whose rows it kept as read.
 
