@@ -1,5 +1,4 @@
 import ast
-import json
 import math
 import operator
 import os
@@ -9,16 +8,13 @@ from pathlib import Path
 
 from laveff import kit, spice
 from laveff.bsim3 import card as card_writer
-from laveff.bsim3 import params
+from laveff.records import TEMPCO, check_record, load_records
 
 PREFIX = "laveff__"
 SCALE = 1e-6                 # kit's .option scale=1.0u
 RATIO_TOLERANCE = 1e-6
 BIN_SLACK = 1e-9             # m, how far ngspice 45 takes a device past a bin edge
 
-TEMPCO = ("kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt")
-REQUIRED_VALUES = ("tox", "nch", "xj", "tnom")
-RECORD_KEYS = ("device", "temp", "geometry", "values")
 PENDING = kit.ROOT / "signoff" / "pending"
 PENDING_ROW = re.compile(r"card:(\w+):(\d+(?:\.\d+)?)x(\d+(?:\.\d+)?):(m?\d+C)")
 CARD_FILE = re.compile(r"sky130_tt_(m?\d+C)\.spice")
@@ -50,85 +46,6 @@ def model_name(device):
 
 def card_name(temp):
     return f"sky130_tt_{kit.temp_label(temp)}.spice"
-
-
-# RECORDS
-
-def check_record(record, where="record"):
-    if not isinstance(record, dict):
-        raise CardError(f"{where} is not a JSON object")
-    missing = [key for key in RECORD_KEYS if key not in record]
-    if missing:
-        raise CardError(f"{where} has no {', '.join(missing)}")
-    device, temp, geometry, values = (record[key] for key in RECORD_KEYS)
-    if device not in kit.devices()["devices"]:
-        raise CardError(f"{where}: unknown device {device!r}")
-    if isinstance(temp, bool) or not isinstance(temp, int) or temp not in kit.devices()["temperature"]["training"]:
-        raise CardError(f"{where}: {temp!r} is not a training temperature")
-    if (not isinstance(geometry, list) or len(geometry) != 2
-            or not all(isinstance(size, (int, float)) and not isinstance(size, bool) for size in geometry)):
-        raise CardError(f"{where}: geometry {geometry!r} is not [W, L]")
-    try:
-        size = kit.geometries([tuple(float(size) for size in geometry)])[0]
-    except kit.KitError as exc:
-        raise CardError(f"{where}: {exc}") from None
-    if not isinstance(values, dict):
-        raise CardError(f"{where}: values is not an object")
-    unknown = sorted(set(values) - set(params.PARAMETERS))
-    if unknown:
-        raise CardError(f"{where}: unknown parameter {', '.join(unknown)}")
-    absent = [name for name in REQUIRED_VALUES if name not in values]
-    if absent:
-        raise CardError(f"{where}: values have no {', '.join(absent)}")
-    fitted = sorted(set(values) & set(TEMPCO))
-    if fitted:
-        raise CardError(f"{where}: values set {', '.join(fitted)}, which only the temperature fit may set")
-    for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CardError(f"{where}: {name} = {value!r} is not a finite number")
-    check_genes(device, values, where)
-    if values["tnom"] != temp:
-        raise CardError(f"{where}: tnom {values['tnom']:g} differs from the fit temperature {temp}")
-    return device, size, temp, dict(values)
-
-
-def check_genes(device, values, where, complete=False):
-    """Every fitted gene of the record inside its range of config/genes.toml; with complete,
-    every gene of the table must be there."""
-    from laveff.ga import genes as gene_table
-
-    for gene in gene_table.load(polarity=kit.device(device)["polarity"]):
-        if gene.name not in values:
-            if complete:
-                raise CardError(f"{where}: values have no {gene.name}")
-            continue
-        value = values[gene.name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CardError(f"{where}: {gene.name} = {value!r} is not a finite number")
-        if not gene.low <= value <= gene.high:
-            raise CardError(f"{where}: {gene.name} = {value:g} lies outside its range {gene.low:g} .. {gene.high:g} "
-                            "in config/genes.toml")
-
-
-def read_record(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-        raise CardError(f"fit record {path} cannot be read: {exc}") from None
-
-
-def load_records(folder):
-    folder = Path(folder)
-    paths = sorted(folder.glob("*.json"))
-    if not paths:
-        raise CardError(f"no fit records in {folder}: run the fits first")
-    records = []
-    for path in paths:
-        records.append(read_record(path))
-        if not isinstance(records[-1], dict):
-            raise CardError(f"fit record {path} is not a JSON object")
-        records[-1]["_source"] = str(path)
-    return records
 
 
 # BINS
@@ -414,6 +331,17 @@ def _assignments(text, where):
     return found, rest.split()
 
 
+def _model_value(text, model, key, where):
+    # ngspice stops on nan or inf in a model line without naming the model, so every value is read here
+    try:
+        value = evaluate(text, {}, where)
+    except CardError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise CardError(f"{where}: model {model} parameter {key} = {text} is not a finite number")
+    return value
+
+
 def parse(paths):
     scale = None
     subcircuits, models = {}, {}
@@ -445,6 +373,9 @@ def parse(paths):
                     raise CardError(f"{where}: model {name} has no wmin, wmax, lmin and lmax")
                 if int(index) in models.get(base, {}):
                     raise CardError(f"{where}: model {name} defined twice")
+                for key, text in values.items():
+                    if key != "version":
+                        _model_value(text, name, key, where)
                 models.setdefault(base, {})[int(index)] = tuple(number(edge, where) for edge in edges)
             elif word == ".subckt":
                 if open_subcircuit is not None:

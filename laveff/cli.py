@@ -145,11 +145,12 @@ def select_cards(build, out, jobs, commit, replace=None, root=None):
     into BUILD/reports. With commit the new release is staged under root (default: the checkout)
     and swapped in whole: models/fits, models/tempco, models/cards, reports/cards.md and
     reports/cards/. replace (DEVICE:W/L:T texts) limits a commit to those bins, see release.plan."""
-    from laveff import cards, release, report
+    from laveff import release, report
+    from laveff.records import load_records
 
     build = Path(build)
     root = Path(root or kit.ROOT)
-    records = cards.load_records(build / "fits")
+    records = load_records(build / "fits")
     kept = []
     if commit:
         records, kept = release.plan(records, root, release.parse_bins(replace) if replace else None)
@@ -157,6 +158,7 @@ def select_cards(build, out, jobs, commit, replace=None, root=None):
         out = build / "models" / "cards"
     elif replace:
         raise kit.KitError("--replace names the bins of a commit, so it needs --commit")
+    release.check_writable(release.select_folders(build, out, root if commit else None))
 
     errors = {}
     worst, misses = release.select(records, build / "tempco", out, build / "select", jobs, errors=errors)

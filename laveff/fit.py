@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laveff import kit, sweep
+from laveff import kit, records, sweep
 
 
 @dataclass
@@ -361,14 +361,12 @@ def _refine_job(args):
 
 def refine_records(paths, build="build", jobs=None, cap="release"):
     """The trust-region stage on fit records made before it existed; each record is rewritten."""
-    from laveff import cards
-
     # every record is checked here, because a worker's error comes back as a traceback with no file named
     tasks, sweeps = [], []
     for path in paths:
-        record = cards.read_record(path)
-        device, _, temp, values = cards.check_record(record, str(path))
-        cards.check_genes(device, values, str(path), complete=True)
+        record = records.read_record(path)
+        device, _, temp, values = records.check_record(record, str(path))
+        records.check_genes(device, values, str(path), complete=True)
         if "refine" not in record:
             tasks.append((str(path), str(build), cap))
             sweeps.append((path, device, temp))

@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import sys
 import tempfile
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from laveff import cards, kit, playback, tempco
+from laveff.records import check_record, load_records
 
 LIMITS = {"above": 5.0, "below": 1.0}   # % of the kit current above vth, % of Ion below
 HISTOGRAMS = {"device": "errors_by_device.png", "temperature": "errors_by_temperature.png"}
@@ -187,7 +189,7 @@ def keyed(records):
     found = {}
     for position, record in enumerate(records, 1):
         where = record.get("_source", f"fit record {position}") if isinstance(record, dict) else f"fit record {position}"
-        device, size, temp, _ = cards.check_record(record, where)
+        device, size, temp, _ = check_record(record, where)
         if (device, size, temp) in found:
             raise cards.CardError(f"{where}: a second record of {bin_text((device, size, temp))}")
         found[(device, size, temp)] = record
@@ -207,6 +209,35 @@ def check_targets(root):
             if path.exists() and path.is_file() != wanted:
                 kind = "file" if wanted else "folder"
                 raise kit.KitError(f"{path} is not a {kind}, so nothing is committed")
+
+
+def select_folders(build, out, root=None):
+    """Every folder that select writes into, and with a root the commit's targets and their parents."""
+    build = Path(build)
+    folders = [build, build / "select", Path(out), build / "reports", build / "reports" / "cards"]
+    if root is not None:
+        models, reports = Path(root) / "models", Path(root) / "reports"
+        folders += [models, reports, reports / "cards"] + [models / name for name in MODEL_FOLDERS]
+    return folders
+
+
+def check_writable(folders):
+    """Each folder, or the nearest parent of one not made yet, takes a new file.
+
+    A probe file is made and removed, because mode bits tell nothing for root, an immutable
+    folder or a read-only mount."""
+    for folder in map(Path, folders):
+        nearest = folder
+        while not nearest.exists() and nearest != nearest.parent:
+            nearest = nearest.parent
+        if not nearest.is_dir():
+            raise kit.KitError(f"{folder} cannot be written, as {nearest} is not a folder, so nothing is played")
+        try:
+            handle, probe = tempfile.mkstemp(prefix=".probe-", dir=nearest)
+            os.close(handle)
+            os.unlink(probe)
+        except OSError as exc:
+            raise kit.KitError(f"{folder} cannot be written ({exc.strerror or exc}), so nothing is played") from None
 
 
 def plan(records, root, replace=None):
@@ -230,7 +261,7 @@ def plan(records, root, replace=None):
             raise kit.KitError(f"the build has no fit record of {bin_text(key)}, which --replace names, "
                                "so nothing is committed")
     fits = root / "models" / "fits"
-    committed = keyed(cards.load_records(fits)) if any(fits.glob("*.json")) else {}
+    committed = keyed(load_records(fits)) if any(fits.glob("*.json")) else {}
     kept = [record for key, record in committed.items() if key not in replace]
     for record in kept:
         coefficients = root / "models" / "tempco" / Path(record["_source"]).name
@@ -318,7 +349,7 @@ def commit(records, misses, tempco_folder, report_folder, root, tag, kept=()):
         # records and cards
         export(written, tempco_folder, models, tag, kept, root / "models" / "tempco")
         coefficients = tempco.load_coefficients(sorted((models / "tempco").glob("*.json")))
-        staged = cards.load_records(models / "fits")
+        staged = load_records(models / "fits")
         if len(staged) != len(written) + len(kept):
             raise cards.CardError(f"{models / 'fits'} holds {len(staged)} records, not {len(written) + len(kept)}")
         checked = cards.write_cards(staged, models / "cards", coefficients, tag)

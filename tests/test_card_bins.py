@@ -7,6 +7,7 @@ import pytest
 
 from laveff import bench, cards, kit, peer, playback
 from laveff.bsim3 import params
+from laveff.records import TEMPCO, RecordError, load_records
 
 CASES = Path(__file__).resolve().parent / "cases"
 PENDING = CASES / "pending_card_bins"
@@ -15,7 +16,7 @@ INV_2 = kit.ROOT / "cells" / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
 
 def made_up(device, size, temp):
     polarity = kit.device(device)["polarity"]
-    values = {name: value for name, value in params.defaults(polarity).items() if name not in cards.TEMPCO}
+    values = {name: value for name, value in params.defaults(polarity).items() if name not in TEMPCO}
     values.update(tox=4.1e-9, nch=3e17, tnom=temp)
     return {"device": device, "temp": temp, "geometry": list(size), "values": values}
 
@@ -29,7 +30,7 @@ def write_release(folder, devices=None, left_out=()):
             if (device, size) not in left_out:
                 name = f"{device}_{size[0]:g}x{size[1]:g}_025C.json"
                 (fits / name).write_text(json.dumps(made_up(device, size, 25)))
-    cards.write_cards(cards.load_records(fits), folder / "cards", tag="test run")
+    cards.write_cards(load_records(fits), folder / "cards", tag="test run")
     return folder / "cards"
 
 
@@ -125,7 +126,7 @@ def test_a_bin_reached_through_the_alias_only_is_counted(copied, monkeypatch, ca
 
 
 def test_card_writer_reports_the_figure(copied, tmp_path):
-    written = cards.write_cards(cards.load_records(copied.parent / "fits"), tmp_path / "again", tag="t")
+    written = cards.write_cards(load_records(copied.parent / "fits"), tmp_path / "again", tag="t")
     assert written.figures["card_bins_unresolved"] == 0 and cards.passed(written.figures)
     assert not cards.passed({**written.figures, "card_bins_unresolved": 1})
 
@@ -140,7 +141,7 @@ def test_card_writer_reports_the_figure(copied, tmp_path):
 ])
 def test_resolution_without_its_inputs_fails(copied, damage, words):
     damage(copied)
-    with pytest.raises(cards.CardError, match=re.escape(words)):
+    with pytest.raises((cards.CardError, RecordError), match=re.escape(words)):
         cards.unresolved_in(copied, copied.parent / "fits")
 
 

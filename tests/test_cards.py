@@ -2,13 +2,16 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from laveff import cards, kit, spice
 from laveff.bsim3 import params
+from laveff.records import TEMPCO, RecordError, load_records
 
 DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
 INV_2 = kit.ROOT / "cells" / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
@@ -16,7 +19,7 @@ INV_2 = kit.ROOT / "cells" / "extracted" / "sky130_fd_sc_hd__inv_2.spice"
 
 def made_up(device, size, temp):
     polarity = kit.device(device)["polarity"]
-    values = {name: value for name, value in params.defaults(polarity).items() if name not in cards.TEMPCO}
+    values = {name: value for name, value in params.defaults(polarity).items() if name not in TEMPCO}
     values.update(tox=4.1e-9, nch=3e17, tnom=temp)
     return {"device": device, "temp": temp, "geometry": list(size), "values": values}
 
@@ -101,7 +104,7 @@ def test_temperature_coefficients_go_to_their_bin(tmp_path):
 def test_missing_or_garbled_record_fails(tmp_path, change, words):
     record = made_up("nfet_01v8", (0.65, 0.15), 25)
     change(record)
-    with pytest.raises(cards.CardError, match=words):
+    with pytest.raises(RecordError, match=words):
         cards.write_cards([record], tmp_path, tag="t")
     assert not list(tmp_path.iterdir())
 
@@ -120,7 +123,7 @@ def test_genes_on_their_bounds_are_written(tmp_path, device, name, value):
 def test_pfet_gene_out_of_its_own_range_fails(tmp_path):
     record = made_up("pfet_01v8_hvt", (0.65, 0.15), 25)
     record["values"]["vth0"] = 0.5
-    with pytest.raises(cards.CardError, match="vth0 = 0.5 lies outside its range -1.3 .. -0.2"):
+    with pytest.raises(RecordError, match="vth0 = 0.5 lies outside its range -1.3 .. -0.2"):
         cards.write_cards([record], tmp_path, tag="t")
 
 
@@ -144,11 +147,11 @@ def test_cards_command_refuses_a_gene_out_of_range(tmp_path, gene, value):
 
 
 def test_unreadable_or_doubled_records_fail(tmp_path):
-    with pytest.raises(cards.CardError, match="no fit records"):
-        cards.load_records(tmp_path)
+    with pytest.raises(RecordError, match="no fit records"):
+        load_records(tmp_path)
     (tmp_path / "nfet_01v8_0.65x0.15_025C.json").write_text('{"device": "nfet_01v8", "temp": 2')
-    with pytest.raises(cards.CardError, match="cannot be read"):
-        cards.load_records(tmp_path)
+    with pytest.raises(RecordError, match="cannot be read"):
+        load_records(tmp_path)
     record = made_up("nfet_01v8", (0.65, 0.15), 25)
     with pytest.raises(cards.CardError, match="a second record"):
         cards.write_cards([record, json.loads(json.dumps(record))], tmp_path / "out", tag="t")
@@ -216,7 +219,7 @@ def test_card_check_agrees_with_ngspice(written, tmp_path):
     (" w={w} l={l} ad=", " w={width} l={l} ad=", "uses width"),
     (" w={w} l={l} ad=", " l={l} ad=", "gives no w"),
     (".ends laveff__nfet_01v8\n", "", ".subckt inside"),
-    ("lmin=1.5e-07", "lmin=1.5e-07x", "not a number"),
+    ("lmin=1.5e-07", "lmin=1.5e-07x", "parameter lmin = 1.5e-07x is not a finite number"),
     ("\n.model laveff__pfet_01v8_hvt__model.6 pmos", "\n.tran 1n 2n\n.model laveff__pfet_01v8_hvt__model.6 pmos",
      "line not understood"),
 ])
@@ -229,6 +232,63 @@ def test_garbled_card_fails_the_check(written, tmp_path, old, new, words):
         cards.card_check(path)
     with pytest.raises(cards.CardError, match="is missing"):
         cards.card_check(tmp_path / "none.spice")
+
+
+# NON-FINITE CARD VALUES
+
+NAN_CARD = Path(__file__).resolve().parent / "cases" / "card_vth0_nan.spice"
+
+
+def test_a_card_with_vth0_nan_fails_naming_file_model_and_parameter():
+    with pytest.raises(cards.CardError) as raised:
+        cards.card_check(NAN_CARD)
+    assert str(raised.value) == (f"{NAN_CARD} line 8: model laveff__nfet_01v8__model.1 parameter vth0 = nan "
+                                 "is not a finite number")
+
+
+def finite_card(tmp_path, old="vth0=0.6", new="vth0=0.6"):
+    """The case card with vth0 = 0.6, then old replaced by new."""
+    text = NAN_CARD.read_text().replace("vth0=nan", "vth0=0.6")
+    assert old in text
+    path = tmp_path / NAN_CARD.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("vth0=0.6", "vth0=inf", "vth0 = inf"),
+    ("vth0=0.6", "vth0=-inf", "vth0 = -inf"),
+    ("vth0=0.6", "vth0=1e309", "vth0 = 1e309"),
+    ("vth0=0.6", "vth0=abc", "vth0 = abc"),
+    ("vth0=0.6", "vth0={1/0}", "vth0 = {1/0}"),
+    ("k1=0.53", "k1=nan", "k1 = nan"),
+    ("wmin=4.2e-07", "wmin=nan", "wmin = nan"),
+])
+def test_a_card_value_that_is_not_a_finite_number_fails(tmp_path, old, new, words):
+    path = finite_card(tmp_path, old, new)
+    with pytest.raises(cards.CardError, match=f"{re.escape(str(path))} line 8: model laveff__nfet_01v8__model.1 "
+                                              f"parameter {re.escape(words)} is not a finite number"):
+        cards.card_check(path)
+
+
+@pytest.mark.parametrize("value", ["0.6", "1e308", "-1e308", "{0.3*2}"])
+def test_a_card_with_finite_values_passes_the_check(tmp_path, value):
+    rows = cards.card_check(finite_card(tmp_path, new=f"vth0={value}"))
+    assert rows and cards.deviations(rows) == {"width_ratio_dev": 0.0, "length_ratio_dev": 0.0}
+
+
+def test_bench_cards_fails_in_one_line_on_vth0_nan(tmp_path, monkeypatch, capsys):
+    from laveff import bench, cli
+
+    folder = tmp_path / "cards"
+    folder.mkdir()
+    shutil.copyfile(NAN_CARD, folder / "sky130_tt_025C.spice")
+    shutil.copyfile(kit.ROOT / "models" / "cards" / "kit_alias.spice", folder / "kit_alias.spice")
+    monkeypatch.setattr(bench, "CARD_SETS", {"": folder})
+    assert cli.main(["bench", "cards"]) == 1
+    error = capsys.readouterr().err
+    assert error == (f"laveff: {folder / 'sky130_tt_025C.spice'} line 8: model laveff__nfet_01v8__model.1 "
+                     "parameter vth0 = nan is not a finite number\n")
 
 
 # NGSPICE

@@ -1,5 +1,7 @@
 import copy
 import json
+import os
+import re
 import shutil
 from pathlib import Path
 
@@ -8,6 +10,7 @@ import pytest
 
 from laveff import cards, cli, kit, release, report, tempco
 from laveff.peer import Figures, Worst
+from laveff.records import RecordError, check_record, load_records
 
 CASES = Path(__file__).resolve().parent / "cases" / "commit"
 NFET = [f"nfet_01v8_2x0.15_{label}.json" for label in ("m40C", "025C", "125C", "150C")]
@@ -38,7 +41,7 @@ def root(tmp_path, monkeypatch):
     folder = tmp_path / "root"
     for kind in ("fits", "tempco"):
         shutil.copytree(CASES / kind, folder / "models" / kind)
-    records = cards.load_records(folder / "models" / "fits")
+    records = load_records(folder / "models" / "fits")
     coefficients = tempco.load_coefficients(sorted((folder / "models" / "tempco").glob("*.json")))
     cards.write_cards(records, folder / "models" / "cards", coefficients, "committed run")
     (folder / "models" / "effort").mkdir()
@@ -80,7 +83,7 @@ def played(monkeypatch):
         found = {}
         keys = []
         for record in records:
-            device, size, temp, _ = cards.check_record(record)
+            device, size, temp, _ = check_record(record)
             keys.append((device, size, temp))
             above = 7.0 if (device, size, temp) in failing else 1.0
             found.setdefault(temp, {})[(device, size, "held_out")] = figures(above, 0.1)
@@ -170,9 +173,72 @@ def test_a_garbled_build_record_is_refused(root, played, tmp_path, monkeypatch):
     build = make_build(tmp_path / "build", NFET)
     (build / "fits" / NFET[1]).write_text('{"device": "nfet_01v8", "temp": 25,')
     before = snapshot(root)
-    with pytest.raises(cards.CardError, match="cannot be read"):
+    with pytest.raises(RecordError, match="cannot be read"):
         commit(build)
     assert snapshot(root) == before and played[0] == []
+
+
+
+# FOLDERS THAT TAKE NO FILE
+
+def read_only(folder):
+    """Put in place of folder a link to a /proc folder, in which not even root can make a file."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.symlink_to(f"/proc/{os.getpid()}")
+
+
+def test_a_read_only_models_folder_fails_before_playback(root, played, tmp_path):
+    build = make_build(tmp_path / "build", NFET)
+    read_only(root / "models")
+    with pytest.raises(kit.KitError) as caught:
+        commit(build, replace=["nfet_01v8:2/0.15:25"])
+    assert str(caught.value) == f"{root / 'models'} cannot be written (No such file or directory), so nothing is played"
+    assert played[0] == []
+
+
+@pytest.mark.parametrize("target", ["reports", "select", "models"])
+def test_a_build_folder_under_a_plain_file_fails_before_playback(root, played, tmp_path, monkeypatch, target):
+    narrow(monkeypatch)
+    build = make_build(tmp_path / "build", NFET)
+    blocked = build / target
+    blocked.write_text("not a folder\n")
+    before = snapshot(root)
+    with pytest.raises(kit.KitError, match=re.escape(str(blocked))) as caught:
+        commit(build)
+    assert "\n" not in str(caught.value) and played[0] == []
+    assert snapshot(root) == before
+
+
+def test_select_without_commit_checks_its_build_folders(played, tmp_path):
+    build = make_build(tmp_path / "build", NFET)
+    (build / "select").write_text("not a folder\n")
+    with pytest.raises(kit.KitError, match=f"{re.escape(str(build / 'select'))} cannot be written"):
+        cli.select_cards(build, build / "models" / "cards", 1, False)
+    assert played[0] == []
+
+
+def test_writable_folders_pass_and_keep_no_probe(tmp_path):
+    (tmp_path / "made").mkdir()
+    release.check_writable([tmp_path / "made", tmp_path / "not" / "made" / "yet"])
+    assert [path.name for path in tmp_path.rglob("*")] == ["made"]
+
+
+@pytest.mark.parametrize("inside", ["", "not_made"])
+def test_a_read_only_folder_or_one_to_be_made_in_it_fails(tmp_path, inside):
+    read_only(tmp_path / "models")
+    folder = tmp_path / "models" / inside
+    with pytest.raises(kit.KitError) as caught:
+        release.check_writable([tmp_path / "build", folder])
+    assert str(caught.value) == f"{folder} cannot be written (No such file or directory), so nothing is played"
+
+
+def test_a_folder_under_a_plain_file_names_the_file(tmp_path):
+    (tmp_path / "build").write_text("not a folder\n")
+    with pytest.raises(kit.KitError) as caught:
+        release.check_writable([tmp_path / "build" / "select" / "candidate"])
+    assert str(caught.value) == (f"{tmp_path / 'build' / 'select' / 'candidate'} cannot be written, as "
+                                 f"{tmp_path / 'build'} is not a folder, so nothing is played")
 
 
 # COMPLETE BUILD
@@ -205,7 +271,7 @@ def test_a_complete_build_swaps_in_the_new_set_and_its_reports(root, played, tmp
 def test_a_commit_that_no_bin_passes_is_refused(root, played, tmp_path, monkeypatch):
     narrow(monkeypatch)
     build = make_build(tmp_path / "build", NFET)
-    played[1].update(cards.check_record(json.loads((build / "fits" / name).read_text()))[:3] for name in NFET)
+    played[1].update(check_record(json.loads((build / "fits" / name).read_text()))[:3] for name in NFET)
     before = snapshot(root)
     with pytest.raises(cards.CardError, match="no bin passed playback"):
         commit(build)

@@ -247,3 +247,53 @@ def test_report_without_a_surface_file_fails(tmp_path, monkeypatch):
     surface.surface_path(folder, INV, 150).unlink()
     with pytest.raises(surface.SurfaceError, match="missing"):
         report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)
+
+
+# RECORDS THAT NAME THEIR FAULT
+
+@pytest.mark.parametrize("change, words", [
+    (lambda r: r.update(cell="nokit"), "cell 'nokit' is not in config/cells.toml"),
+    (lambda r: r.update(pin="Q"), "pin 'Q' with sense 'negative_unate' is not an arc of sky130_fd_sc_hd__a21oi_1"),
+    (lambda r: r.update(sense="positive_unate"), "pin 'A1' with sense 'positive_unate' is not an arc of"),
+    (lambda r: r.update(state=[["A2", 1], ["B1", 1]]), "state [['A2', 1], ['B1', 1]] is not a side state of "
+                                                       "sky130_fd_sc_hd__a21oi_1 A1->Y"),
+    (lambda r: r.update(state=[["A2", 1, 0]]), "state [['A2', 1, 0]] is not a side state"),
+    (lambda r: r.update(temp=26), "temp 26 is not a temperature of config/devices.toml"),
+    (lambda r: r["natural"]["2"]["rise"].update(delay=float("nan")), "natural.2.rise.delay is nan, not a positive number"),
+    (lambda r: r["natural"]["8"]["fall"].update(delay=float("inf")), "natural.8.fall.delay is inf, not a positive number"),
+    (lambda r: r["natural"]["2"]["rise"].update(delay=-1e-12), "natural.2.rise.delay is -1e-12, not a positive number"),
+    (lambda r: r["natural"]["4"]["fall"].update(delay=0.0), "natural.4.fall.delay is 0.0, not a positive number"),
+    (lambda r: r["natural"]["1"]["rise"].update(output_slew=float("nan")), "natural.1.rise.output_slew is nan"),
+    (lambda r: r["driven"][1]["edges"]["fall"].update(delay=-5e-12), "driven[1].edges.fall.delay is -5e-12"),
+    (lambda r: r["driven"][0].update(h="1"), "driven[0].h is '1', not a positive number"),
+    (lambda r: r["capacitor"]["rise"].update(delay=float("nan")), "capacitor.rise.delay is nan"),
+    (lambda r: r["capacitor"]["fall"].update(h=-6), "capacitor.fall.h is -6"),
+    (lambda r: r["natural"].update(x=r["natural"]["2"]), "natural 'x' is not a load count"),
+    (lambda r: r["driven"][1]["edges"]["fall"].pop("output_slew"), " lacks driven[1].edges.fall.output_slew"),
+])
+def test_a_bad_record_fails_naming_its_file_and_key(tmp_path, change, words):
+    found = records()
+    change(found["a21oi_025.json"])
+    folder = folder_of(tmp_path, found)
+    with pytest.raises(report.ReportError) as caught:
+        report.write(folder, tmp_path / "out", "a tag")
+    assert str(caught.value).startswith(f"effort record {folder / 'a21oi_025.json'}")
+    assert words in str(caught.value) and "Error(" not in str(caught.value)
+
+
+@pytest.mark.parametrize("key", ["delay", "input_slew", "output_slew"])
+def test_the_least_positive_figure_passes(tmp_path, key):
+    found = records()
+    found["a21oi_025.json"]["driven"][0]["edges"]["rise"][key] = 5e-324
+    report.write(folder_of(tmp_path, found), tmp_path / "out", "a tag")
+    assert (tmp_path / "out" / "effort.md").is_file()
+
+
+def test_an_unknown_cell_fails_in_one_line_from_the_cli(tmp_path, capsys):
+    found = records()
+    found["a21oi_025.json"]["cell"] = "nokit"
+    (tmp_path / "effort").mkdir()
+    folder = folder_of(tmp_path / "effort", found)
+    assert cli.main(["--build", str(tmp_path), "report", "effort", "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error == f"laveff: effort record {folder / 'a21oi_025.json'}: cell 'nokit' is not in config/cells.toml\n"

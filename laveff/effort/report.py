@@ -1,5 +1,6 @@
 import io
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from laveff.effort.chain import EDGES
 REFERENCE_TEMP = 25
 PLOT_TEMPS = (25, 150)
 FIGURE = {"figsize": (6.0, 4.0), "dpi": 100}
+FIGURES = ("delay", "input_slew", "output_slew")   # of each edge of a chain point
 
 
 class ReportError(ValueError):
@@ -25,6 +27,7 @@ def load(folder, config):
     paths = sorted(folder.glob("*.json"))
     if not paths:
         raise ReportError(f"no effort record in {folder}: run 'laveff effort' first")
+    arcs = cells.load()
     by_temp, index = {}, {}
     for path in paths:
         try:
@@ -35,6 +38,8 @@ def load(folder, config):
             table.check_record(record, path, config)
         except table.TableError as problem:
             raise ReportError(str(problem)) from None
+        check_arc(record, path, arcs)
+        check_figures(record, path)
         key = (record["cell"], record["pin"], record["sense"],
                cells.state_text(tuple(map(tuple, record["state"]))), record["temp"])
         if key in index:
@@ -42,6 +47,64 @@ def load(folder, config):
         index[key] = (path, record)
         by_temp.setdefault(record["temp"], []).append(record)
     return by_temp, {key: record for key, (_, record) in index.items()}
+
+
+def check_arc(record, path, arcs):
+    """The record's cell, arc, side state and temperature are those of config/cells.toml and
+    config/devices.toml."""
+    cell, pin, sense = record["cell"], record["pin"], record["sense"]
+    if not isinstance(cell, str) or cell not in arcs:
+        raise ReportError(f"effort record {path}: cell {cell!r} is not in config/cells.toml")
+    mine = [arc for arc in arcs[cell] if (arc.pin, arc.sense) == (pin, sense)]
+    if not mine:
+        raise ReportError(f"effort record {path}: pin {pin!r} with sense {sense!r} is not an arc of {cell}")
+    try:
+        state = tuple(sorted((side, level) for side, level in record["state"]))
+    except (TypeError, ValueError):
+        state = None
+    if state not in mine[0].states:
+        raise ReportError(f"effort record {path}: state {record['state']!r} is not a side state of "
+                          f"{cell} {mine[0].name}")
+    if record["temp"] not in kit.temperatures():
+        raise ReportError(f"effort record {path}: temp {record['temp']!r} is not a temperature of "
+                          "config/devices.toml")
+
+
+def _positive(record, path, keys):
+    found = record
+    try:
+        for key in keys:
+            found = found[key]
+    except (KeyError, IndexError, TypeError):
+        raise ReportError(f"effort record {path} lacks {_label(keys)}") from None
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found) or found <= 0:
+        raise ReportError(f"effort record {path}: {_label(keys)} is {found!r}, not a positive number")
+
+
+def _label(keys):
+    return "".join(f"[{key}]" if isinstance(key, int) else f".{key}" for key in keys).lstrip(".")
+
+
+def check_figures(record, path):
+    """Every delay, slew and load of the record a positive number, so that no fit meets a nan or a
+    negative delay."""
+    natural, driven = record["natural"], record["driven"]
+    if not isinstance(natural, dict) or not isinstance(driven, list):
+        raise ReportError(f"effort record {path} is garbled: natural is not an object or driven not a list")
+    for h in natural:
+        if not h.isdigit() or int(h) < 1:
+            raise ReportError(f"effort record {path}: natural {h!r} is not a load count")
+        for edge in EDGES:
+            for name in FIGURES:
+                _positive(record, path, ("natural", h, edge, name))
+    for index in range(len(driven)):
+        _positive(record, path, ("driven", index, "h"))
+        for edge in EDGES:
+            for name in FIGURES:
+                _positive(record, path, ("driven", index, "edges", edge, name))
+    for edge in EDGES:
+        for name in ("h", "delay"):
+            _positive(record, path, ("capacitor", edge, name))
 
 
 def fit(by_temp, config, folder="the records"):
