@@ -13,6 +13,7 @@ vin in 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {{vdd}} {{fall_start}} {{vdd}} {{
 set wr_singlescale
 set wr_vecnames
 option numdgt={{numdgt}}
+option trtol={{trtol}} chgtol={{chgtol}}
 save {{probes}}
 tran {{step}} {{stop}} 0 {{max_step}}
 wrdata waves.txt {{probes}}

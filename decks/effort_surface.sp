@@ -15,6 +15,7 @@ vdd vdd 0 {{vdd}}
 
 .control
 option numdgt={{numdgt}}
+option trtol={{trtol}} chgtol={{chgtol}}
 save {{probes}}
 tran {{step}} {{stop}} 0 {{max_step}}
 {{measures}}

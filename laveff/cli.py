@@ -191,7 +191,12 @@ def cmd_select(args):
 def cmd_bench(args):
     from laveff import bench
 
-    return bench.run(args.name)
+    start = time.perf_counter()
+    code = bench.run(args.name)
+    # a comment, so signoff keeps it in the log without judging it
+    print(f"# bench {args.name} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}: "
+          f"{time.perf_counter() - start:.1f} s wall", flush=True)
+    return code
 
 
 def cmd_benchmark(args):

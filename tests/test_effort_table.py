@@ -183,3 +183,24 @@ def test_tau_and_capacitances_must_be_positive(tmp_path, key, value, good):
     else:
         with pytest.raises(table.TableError, match=f"line 4: {key} is .*, not positive"):
             table.read(path, HEADER)
+
+
+# UNITS ON THE FIRST LINE
+
+@pytest.mark.parametrize("units, message", [
+    ("times in 1e-09 s, capacitances in 1e-15 F", "the table writer uses times in 1e-09 s, capacitances in 1e-12 F"),
+    ("times in 1e-12 s, capacitances in 1e-12 F", "the table writer uses"),
+    ("times in ns s, capacitances in pF F", "not numbers"),
+    ("times in 1e-09 s", "does not end with its units"),
+])
+def test_units_other_than_the_writer_s_fail(tmp_path, units, message):
+    path = written(tmp_path, [row(edge="rise"), row(edge="fall")])
+    lines = path.read_text().split("\n", 1)
+    path.write_text(lines[0].split("; ")[0] + "; " + units + "\n" + lines[1])
+    with pytest.raises(table.TableError, match=message):
+        table.read(path, HEADER)
+
+
+def test_the_committed_tables_carry_the_writer_s_units():
+    for temp in kit.temperatures():
+        table.check_units(table.table_path(kit.ROOT / "models" / "effort", temp), HEADER)

@@ -99,3 +99,23 @@ def test_kitref_prediction_against_a_ramp_deck_outside_the_generator(tmp_path):
         assert item.predicted == pytest.approx(other.measures[f"{edge}_delay"], rel=0.01), edge
     # the two edges differ, so a swapped edge fails
     assert other.measures["rise_delay"] != pytest.approx(other.measures["fall_delay"], rel=0.05)
+
+
+def test_a_bad_surface_of_a_later_cell_fails_before_any_deck(monkeypatch, tmp_path):
+    import shutil
+    from laveff.effort import surface, table
+
+    models = kit.ROOT / "models" / "effort"
+    folder = tmp_path / "tables"
+    (folder / "surface").mkdir(parents=True)
+    shutil.copy(table.table_path(models, 25), table.table_path(folder, 25))
+    cells_ = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor2_4"]
+    for cell in cells_:
+        shutil.copy(surface.surface_path(models, cell, 25), surface.surface_path(folder, cell, 25))
+    cut = surface.surface_path(folder, cells_[-1], 25)
+    cut.write_text("".join(cut.read_text().splitlines(keepends=True)[:-4]))
+    decks = []
+    monkeypatch.setattr(spice, "run_deck", lambda deck, *args, **kwargs: decks.append(deck.name))
+    with pytest.raises(ValueError, match="nor2_4_025C.csv"):
+        kitref.run(25, folder, tmp_path / "header.spice", header.read(), tmp_path / "run", cells_)
+    assert decks == []

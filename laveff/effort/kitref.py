@@ -155,16 +155,18 @@ def run(temp, tables_folder, header_path, header, workdir, cell_names=None):
     if left:
         # listed in signoff/pending (surface:*)
         print(f"# no surface yet, so left out: {', '.join(short(cell) for cell in left)}")
+    # every table, surface and kit table is read before the first deck, so a bad file costs no simulation
+    found = {cell: (points(cell, temp, library, tables_folder, header),
+                    reference_points(cell, temp, library, tables_folder, header)) for cell in cell_names}
     everything = []
-    for cell in cell_names:
-        mine = points(cell, temp, library, tables_folder, header)
+    for cell, (mine, chosen) in found.items():
         everything += mine
         delays = [point for point in mine if point.kind == "delay"]
         slews = [point for point in mine if point.kind == "slew"]
         print(f"{short(cell)}_median_pct = {median(abs(p.error_pct) for p in delays):.6g}")
         print(f"{short(cell)}_slew_median_pct = {median(abs(p.error_pct) for p in slews):.6g}")
-        reference = simulate_reference(cell, temp, reference_points(cell, temp, library, tables_folder, header),
-                                       cells.netlist_path(cell), header_path, header, Path(workdir))
+        reference = simulate_reference(cell, temp, chosen, cells.netlist_path(cell), header_path, header,
+                                       Path(workdir))
         for edge, s, load, kit_value, simulated in reference:
             print(f"# {short(cell)} reference {edge}, s {s * 1e9:.4g} ns, C {load * 1e12:.4g} pF: kit "
                   f"{kit_value * 1e12:.2f} ps, our ngspice {simulated * 1e12:.2f} ps, "

@@ -29,7 +29,7 @@ def settings(cell=None, pin=None):
     }
     for key in ("rise_start", "fall_start", "edge"):
         found[key] = float(kit.entry(where, config, "ramp", key))
-    for key in ("step", "max_step", "stop"):
+    for key in ("step", "max_step", "stop", "trtol", "chgtol"):
         found[key] = float(kit.entry(where, config, "transient", key))
     own = config.get("windows", {}).get(cell, {}).get(pin, {}) if cell and pin else {}
     for key in own:
@@ -151,12 +151,14 @@ def _common(arc, state, temp, netlist, header, config):
         "step": f"{config['step']:.6g}",
         "stop": f"{config['stop']:.6g}",
         "max_step": f"{config['max_step']:.6g}",
+        "trtol": f"{config['trtol']:.6g}",
+        "chgtol": f"{config['chgtol']:.6g}",
         "numdgt": NUMDGT,
     }
 
 
-def deck_options(temp, header):
-    options = {"numdgt": NUMDGT}
+def deck_options(temp, header, config):
+    options = {"numdgt": NUMDGT, "trtol": config["trtol"], "chgtol": config["chgtol"]}
     if not header:
         options["temp"] = temp + sweep.KELVIN
     return options
@@ -180,7 +182,7 @@ def chain_deck(arc, state, temp, chains, netlist, header=None, config=None, titl
               "chains": "\n".join(lines).rstrip(), "probes": " ".join(wanted)}
     text = spice.render(spice.template("effort_chain.sp"), values)
     return spice.Deck(deck_name("chain", arc, state, temp), text, {"waves.txt": None},
-                      options=deck_options(temp, header))
+                      options=deck_options(temp, header, config))
 
 
 def pin_cap_deck(arc, state, temp, netlist, header=None, config=None):
@@ -194,4 +196,4 @@ def pin_cap_deck(arc, state, temp, netlist, header=None, config=None):
               "probes": " ".join(["v(pin)", "i(vpin)"] + probes(chain))}
     text = spice.render(spice.template("pin_cap.sp"), values)
     return spice.Deck(deck_name("pincap", arc, state, temp), text, {"waves.txt": None},
-                      options=deck_options(temp, header))
+                      options=deck_options(temp, header, config))

@@ -34,7 +34,7 @@ def settings():
     found = {"cells": kit.entry(where, config, "surface", "cells", kind=list)}
     for key in ("split_slews_above", "split_loads_above"):
         found[key] = float(kit.entry(where, config, "surface", key))
-    for key in ("rise_start", "window", "step", "max_step"):
+    for key in ("rise_start", "window", "step", "max_step", "trtol", "chgtol"):
         found[key] = float(kit.entry(where, config, "surface", key))
     found["settled_pct"] = float(kit.entry(where, config, "transient", "settled_pct"))
     if found["window"] <= 0 or found["max_step"] <= 0 or found["step"] <= 0:
@@ -172,6 +172,7 @@ def surface_deck(cell, points, temp, netlist_path, thresholds, config, header=No
         "ramps": "\n".join(ramps), "points": "\n".join(lines), "probes": " ".join(probes),
         "measures": "\n".join(measures), "step": f"{config['step']:.6g}", "stop": f"{stop:.6g}",
         "max_step": f"{config['max_step']:.6g}", "numdgt": netlist.NUMDGT,
+        "trtol": f"{config['trtol']:.6g}", "chgtol": f"{config['chgtol']:.6g}",
     }
     text = spice.render(spice.template("effort_surface.sp"), values)
     states = {(point.arc, point.state) for point in points}
@@ -179,7 +180,7 @@ def surface_deck(cell, points, temp, netlist_path, thresholds, config, header=No
         name = netlist.deck_name("surface", *next(iter(states)), temp)
     else:
         name = f"surface_{cell.split('__')[-1]}_{kit.temp_label(temp)}"
-    return spice.Deck(name, text, {}, tuple(names), options=netlist.deck_options(temp, header))
+    return spice.Deck(name, text, {}, tuple(names), options=netlist.deck_options(temp, header, config))
 
 
 def measured(result, points, thresholds, config, where):
@@ -263,18 +264,7 @@ def units_text(time_unit, cap_unit):
 
 def check_units(path, header):
     """The units on the first line must be the header's, as the writer puts them."""
-    first = Path(path).read_text().split("\n", 1)[0]
-    wanted = units_text(header.time_unit_s, header.cap_unit_f)
-    match = UNITS.search(first)
-    if not match:
-        raise SurfaceError(f"{path}: first line does not end with its units ({wanted})")
-    try:
-        found = float(match.group(1)), float(match.group(2))
-    except ValueError:
-        raise SurfaceError(f"{path}: first line gives units '{match.group(0)[2:]}', not numbers") from None
-    if not all(math.isclose(value, unit, rel_tol=1e-12)
-               for value, unit in zip(found, (header.time_unit_s, header.cap_unit_f))):
-        raise SurfaceError(f"{path}: first line gives {units_text(*found)}; the surface writer uses {wanted}")
+    table.check_units(path, header, UNITS, units_text, SurfaceError, "surface")
 
 
 def read(path, header):

@@ -26,7 +26,7 @@ Other commands:
 | `laveff fit [--device D] [--temp T] [--geometry W/L] [--sample]` | GA (ten runs, release cap), L-M polish, trust-region stage and L-M peer of each bin into `build/fits/` |
 | `laveff refine [--sample]` | the trust-region stage on fit records made without it |
 | `laveff tempco` | temperature coefficients of every fitted bin, from its neighbouring training temperatures, into `build/tempco/` |
-| `laveff select [--commit [--replace DEVICE:W/L:T]]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` into `build/reports/`. With `--commit` it then replaces `models/fits`, `models/tempco`, `models/cards`, `reports/cards.md` and `reports/cards/` together, once the whole new set is written and passes the card check. A build that lacks any release bin is refused before playback, unless `--replace` names the bins to replace, and every other committed bin is then kept as it is |
+| `laveff select [--commit [--replace DEVICE:W/L:T]]` | writes candidate cards with their temperature coefficients, plays every bin against the kit at every corner it serves, keeps the bins that pass in `build/models/cards/` and writes `cards.md` into `build/reports/`. With `--commit` it then replaces `models/fits`, `models/tempco`, `models/cards`, `reports/cards.md` and `reports/cards/` together, once the whole new set is written and passes the card check. A build that lacks any release bin is refused before playback, unless `--replace` names the bins to replace, and every other committed bin is then kept as it is. Every folder that it will write is tried with a probe file before the first deck |
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
 | `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables at 25 and 150 C into `build/models/effort/` |
 | `laveff effort [--cell C] [--temp T] [--out DIR] [--no-netlist-check]` | netgen comparison of each cell's committed netlist with the kit's schematic, then pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; every cell not named keeps its rows as read, and tau then comes from the table's inv_2 rows |
