@@ -85,7 +85,7 @@ class Bench:
 
 def surface_decks(cell, found, netlist_path, header_path, temp, thresholds):
     """One deck of held-out points between the surface's grid lines per arc state, both edges each."""
-    config = surface.settings()
+    config = surface.settings(held_out=True)
     groups = {}
     for point in surface_points(cell, found):
         groups.setdefault((point.arc, point.state), []).append(point)
@@ -103,7 +103,7 @@ def prepare(cell, table_folder, netlist_path, header_path, temp, workdir, prefix
     cells.check_ports(cells.load([cell])[cell], netlist_path)
     chains = []
     for (arc, state), mine in groups(rows, cell, path).items():
-        own = netlist.settings(cell, arc.pin)
+        own = netlist.settings(cell, arc.pin, held_out=True)
         held = held_out_chains(mine, own)
         deck = netlist.chain_deck(arc, state, temp, held, netlist_path, header_path, own, title="effort held-out")
         chains.append((arc, state, mine, held, own, deck))
@@ -118,7 +118,7 @@ def prepare(cell, table_folder, netlist_path, header_path, temp, workdir, prefix
 
 def surface_run(bench):
     """Ramp-driven held-out points between the surface's grid lines: (label, predicted, simulated) pairs."""
-    config = surface.settings()
+    config = surface.settings(held_out=True)
     measured = {}
     for mine, deck in bench.surface_decks:
         result = spice.run_deck(deck, bench.workdir)

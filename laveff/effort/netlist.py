@@ -9,9 +9,24 @@ SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 NUMDGT = 10
 
 
-def settings(cell=None, pin=None):
+TRANSIENT_KEYS = ("step", "max_step", "trtol", "chgtol")   # a deck family may set its own
+
+
+def family(config, table, name, where):
+    """The transient keys of a deck family's own table under table, over those of table."""
+    own = config.get(table, {}).get(name, {})
+    if not isinstance(own, dict):
+        raise kit.KitError(f"configuration config/{where}: {table}.{name} must be a table")
+    unknown = sorted(set(own) - set(TRANSIENT_KEYS))
+    if unknown:
+        raise kit.KitError(f"configuration config/{where}: {table}.{name}.{unknown[0]} is not a transient key")
+    return {key: float(kit.entry(where, own, key)) for key in own}
+
+
+def settings(cell=None, pin=None, held_out=False):
     """The effort configuration; with a cell and its input pin, the arc's own ramp and transient
-    where config/effort.toml [windows] gives them."""
+    where config/effort.toml [windows] gives them; held_out for the held-out chain decks of the
+    effort benches, whose transient keys [transient.held_out] may set apart."""
     config = kit.load_config("effort.toml")
     where = "effort.toml"
     found = {
@@ -29,8 +44,10 @@ def settings(cell=None, pin=None):
     }
     for key in ("rise_start", "fall_start", "edge"):
         found[key] = float(kit.entry(where, config, "ramp", key))
-    for key in ("step", "max_step", "stop", "trtol", "chgtol"):
+    for key in ("stop", *TRANSIENT_KEYS):
         found[key] = float(kit.entry(where, config, "transient", key))
+    if held_out:
+        found.update(family(config, "transient", "held_out", where))
     own = config.get("windows", {}).get(cell, {}).get(pin, {}) if cell and pin else {}
     for key in own:
         if key not in ("rise_start", "fall_start", "edge", "stop"):

@@ -28,17 +28,21 @@ class SurfaceError(ValueError):
     pass
 
 
-def settings():
+def settings(held_out=False):
+    """Surface settings; held_out for the held-out decks of the effort benches, whose transient keys
+    [surface.held_out] may set apart from the grid decks'."""
     config = kit.load_config("effort.toml")
     where = "effort.toml"
     found = {"cells": kit.entry(where, config, "surface", "cells", kind=list)}
     for key in ("split_slews_above", "split_loads_above"):
         found[key] = float(kit.entry(where, config, "surface", key))
-    for key in ("rise_start", "window", "step", "max_step", "trtol", "chgtol"):
+    for key in ("rise_start", "window", *netlist.TRANSIENT_KEYS):
         found[key] = float(kit.entry(where, config, "surface", key))
+    if held_out:
+        found.update(netlist.family(config, "surface", "held_out", where))
     found["settled_pct"] = float(kit.entry(where, config, "transient", "settled_pct"))
-    if found["window"] <= 0 or found["max_step"] <= 0 or found["step"] <= 0:
-        raise kit.KitError(f"configuration config/{where}: surface window and steps must be positive")
+    if not all(found[key] > 0 for key in ("window", *netlist.TRANSIENT_KEYS)):
+        raise kit.KitError(f"configuration config/{where}: surface window, steps and tolerances must be positive")
     return found
 
 
