@@ -436,10 +436,14 @@ is not built yet says so in its last column and has a row in signoff/pending.
        with no value, so the fault was not caught as a failed row.
      - high
      - The surface is read on its load axis in farads, as simulated, and h
-       is taken from the table only for the LE line. A table rebuilt with
-       another Cin reads the surface at the same load.
-     - tests/test_effort_surface.py, a table whose Cin doubled reads the
-       surface at the load.
+       is taken from the table only for the LE line. Since the repair of the
+       probe faults of 6e29ff5, a stored h that differs from load / load_cin
+       of its table row by more than a millionth is refused on read, so a
+       table rebuilt with another Cin needs its surface rebuilt, and the
+       a21oi_1_length_effort fault rebuilds both.
+     - tests/test_effort_surface.py, a table whose Cin doubled needs a
+       rebuilt surface; tests/test_surface_checks.py, h just inside and past
+       its limit; the signoff faults group.
 
 Fourth round, on the changes for the remaining surfaces and CI time: one
 surface deck an arc state, pytest on two workers, and the question whether

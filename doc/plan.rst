@@ -170,7 +170,8 @@ transient.
 - One capacitor chain per output edge has a capacitor of 6 effective Cin of
   that edge in place of the copies.
 - The ramp source rises at 0.1 ns and falls at 2.6 ns over 50 ps, and the
-  transient runs to 5.1 ns with a 2 ps largest step. On inv_2 at 25 C a
+  transient runs to 5.1 ns with a 2 ps largest step (the held-out decks of
+  the benches since run at 5 ps, see "Transient settings and CI time"). On inv_2 at 25 C a
   1 ps step moves no delay by more than 0.05%, a 4 ps step by 0.22% and a
   10 ps step by 1.1%. The output must settle within 5% of its rail before
   the second edge, and the second edge needs only its 80% crossing.
@@ -207,12 +208,12 @@ than 2.5 ns to settle at 25 and -40 C.
 Slew surfaces (step 5)
 ----------------------
 
-The cells of ``[surface]`` in config/effort.toml (inv_2, a21oi_1, nand3_1
-and nor2_4 so far, with o22ai_1 and mux2i_1 pending) carry a residual
+The six cells of ``[surface]`` in config/effort.toml carry a residual
 surface R(h, s) for every arc, side state and edge, as the architecture's
 third review round fixed it (S1 to S4). The surface is read on its load axis
-in farads, with h of the row's Cin for the LE line only (S5), so a table
-rebuilt with another Cin still reads it at the load that was simulated. One
+in farads, with h of the row's Cin for the LE line only (S5). Every stored h
+must equal load / load_cin of its table row within a millionth, so a table
+rebuilt with another Cin needs its surface rebuilt. One
 deck per arc, side state and temperature, decks/effort_surface.sp, holds
 every grid and held-out point as
 a cell instance of its own, driven from a shared ramp source per slew and
@@ -268,12 +269,12 @@ surface deck, and a surface deck now holds one arc state (156 points).
 
 The CI sample builds no surface, to keep CI within its hour
 (plan:sample_surface in signoff/pending). The a21oi_1 length fault rebuilds
-the 25 C rows from the patched netlist and leaves the surface as it is. The
-effort bench predicts from the surface as stored and prints
-surface_mismatch, the worst stored residual against the stored delay less
-the table row's line, which its own spec row holds to 1, so a stale surface
-fails a row by value (review S9). tests/test_effort_surface.py holds every
-committed surface to its committed table rows.
+the 25 C rows and the surface from the patched netlist. The effort bench
+prints surface_mismatch, the worst stored residual against the stored delay
+less the table row's line, which its own spec row holds to 1, so a surface
+built against other table values with the same Cin fails a row by value
+(review S9). tests/test_effort_surface.py holds every committed surface to
+its committed table rows.
 
 The form study (``laveff study surface``, its form part run on 2026-12-23
 against the committed surfaces) scores the table and a six-coefficient slew
@@ -350,3 +351,117 @@ first arc of each cell at index positions (1, 1), (3, 3) and (5, 5), both
 edges) run on the committed extraction, because signoff hands a command bench
 one cell's netlist and this bench spans several.
 
+
+Transient settings and CI time
+------------------------------
+
+Each deck family's largest step and tolerances were set against a run of
+the same decks at a 0.5 ps largest step (0.5 ps print step). A setting is
+taken only when every delay moves by at most 0.1 ps or 0.2% of the delay,
+whichever is larger. The figure below is the worst change over that
+allowance. The runs of 2026-12-23 used our extraction of the cells with
+signoff's model files at -40 and 150 C (the training family at 25 and
+150 C), from the working tree after commit 3538303, on a machine shared
+with other jobs.
+
+With ngspice's default chgtol of 1e-14 C, above the charge of a 1 fF node,
+the truncation-error control never shortens a step in these decks: a 5.1 ns
+chain deck at a 50 ps largest step ran 128 time points. The largest step
+then sets the accuracy alone. With trtol 1 and chgtol 1e-18 C the control
+shortens the steps on the edges, and the largest step only sets the quiet
+parts of the window.
+
+.. list-table:: Held-out chains of the effort benches (464 delays: h = 3, 6 and the capacitor point of every arc state of the six cells)
+   :header-rows: 1
+
+   * - setting
+     - delays
+     - worst
+     - at
+   * - 2 ps, as before
+     - 72
+     - 0.73
+     - nor2_4 A->Y fall, h = 3, -40 C: 0.132 ps on 90.47 ps
+   * - 4 ps
+     - 272
+     - 0.80
+     - the same point
+   * - 5 ps (taken)
+     - 464
+     - 0.83
+     - the same point, 0.149 ps
+   * - 10 ps
+     - 464
+     - 2.71
+     - inv_2 A->Y rise, h = 3, 150 C: 0.437 ps on 80.60 ps
+   * - 50 ps, trtol 1, chgtol 1e-19 C
+     - 464
+     - 0.85
+     - nor2_4 A->Y fall, h = 3, -40 C
+   * - 50 ps, trtol 1, chgtol 1e-18 C
+     - 464
+     - 1.04
+     - the same point
+   * - 50 ps, trtol 2, chgtol 1e-19 C
+     - 464
+     - 1.09
+     - the same point
+
+The 2 ps run was made for inv_2, a21oi_1 at -40 C and nor2_4 at -40 C only.
+On one core (three runs each, medians), the o22ai_1 A1->Y held-out deck at
+-40 C took 16.5 s at 2 ps and 8.4 s at 5 ps. The 50 ps run under
+truncation-error control took 13.7 s against 21.8 s at 2 ps in a single run
+on a loaded machine, so it gains less than the plain 5 ps step.
+
+.. list-table:: Held-out surface points of the effort benches (572 delays of inv_2, a21oi_1, nand3_1 and nor2_4)
+   :header-rows: 1
+
+   * - setting
+     - worst
+     - at
+   * - 2 ps, as before
+     - 0.37
+     - nand3_1 B->Y rise, s 15.2 ps, 0.634 fF, -40 C: 0.040 ps on 54.19 ps
+   * - 5 ps
+     - 2.70
+     - nor2_4 B->Y rise, s 15.2 ps, 0.648 fF, -40 C: 0.270 ps on 45.23 ps
+   * - 10 ps
+     - 9.70
+     - the same point, 0.970 ps
+   * - 2 ps, 5 ns window
+     - 3.38
+     - nand3_1 A->Y rise, s 1.217 ns, 115.6 fF, 150 C: 8.42 ps on 1244.5 ps
+   * - 20 ps, trtol 1, chgtol 1e-18 C (taken)
+     - 0.80
+     - nor2_4 B->Y fall, s 348 ps, 14.5 fF, -40 C: 0.133 ps on 82.64 ps
+   * - 10 ps, trtol 1, chgtol 1e-18 C
+     - 0.85
+     - a21oi_1 A1->Y fall, s 151 ps, 3.26 fF, 150 C: 0.176 ps on 103.3 ps
+   * - 50 ps, trtol 1, chgtol 1e-18 C
+     - 0.84
+     - nor2_4 B->Y fall, s 348 ps, 14.5 fF, -40 C
+
+The 22 decks took 28.4 s in all at the setting taken against 201.0 s at
+2 ps, both on the shared machine. A 5 ns window leaves the slowest outputs
+short of their rail when the next edge starts, so the window stays at
+10 ns.
+
+The training chains and pin capacitance decks stay at 2 ps: on inv_2 at 25
+and 150 C and a21oi_1 at 25 C (182 delays) 2 ps gave 0.26 and 5 ps 1.59,
+at the fastest edges of h = 1 (inv_2 A->Y rise, 150 C: 0.159 ps on
+36.4 ps). The grid decks of the surfaces and the kit reference decks stay
+at 2 ps too: on inv_2 at -40 and 150 C (624 delays) 2 ps gave 0.40 and
+truncation-error control at 20 ps gave 1.00, at a 1.5 ns input slew into
+0.5 fF. These decks now write ngspice's default trtol and chgtol into the
+deck, and an o22ai_1 held-out deck at 2 ps gave the same waveform file to
+the byte with and without those lines, so only the held-out decks of the
+benches changed. Output slews
+moved more than delays under every setting (up to 3.1 of the delay rule
+at the surface setting taken), and no bench judges them.
+
+Packing several arc states into one deck was measured and not taken. A
+model load costs 0.20 to 0.29 s with signoff's model files (three runs of a
+deck that loads them and runs 2 ps), against 8 s for a held-out chain deck,
+and the surface deck study above found larger decks slower per point. The
+input conditioning cycle that packing would need (review:first_edge_dc) is
+therefore not built.

@@ -71,7 +71,7 @@ The runner fails a deck on any ngspice error line, and also on the lines that ng
 
 Each arc of `config/cells.toml` is measured at every side state that sensitises it, at each of the six temperatures, on the committed extracted netlist with the kit models. Two decks run per arc, side state and temperature. `decks/pin_cap.sp` drives the pin from a ramp for the full-swing pin capacitance, and holds an h = 6 chain with a sensor at the output of the device under test for the effective Cin (charge into the copies up to its output's 50% crossing, per copy and half swing). `decks/effort_chain.sp` then holds every chain of the arc in one transient: h = 1, 2, 3, 4, 6 and 8 copies, the slew chains with driver stages at fanout 1 and 8, and one chain per edge whose device drives a capacitor of 6 effective Cin. Delay and slew are taken at the header's thresholds.
 
-d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau the mean of inv_2's rise and fall slopes at that temperature. Every side state gets its own row, and the one with the largest summed training delays is marked as the arc's slowest. The effort benches simulate h = 3, 6 and the capacitor point of every row on signoff's own extraction of each cell and compare them with the table's prediction. Every held-out point is judged by its error over its allowance, max(5% of |d|, 2 ps), and `holdout_ratio`, the worst of these, must be at most 1 at every corner. `holdout_excess`, the worst error in % among the chain points off by more than 2 ps, is still printed.
+d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau the mean of inv_2's rise and fall slopes at that temperature. Every side state gets its own row, and the one with the largest summed training delays is marked as the arc's slowest. The effort benches simulate h = 3, 6 and the capacitor point of every row on signoff's own extraction of each cell and compare them with the table's prediction. Every held-out point is judged by its error over its allowance, max(5% of |d|, 2 ps), and `holdout_ratio`, the worst of these, must be at most 1 at every corner. `holdout_excess`, the worst error in % among the chain points off by more than 2 ps, is still printed. The held-out decks run at transient settings of their own (`[transient.held_out]` and `[surface.held_out]` in `config/effort.toml`), each chosen against a 0.5 ps largest step as `doc/plan.rst` ("Transient settings and CI time") records, and every bench prints its wall time.
 
 | column of `models/effort/sky130_fd_sc_hd_tt_<T>.csv` | meaning |
 | --- | --- |
