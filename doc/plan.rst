@@ -442,7 +442,10 @@ on a loaded machine, so it gains less than the plain 5 ps step.
      - nor2_4 B->Y fall, s 348 ps, 14.5 fF, -40 C
 
 The 22 decks took 28.4 s in all at the setting taken against 201.0 s at
-2 ps, both on the shared machine. A 5 ns window leaves the slowest outputs
+2 ps, both on the shared machine. The held-out points of o22ai_1 and
+mux2i_1, as the configuration gives them, were run the same way at -40 and
+150 C (936 delays): 2 ps gave 0.28 and the setting taken 0.58, at mux2i_1
+A1->Y rise, s 35 ps, 0.925 fF, 150 C (0.070 ps on 60.34 ps). A 5 ns window leaves the slowest outputs
 short of their rail when the next edge starts, so the window stays at
 10 ns.
 
@@ -450,9 +453,15 @@ The training chains and pin capacitance decks stay at 2 ps: on inv_2 at 25
 and 150 C and a21oi_1 at 25 C (182 delays) 2 ps gave 0.26 and 5 ps 1.59,
 at the fastest edges of h = 1 (inv_2 A->Y rise, 150 C: 0.159 ps on
 36.4 ps). The grid decks of the surfaces and the kit reference decks stay
-at 2 ps too: on inv_2 at -40 and 150 C (624 delays) 2 ps gave 0.40 and
+at 2 ps too. On inv_2 at -40 and 150 C (624 delays) 2 ps gave 0.40 and
 truncation-error control at 20 ps gave 1.00, at a 1.5 ns input slew into
-0.5 fF. These decks now write ngspice's default trtol and chgtol into the
+0.5 fF. On 16 grid points an arc state (the fastest, middle and two
+slowest slews into the two smallest, middle and largest loads) of o22ai_1
+and mux2i_1 at -40 and 150 C, a21oi_1 at -40 C and nor2_4 at 150 C (540
+delays), 2 ps gave 0.80 (o22ai_1 A1->Y fall, s 1.5 ns, 0.5 fF, -40 C:
+0.227 ps on 142.5 ps), while every faster setting missed: 5 ps 3.25,
+truncation-error control (trtol 1) at 5 ps 1.03 with chgtol 1e-19 C and
+1.13 with 1e-18 C, and at 10 ps 1.71 and 1.53. These decks now write ngspice's default trtol and chgtol into the
 deck, and an o22ai_1 held-out deck at 2 ps gave the same waveform file to
 the byte with and without those lines, so only the held-out decks of the
 benches changed. Output slews
