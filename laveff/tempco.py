@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from laveff import fit, kit, peer, sweep
-from laveff.bsim3 import model, params
+from laveff.bsim3 import kernel, model, params
 from laveff.ga import genes as gene_table
 
 COEFFICIENTS = ("kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt")
@@ -255,8 +255,8 @@ def playable_genes(genes, card, polarity, geometry, temps):
 
 
 def currents(card, found):
-    prep = model.prepare(card, found.polarity, found.width * 1e-6, found.length * 1e-6, found.temp)
-    return np.ravel(model.evaluate(prep, found.vgs, found.vds, found.vbs)["Id"])
+    return np.ravel(kernel.drain_current(card, found.polarity, found.width * 1e-6, found.length * 1e-6,
+                                         found.vgs, found.vds, found.vbs, found.temp))
 
 
 def scoring(found):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from laveff.bsim3 import model, params
+from laveff.bsim3 import kernel, model, params
 
 WEIGHTS = ("constant", "linear", "power")
 
@@ -49,6 +49,12 @@ class Curves:
             raise ValueError(f"unknown parameter(s): {', '.join(unknown)}")
         self.base = base
 
+        # kernel table of the card, its gene columns filled per call; a card that the
+        # kernel cannot read keeps to the NumPy path, so that its error comes at the same call
+        found = kernel.table_of(base)
+        self.kernel_row = found[0] if found and found[1] is None else None
+        self.gene_columns = [kernel.COLUMNS.index(name) for name in self.gene_names]
+
     @property
     def points(self):
         return int(self.norm_mask.sum())
@@ -61,6 +67,19 @@ class Curves:
         return card
 
     def simulate(self, values):
+        try:
+            chromosomes = np.atleast_2d(np.asarray(values, dtype=float))
+        except (TypeError, ValueError):
+            chromosomes = None
+        if (self.kernel_row is None or chromosomes is None or chromosomes.ndim != 2
+                or chromosomes.shape[1] != len(self.gene_columns)):
+            return self.reference(values)
+        table = np.repeat(self.kernel_row, chromosomes.shape[0], axis=0)
+        table[:, self.gene_columns] = chromosomes
+        return kernel.table_current(table, chromosomes.shape[0], self.polarity, self.w, self.l,
+                                    self.vgs, self.vds, self.vbs, self.temp)
+
+    def reference(self, values):
         prep = model.prepare(self.parameters(values), self.polarity, self.w, self.l, self.temp)
         return model.evaluate(prep, self.vgs, self.vds, self.vbs)["Id"]
 
