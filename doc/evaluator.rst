@@ -78,6 +78,31 @@ run    evaluator (points/s)      ngspice (points/s)    ratio
 Target: at least 20. Not pinned, the same ngspice sweep ran at 55,500 points
 per second (ratio 22.4); that run was not on one core and is not the figure.
 
+The fits score through a compiled kernel of the same equations
+(``laveff/bsim3/kernel.py``, numba), which repeats ``prepare`` and
+``evaluate`` step by step and hands any input that the NumPy path would
+refuse back to it, so every error is the NumPy path's own. On the nine check
+cards at four temperatures and on random populations of both polarities and
+every mobmod, 524,736 point evaluations were bit-identical to the NumPy
+evaluator (``tests/test_bsim3_kernel.py`` holds them to 1e-12 relative plus
+1e-20 A). Two benchmark runs of 2026-12-24 on one core of a machine shared
+with other jobs:
+
+=====  =====================  ==================  ====================  ==============  ==============
+run    NumPy (points/s)       kernel (points/s)   ngspice (points/s)    NumPy ratio     kernel ratio
+=====  =====================  ==================  ====================  ==============  ==============
+1      1,093,695              4,379,292           58,564                18.7            74.8
+2      803,894                4,089,994           49,143                16.4            83.2
+=====  =====================  ==================  ====================  ==============  ==============
+
+ngspice ran four times faster here than in the runs above, which is why the
+NumPy ratio fell below 20 on this day. In the CI sample (``laveff run
+--sample`` on two cores, three interleaved runs each, fresh build folders,
+the kernel's compile cache emptied before each run) the median wall time
+fell from 528 s to 201 s, and the fits from 365 s to 87 s. The first call
+in a fresh checkout compiles in 3.4 to 4.7 s, and later processes load the
+cache in 0.4 to 0.6 s.
+
 Tests
 -----
 
