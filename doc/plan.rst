@@ -474,3 +474,10 @@ deck that loads them and runs 2 ps), against 8 s for a held-out chain deck,
 and the surface deck study above found larger decks slower per point. The
 input conditioning cycle that packing would need (review:first_edge_dc) is
 therefore not built.
+
+The sample's fits were evaluator-bound: in one run with the NumPy
+evaluator the fits took 658 s of the sample's 898 s on two cores, and the
+evaluator 81% of the fit time. They now score through the compiled kernel
+of doc/evaluator.rst, which gives the same currents to the bit. In three
+interleaved runs each on two cores of a loaded machine, the sample's median
+wall time fell from 528 s to 201 s.

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of inv_2, a21oi_1, nand3_1 and nor2_4 at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); and the kit comparison of those cells at 25 and 100 C (the kitref bench). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of the six cells at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); and the kit comparison of the six cells at 25 and 100 C (the kitref bench). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -30,11 +30,11 @@ Other commands:
 | `laveff cards [--fits DIR] [--out DIR]` | cards and `kit_alias.spice` from fit records, with the card check |
 | `laveff run --sample` | the CI sample: sweeps, fits of the sample devices of `config/devices.toml` at their cell size (with the trust-region stage), temperature coefficients and selection into `build/models/cards/`, and the inv_2 effort tables at 25 and 150 C into `build/models/effort/` |
 | `laveff effort [--cell C] [--temp T] [--out DIR] [--no-netlist-check]` | netgen comparison of each cell's committed netlist with the kit's schematic, then pin capacitance and chain decks of every arc and side state, the LE fit and one table per temperature in `models/effort/`; every cell not named keeps its rows as read, and tau then comes from the table's inv_2 rows |
-| `laveff report effort [--commit] [--tables DIR]` | `effort.md` with the LE lines, the held-out error histograms, and the slew surfaces with their held-out errors by cell and by temperature |
+| `laveff report effort [--commit] [--tables DIR]` | `effort.md` with the LE lines, the held-out error histograms, the slew surfaces with their held-out errors by cell and by temperature, the kit comparison, and the timed paths at 25 and 150 C with their stage errors by cell and by temperature |
 | `laveff study surface [--tables DIR]` | the surface table against a six-coefficient slew law on the same held-out points, and one held-out deck a cell against one an arc state, into `surface_study.md` |
 | `laveff extract [--cell C] [--check]` | Magic extraction of the six cells into `cells/extracted/`, or with `--check` only the netgen comparison of the committed netlists |
 | `laveff study thesis`, `laveff study ga`, `laveff study first-fit` | the thesis recomputation, the GA settings study, the first fit report |
-| `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback`, `laveff bench effort_<cell>` | a signoff bench, at the corner that signoff sets |
+| `laveff bench sweep`, `laveff bench evaluator`, `laveff bench playback`, `laveff bench effort_<cell>`, `laveff bench kitref`, `laveff bench paths` | a signoff bench, at the corner that signoff sets |
 | `laveff benchmark sweep` | wall time and model loads of the whole sweep, with no cache |
 | `laveff benchmark evaluator` | evaluator and ngspice BSIM3 DC points per second on one core, and their ratio |
 | `laveff benchmark effort` | wall time and model loads of the one-netlist chain of one arc against one deck per h |
@@ -49,7 +49,7 @@ Other commands:
 | OpenSTA, Yosys | reading and mapping the Liberty (next release) |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 
-The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser, pytest and pytest-xdist, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units), and the cell_rise, cell_fall, rise_transition and fall_transition tables of the six cells in the tt 25 C and 100 C libraries, whose index lines set the surface axes and whose values the kitref bench compares with. No kit table value enters a model.
+The kit is found at `$PDK_ROOT/sky130A`, with the models of `libs.tech/combined/sky130.lib.spice`, section tt. Python 3.11 with numpy, scipy, pandas, matplotlib, lmfit, liberty-parser, numba (the compiled evaluator kernel of the fits), pytest and pytest-xdist, at the versions pinned in `pyproject.toml`. All of them are served here. liberty-parser reads the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (thresholds, slew derate and units), and the cell_rise, cell_fall, rise_transition and fall_transition tables of the six cells in the tt 25 C and 100 C libraries, whose index lines set the surface axes and whose values the kitref bench compares with. No kit table value enters a model.
 
 ## Sweep bench
 
@@ -87,7 +87,7 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 
 ### Slew surfaces
 
-The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (inv_2, a21oi_1, nand3_1 and nor2_4 so far) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it). A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
+The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (all six) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it). A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
 
 The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt tables for. It predicts every index point of the kit's cell_rise and cell_fall tables of the surface cells from the LE line and surface of the arc's slowest side state, with s from index_1 and C from index_2, and prints median_pct (held to 10%), the median of each cell, the worst point, the same for output slews against rise_transition and fall_transition, and our own ngspice at three fixed index points a cell as a reference line. The reference points run on the committed extraction, because signoff hands a command bench one cell's netlist. `laveff report effort --tables` adds the kit comparison as a table of medians and two histograms.
 
@@ -103,6 +103,10 @@ The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt ta
 A surface file is read whole or not at all. Its first line must give the units that the writer uses (times in 1e-09 s, loads in 1e-12 F). It must hold every grid and held-out point that the configuration gives each arc state, as the build derives them, with one row for each output edge, and every stored h must equal load / load_cin of its table row within a millionth. A table rebuilt with another Cin therefore needs its surfaces rebuilt. A failure names the file and the line, or the arc state and the missing point. The effort benches read the table, the surface file and the netlist's ports of every arc before their first deck.
 
 Before the first deck, `laveff effort` checks what it can: the temperatures against `config/devices.toml`, every pin that an arc names against the ports of the cell's netlist, the netlist itself against the kit's schematic (netgen, as `laveff extract --check` runs it), and, when inv_2 is not among the cells built, that every target table already holds inv_2 rows with one positive tau. `--no-netlist-check` leaves out the netgen step for a netlist that is meant to differ from the kit's schematic. Two runs on one table folder take turns on a lock of the folder while they read, merge and write a table, and each run prints the cells whose rows it kept as read.
+
+### Timed paths
+
+`config/paths.toml` holds two fixed paths: inv_2 at fanouts 8-1-1-8-1, and a path through all six cells, each at its first arc, at fanouts 3-2-8-1-4-1. A fixed inv_2 driver, fed by the chain decks' ramp, drives the first stage's pin. Each stage drives the next stage's pin and fanout - 1 extra copies of it, each extra copy loaded by one more, and the last stage drives fanout copies of itself. Side pins sit at the state that the table marks slowest for the stage's output edge. The paths bench (`decks/path.sp`) simulates each path whole at every corner, one transient for each input edge, and predicts it stage by stage: h is the next pins' effective Cin over the row's load_cin, the input slew is the predicted output slew of the stage before, and the delay is tau (g h + p) + R(C, s) - R(C, s_nat(h)). It prints every stage's error in % and ps and worst_path_pct, the worst whole-path error, held to 10%. inv_2 runs on signoff's extraction and the other cells on the committed one (`doc/plan.rst`, "Paths (step 5)").
 
 ### Bringing in a new cell
 
