@@ -481,3 +481,167 @@ evaluator 81% of the fit time. They now score through the compiled kernel
 of doc/evaluator.rst, which gives the same currents to the bit. In three
 interleaved runs each on two cores of a loaded machine, the sample's median
 wall time fell from 528 s to 201 s.
+
+
+Paths (step 5)
+--------------
+
+The paths bench runs the two timed paths of config/paths.toml at every
+corner, each whole in one transient for a rising and for a falling input at
+its first stage, and predicts them stage by stage from the committed tables
+and surfaces.
+
+- A fixed inv_2 driver, fed by the chain decks' ramp (50 ps from 0 to 100%,
+  30 ps at 20-80%), drives the first stage's pin alone. The ramp's first
+  edge at 0.1 ns sets every stage's internal nodes, and the path is timed
+  on the second edge at 2.6 ns. The transient ends at 5.1 ns. Every stage
+  output must lie within 5% of its rail when the timed edge starts and at
+  the end.
+- Each stage drives the next stage's pin and fanout - 1 extra copies of
+  that stage, and each extra copy drives one more copy, as the load copies
+  do in the chains. The last stage drives fanout copies of itself, loaded
+  the same way, so its h equals its fanout.
+- A stage's side pins are tied to the side state that the table marks
+  slowest for the stage's output edge in that run. The rising and falling
+  runs of a path can therefore tie a stage differently, and a state can
+  change with temperature where the table's slowest state does.
+- The driver's output slew is predicted ramp-driven, as its natural slew
+  line plus the slew surface at the ramp's slew. Every stage after it is predicted
+  gate-driven: C_load is the fanout times the next pin's effective Cin on
+  the stage's output edge, h = C_load / load_cin, the input slew is the
+  predicted output slew of the stage before, the delay is
+  tau (g h + p) + R(C, s) - R(C, s_nat(h)) and the output slew follows from
+  the slew surface in the same way.
+- The bench prints every stage's error in % and ps, each path's error,
+  worst_stage_pct and worst_path_pct, the worst |error| of a whole path
+  over both paths and edges at that corner.
+
+The inv_2 path (fanouts 8-1-1-8-1) is the path of review R4. The six-cell
+path was written into config/paths.toml before its first deck ran, and is
+not to be changed to meet the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - cell and arc
+     - fanout
+     - h at 25 C (rise / fall output)
+   * - 1
+     - inv_2 A->Y
+     - 3
+     - 1.53 / 1.57
+   * - 2
+     - nand3_1 A->Y
+     - 2
+     - 7.90 / 7.57
+   * - 3
+     - nor2_4 A->Y
+     - 8
+     - 2.16 / 2.24
+   * - 4
+     - a21oi_1 A1->Y
+     - 1
+     - 0.96 / 0.94
+   * - 5
+     - o22ai_1 A1->Y
+     - 4
+     - 3.98 / 4.00
+   * - 6
+     - mux2i_1 A0->Y
+     - 1
+     - 1 / 1
+
+Every cell enters at the first arc of config/cells.toml, the arc that the
+kit comparison also takes for its reference points, so no arc was picked
+for its fit. The fanouts mix light and heavy loads: nand3_1 drives two
+nor2_4 pins of about four times its own Cin, so a weak stack gives a slow
+edge into a strong gate, while nor2_4, the strongest cell, takes the
+largest fanout and gives a fast edge. Every load lies inside the kit's
+index_2 span of the driving cell, which bounds its surface.
+
+inv_2 runs on signoff's extraction, the bench's cell. The other five cells
+run on the committed extraction, because signoff hands a command bench one
+cell's netlist. ``signoff extract`` of the six cells on 2026-12-23 gave the
+same devices and the same coupling capacitances as the committed netlists
+(every capacitance within 3e-16 relative).
+
+The decks run at the training settings of ``[transient]`` in
+config/effort.toml (2 ps largest step). This was measured against a 0.5 ps
+largest step (0.5 ps print step) on the same decks, both paths and edges at
+-40 and 150 C with signoff's model files and our extraction, from the
+working tree after commit e3198df. The rule is that of "Transient settings
+and CI time" (every delay within 0.1 ps or 0.2%), applied to the 44 stage
+delays and 8 path delays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - worst
+     - at
+     - wall time of the 8 decks
+   * - 0.5 ps
+     - reference
+     -
+     - 211.0 s
+   * - 2 ps (taken)
+     - 0.91
+     - inv_2 path, rising input, stage 5, 150 C: 0.095 ps on 52.28 ps
+     - 65.3 s
+   * - 5 ps
+     - 1.68
+     - six-cell path, falling input, stage 1, -40 C: 0.168 ps on 49.39 ps
+     - 35.4 s
+   * - 10 ps
+     - 3.06
+     - the same stage, 0.306 ps
+     - 22.0 s
+
+The wall times are single runs on one core of a machine shared with other
+jobs. Under signoff the bench took 15 to 20 s a corner.
+
+Every corner meets the bound. The worst path is the six-cell path with a
+rising input at every corner, and the worst stage is its nand3_1 stage at
+h near 8 with a rising output, which the gate correction puts high, as the
+probe paths of the architecture found:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst_path_pct
+     - six-cell path, rising input (predicted / simulated)
+     - worst stage, nand3_1 A->Y rise (predicted / simulated)
+   * - tt_m40
+     - 6.52
+     - 741.69 / 696.28 ps
+     - +21.08%, 224.15 / 185.13 ps
+   * - tt_000
+     - 7.26
+     - 737.35 / 687.47 ps
+     - +21.75%, 216.28 / 177.63 ps
+   * - tt_025
+     - 7.53
+     - 735.12 / 683.64 ps
+     - +21.87%, 211.34 / 173.42 ps
+   * - tt_100
+     - 6.53
+     - 722.26 / 677.99 ps
+     - +16.94%, 190.69 / 163.07 ps
+   * - tt_125
+     - 5.99
+     - 717.92 / 677.34 ps
+     - +14.24%, 183.17 / 160.34 ps
+   * - tt_150
+     - 5.66
+     - 715.72 / 677.36 ps
+     - +12.63%, 177.91 / 157.95 ps
+
+The other three runs of each corner came within 5.4%. Of the 132 stage
+delays over the six corners, 40 miss max(5%, 2 ps): the h = 8 stages of the
+inv_2 path at every corner (24), the nand3_1 stage (6), and ten others. The
+stage model is left to the study that the architecture plans. The figures
+come from ``signoff sim signoff/laveff.toml paths`` at each corner, run on
+2026-12-24 from the working tree after commit 16ea7f3, whose tables and
+surfaces they read.

@@ -58,7 +58,7 @@ def run(name):
     if name.startswith("effort_"):
         return effort_bench("sky130_fd_sc_hd__" + name.removeprefix("effort_"))
     return {"sweep": sweep_bench, "evaluator": evaluator_bench, "playback": playback_bench, "cards": card_check_bench,
-            "kitref": kitref_bench}[name]()
+            "kitref": kitref_bench, "paths": paths_bench}[name]()
 
 
 # EFFORT TABLES judged by the effort benches: the committed tables, and the CI sample's
@@ -119,6 +119,40 @@ def kitref_bench():
 
     header, temp, folder = environment()
     kitref.run(temp, EFFORT_SETS[""], header, liberty_header.read(), folder / "run")
+    return 0
+
+
+def _holds(netlist_path, cell):
+    from laveff.effort import cells
+
+    try:
+        cells.ports(netlist_path.read_text(), cell)
+    except cells.CellError:
+        return False
+    return True
+
+
+def paths_bench():
+    """The timed paths of config/paths.toml, simulated whole and predicted stage by stage from the
+    committed tables and surfaces. The bench's cell runs on signoff's extraction and every other cell
+    on the committed one, because signoff hands a command bench one cell's netlist."""
+    from laveff.effort import cells, header as liberty_header, paths
+
+    header, temp, folder = environment()
+    if kit.is_extrapolated(temp):
+        print(f"# {temp} C lies above the kit model's range: figures are extrapolated")
+    spec = paths.load()
+    own = cell_netlist()
+    netlists = {cell: cells.netlist_path(cell) for cell in spec.cells}
+    mine = [cell for cell in spec.cells if _holds(own, cell)]
+    if not mine:
+        raise kit.KitError(f"signoff netlist {own} holds no cell of the paths")
+    netlists.update({cell: own for cell in mine})
+    print(f"# signoff's extraction: {', '.join(paths.short(cell) for cell in mine)}; committed extraction: "
+          f"{', '.join(paths.short(cell) for cell in spec.cells if cell not in mine)}")
+    thresholds = liberty_header.read()
+    runs = paths.prepare(spec, EFFORT_SETS[""], temp, thresholds, netlists, header)
+    paths.report(paths.simulate(runs, temp, folder / "run", thresholds))
     return 0
 
 

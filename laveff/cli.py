@@ -55,7 +55,8 @@ def cmd_report(args):
         from laveff.effort import run as effort_run
 
         tables = Path(args.tables) if args.tables else effort_run.MODELS
-        paths = effort_report.write(Path(args.build) / "effort" / "records", report_folder(args), report.run_tag(), tables)
+        paths = effort_report.write(Path(args.build) / "effort" / "records", report_folder(args), report.run_tag(), tables,
+                                    Path(args.build))
     else:
         paths = report.sweep_report(Path(args.build) / "sweeps", report_folder(args))
     for path in paths:
@@ -337,7 +338,7 @@ def build_parser():
     p.set_defaults(func=cmd_effort)
 
     p = sub.add_parser("bench", help="a signoff bench at the corner that signoff sets")
-    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards", "kitref"] + [f"effort_{cell.split('__')[-1]}"
+    p.add_argument("name", choices=["sweep", "evaluator", "playback", "cards", "kitref", "paths"] + [f"effort_{cell.split('__')[-1]}"
                    for cell in kit.load_config("cells.toml")["cells"]])
     p.set_defaults(func=cmd_bench)
 

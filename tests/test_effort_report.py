@@ -217,11 +217,28 @@ def kit_points(tables_folder, temps, thresholds):
                         point("slew", 100, 101)]}
 
 
+def path_points(tables_folder, thresholds, build):
+    """A made-up two-stage inv_2 path with a rising input: stages 2% and -6% off at 25 C, 1% and 3% at 150 C."""
+    from laveff.effort import cells, paths
+
+    arc = cells.load([INV])[INV][0]
+    found = []
+    for temp, errors in ((25, (2.0, -6.0)), (150, (1.0, 3.0))):
+        stages = []
+        for number, (error, edge) in enumerate(zip(errors, ("fall", "rise")), 1):
+            stage = paths.Stage(number, arc, (), paths.other(edge), edge, {}, 1)
+            stages.append(paths.StageResult(paths.Predicted(stage, 4e-15, 1.0, 20 * PS, (50 + error / 2) * PS, 30 * PS),
+                                            50 * PS, 20 * PS, 30 * PS))
+        found.append(paths.PathResult("pair", "rise", temp, stages, 100 * PS))
+    return found
+
+
 def test_report_gives_the_surface_errors(tmp_path, monkeypatch):
     from laveff.effort import surface
 
     monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
     monkeypatch.setattr(report, "kit_errors", kit_points)
+    monkeypatch.setattr(report, "path_results", path_points)
     folder = surface_tables(tmp_path, monkeypatch)
     report.write(folder_of(tmp_path), tmp_path / "out", "a tag", folder)
     text = (tmp_path / "out" / "effort.md").read_text()
@@ -232,8 +249,14 @@ def test_report_gives_the_surface_errors(tmp_path, monkeypatch):
     # kit medians: |2|, |-4|, |8| gives 4.0, and the one slew 1.0
     assert "## Kit comparison" in text
     assert "| inv_2 | 4.0 | 1.0 |" in text and "| all | 4.0 | 1.0 |" in text
+    # stages 51 and 47 ps predicted against 50 ps, the path 98 against 100 ps
+    assert "## Timed paths" in text
+    assert "| pair | rise | 2 | inv_2 A->Y rise, - | 47.00 | 50.00 | -6.00 | 51.50 | 50.00 | +3.00 |" in text
+    assert "| pair | rise | path | | **98.00** | **100.00** | **-2.00** | **102.00** | **100.00** | **+2.00** |" in text
+    assert "worst stage is pair rise stage 2: inv_2 A->Y rise" in text and "(-6.00%, -3.00 ps)" in text
     for name in ("surface_inv_2.png", "surface_errors_by_cell.png", "surface_errors_by_temp.png",
-                 "kit_errors_by_cell.png", "kit_errors_by_temp.png"):
+                 "kit_errors_by_cell.png", "kit_errors_by_temp.png", "path_errors_by_cell.png",
+                 "path_errors_by_temp.png"):
         assert (tmp_path / "out" / "effort" / name).stat().st_size < 100_000
         assert f"effort/{name}" in text
 
@@ -243,6 +266,7 @@ def test_report_without_a_surface_file_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(surface, "settings", lambda: {"cells": [INV]})
     monkeypatch.setattr(report, "kit_errors", kit_points)
+    monkeypatch.setattr(report, "path_results", path_points)
     folder = surface_tables(tmp_path, monkeypatch)
     surface.surface_path(folder, INV, 150).unlink()
     with pytest.raises(surface.SurfaceError, match="missing"):

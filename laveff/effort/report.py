@@ -501,9 +501,76 @@ def kit_histograms(found, out_folder, pngs, tag):
               "the 10% median bound")
 
 
+# TIMED PATHS
+
+def path_results(tables_folder, thresholds, build):
+    """The paths of config/paths.toml at the plot temperatures, on the committed extraction with the
+    kit models. Every table and surface is read and every path predicted before the first deck."""
+    from laveff import spice
+    from laveff.effort import paths
+
+    spec = paths.load()
+    netlists = {cell: cells.netlist_path(cell) for cell in spec.cells}
+    runs = {temp: paths.prepare(spec, tables_folder, temp, thresholds, netlists) for temp in PLOT_TEMPS}
+    cache = spice.Cache(Path(build) / "cache")
+    return [result for temp, mine in runs.items()
+            for result in paths.simulate(mine, temp, Path(build) / "run", thresholds, cache=cache)]
+
+
+def path_section(results, pngs):
+    from laveff.effort import paths
+
+    temps = sorted({result.temp for result in results})
+    lines = ["## Timed paths", "",
+             "The paths of config/paths.toml are simulated whole with the kit models on our extraction, one "
+             "transient for each input edge, and predicted stage by stage. Each stage's input slew is the "
+             "predicted output slew of the stage before, and its delay is tau (g h + p) + R(C, s) - R(C, s_nat(h)), "
+             "with h the next pins' effective Cin over the stage's load Cin. The error is (predicted - simulated) "
+             "/ simulated. The paths bench runs the same paths at every corner and holds the worst whole-path "
+             "error to 10%.", "",
+             "| path | input | stage | arc, output edge, side state | " +
+             " | ".join(f"{temp_text(temp)} predicted (ps) | simulated (ps) | error (%)" for temp in temps) + " |",
+             "| --- | --- | --- | --- |" + " ---: | ---: | ---: |" * len(temps)]
+    by_key = {(result.name, result.edge, result.temp): result for result in results}
+    for name, edge in dict.fromkeys((result.name, result.edge) for result in results):
+        mine = [by_key[(name, edge, temp)] for temp in temps]
+        for index, item in enumerate(mine[0].stages):
+            stage = item.stage
+            states = " / ".join(dict.fromkeys(cells.state_text(other.stages[index].stage.state) for other in mine))
+            texts = [f"{other.stages[index].predicted.delay * 1e12:.2f} | {other.stages[index].simulated * 1e12:.2f} | "
+                     f"{other.stages[index].error[0]:+.2f}" for other in mine]
+            lines.append(f"| {name} | {edge} | {stage.number} | {paths.short(stage.arc.cell)} {stage.arc.name} "
+                         f"{stage.output_edge}, {states} | " + " | ".join(texts) + " |")
+        texts = [f"**{other.predicted * 1e12:.2f}** | **{other.simulated * 1e12:.2f}** | **{other.error[0]:+.2f}**"
+                 for other in mine]
+        lines.append(f"| {name} | {edge} | path | | " + " | ".join(texts) + " |")
+    result = paths.worst_path(results)
+    worst, item = paths.worst_stage(results)
+    lines += ["", f"The worst path is {result.name} with a {result.edge} input at {temp_text(result.temp)} "
+                  f"({result.error[0]:+.2f}%), and the worst stage is {paths.describe(worst, item)} at "
+                  f"{temp_text(worst.temp)} ({item.error[0]:+.2f}%, {item.error[1] * 1e12:+.2f} ps).", "",
+              f"![Stage errors by cell]({pngs['paths_by_cell']})", "",
+              f"![Stage errors by temperature]({pngs['paths_by_temp']})", ""]
+    return lines
+
+
+def path_histograms(results, out_folder, pngs, tag):
+    from laveff.effort import paths
+
+    found = [(result.temp, item) for result in results for item in result.stages]
+    label = "stage error, (predicted - simulated) / simulated (%)"
+    names = list(dict.fromkeys(item.stage.arc.cell for _, item in found))
+    histogram({paths.short(cell): [item.error[0] for _, item in found if item.stage.arc.cell == cell] for cell in names},
+              out_folder / pngs["paths_by_cell"], "Path stage errors by cell", 10.0, tag, label, "the 10% path bound")
+    histogram({temp_text(temp): [item.error[0] for t, item in found if t == temp]
+               for temp in sorted({temp for temp, _ in found})},
+              out_folder / pngs["paths_by_temp"], "Path stage errors by temperature", 10.0, tag, label,
+              "the 10% path bound")
+
+
 # REPORT
 
-def write(records_folder, out_folder, tag, tables_folder=None):
+def write(records_folder, out_folder, tag, tables_folder=None, build=None):
     config = netlist.settings()
     by_temp, records = load(records_folder, config)
     taus, rows = fit(by_temp, config, records_folder)
@@ -543,6 +610,10 @@ def write(records_folder, out_folder, tag, tables_folder=None):
         pngs.update(kit_by_cell="effort/kit_errors_by_cell.png", kit_by_temp="effort/kit_errors_by_temp.png")
         text = text.rstrip("\n") + "\n\n" + "\n".join(kit_section(kit_found, pngs))
         kit_histograms(kit_found, out_folder, pngs, tag)
+        found_paths = path_results(tables_folder, thresholds, Path(build or Path(records_folder).parent.parent))
+        pngs.update(paths_by_cell="effort/path_errors_by_cell.png", paths_by_temp="effort/path_errors_by_temp.png")
+        text = text.rstrip("\n") + "\n\n" + "\n".join(path_section(found_paths, pngs))
+        path_histograms(found_paths, out_folder, pngs, tag)
     found = points(rows)
     by_cell = {short(cell): [point["error_pct"] for row, point in found if row["cell"] == cell] for cell in order}
     by_temp_errors = {temp_text(temp): [point["error_pct"] for row, point in found if row["temp"] == temp]
