@@ -482,6 +482,50 @@ of doc/evaluator.rst, which gives the same currents to the bit. In three
 interleaved runs each on two cores of a loaded machine, the sample's median
 wall time fell from 528 s to 201 s.
 
+CI of commit 0a5a19b (the step settings and the kernel, before the o22ai_1
+and mux2i_1 surfaces and the paths bench) ran on a clean clone on
+2026-12-24 as ``env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT
+taskset -c 0,1 .ci/run``, with a second clean-clone run on cores 2 and 3
+beside it and nothing else on the machine for most of its length. It took
+2467 s (41.1 minutes), against 63.3 minutes for 6e29ff5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 6e29ff5 (s)
+     - 0a5a19b (s)
+   * - install
+     - 27
+     - 40
+   * - pytest
+     - 161
+     - 193
+   * - sample
+     - 287
+     - 174
+   * - signoff spec group
+     - 2310
+     - 971
+   * - signoff faults group
+     - 1008
+     - 1088
+
+The faults group did not shrink, because the a21oi_1 length fault now
+rebuilds its 25 C surface (five grid decks at 2 ps) as well as its rows. The
+effort benches of that run took 28 to 30 s a corner for a21oi_1, 38 to 52 s
+for nor2_4, 19 to 21 s for nand3_1, 88 to 109 s for o22ai_1 and 92 to
+129 s for mux2i_1, against 95, 104, 52, 231 and 243 s a corner on average
+in 6e29ff5's run.
+
+The second clean-clone run, of commit 2efb656 with the o22ai_1 and mux2i_1
+surfaces and the paths bench, took 2481 s (41.4 minutes): install 35 s,
+pytest 244 s, sample 208 s, signoff 1994 s (spec group 1239 s, faults
+group 754 s) and gate 0 s. Its faults group ran after the first run had
+ended, which is most of why it was shorter. The held-out surface points of
+o22ai_1 and mux2i_1 added 40 to 60 s a corner to their benches, and the
+paths bench took 15 to 16 s a corner.
+
 
 Paths (step 5)
 --------------
