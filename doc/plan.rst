@@ -522,9 +522,9 @@ The second clean-clone run, of commit 2efb656 with the o22ai_1 and mux2i_1
 surfaces and the paths bench, took 2481 s (41.4 minutes): install 35 s,
 pytest 244 s, sample 208 s, signoff 1994 s (spec group 1239 s, faults
 group 754 s) and gate 0 s. Its faults group ran after the first run had
-ended, which is most of why it was shorter. The held-out surface points of
-o22ai_1 and mux2i_1 added 40 to 60 s a corner to their benches, and the
-paths bench took 15 to 16 s a corner.
+ended, which is most of why it was shorter. With their held-out surface
+points, the o22ai_1 bench took 127 to 153 s a corner and the mux2i_1 bench
+89 to 127 s, and the paths bench took 15 to 16 s a corner.
 
 
 Paths (step 5)
