@@ -162,8 +162,9 @@ CARD_SETS = {"": kit.ROOT / "models" / "cards"}
 
 
 def card_check_bench():
-    """Card check of every committed card through the wrappers, the alias and the scale, and every
-    bin of the fit records beside the cards (models/fits) followed to its own model."""
+    """Card check of every committed card through the wrappers, the alias and the scale, every
+    bin of the fit records beside the cards (models/fits) followed to its own model, and the swept
+    geometries that land in no bin or in overlapping ones."""
     from laveff import cards
 
     for prefix, cards_folder in CARD_SETS.items():
@@ -178,6 +179,15 @@ def card_check_bench():
         for device, size, temp, reason in missed:
             print(f"# {prefix}{device} {size[0]:g}/{size[1]:g} at {temp} C: {reason}")
         print(f"{prefix}card_bins_unresolved = {len(missed)}", flush=True)
+
+        holes = cards.card_holes(cards_folder)
+        rows = cards.pending_rows()
+        for hole in holes:
+            row = cards.pending_key(hole.device, hole.size, cards.card_label(hole.card))
+            listed = f" (pending row {row})" if row in rows else ""
+            print(f"# {prefix}{hole.card.name} {hole.device} {hole.size[0]:g}/{hole.size[1]:g}: "
+                  f"{hole.reason}{listed}")
+        print(f"{prefix}card_holes = {len(holes)}", flush=True)
     return 0
 
 

@@ -576,6 +576,77 @@ def pending_rows(path=None):
     return rows
 
 
+# CARD HOLES
+
+@dataclass
+class Hole:
+    card: Path
+    device: str
+    size: tuple      # W, L in um
+    reason: str
+
+
+def _overlapping(first, second):
+    """Whether two bins (wmin, wmax, lmin, lmax in m) share more than an edge."""
+    width = min(first[1], second[1]) - max(first[0], second[0])
+    length = min(first[3], second[3]) - max(first[2], second[2])
+    return width > 2 * BIN_SLACK and length > 2 * BIN_SLACK
+
+
+def landing(boxes, width, length):
+    """Model numbers of the bins that hold W and L in metres, in the card's order, and whether two
+    of them overlap. boxes: {number: (wmin, wmax, lmin, lmax)} in the order the card defines them."""
+    # ngspice 45 takes the last defined bin that holds W and L, each edge counted in to within 1 nm.
+    held = [index for index, (wmin, wmax, lmin, lmax) in boxes.items()
+            if wmin - BIN_SLACK <= width <= wmax + BIN_SLACK and lmin - BIN_SLACK <= length <= lmax + BIN_SLACK]
+    overlap = any(_overlapping(boxes[first], boxes[second])
+                  for position, first in enumerate(held) for second in held[position + 1:])
+    return held, overlap
+
+
+def card_holes(folder):
+    """Swept geometries of every device that do not land in exactly one bin of its model, through
+    the wrapper and the scale, in every card of the folder. A geometry on the edge two bins share
+    lands in one of them. Every training temperature must have its card. [Hole]"""
+    folder = Path(folder)
+    found = sorted(folder.glob("sky130_tt_*.spice"))
+    labels = {card_label(path): path for path in found}
+    training = {kit.temp_label(temp) for temp in kit.training()}
+    missing = [name for name in (card_name(temp) for temp in kit.training()) if not (folder / name).is_file()]
+    if missing:
+        raise CardError(f"{folder}: card {', '.join(missing)} of a training temperature is missing")
+    stray = sorted(set(labels) - training)
+    if stray:
+        raise CardError(f"{folder}: card {', '.join(labels[label].name for label in stray)} "
+                        "is not of a training temperature")
+
+    devices = kit.devices()["devices"]
+    holes = []
+    for path in found:
+        parsed = parse([path])
+        unknown = sorted(set(parsed.models) - {model_name(device) for device in devices})
+        if unknown:
+            raise CardError(f"card {path} has models of unknown devices: {', '.join(unknown)}")
+        if not parsed.models:
+            raise CardError(f"card {path} holds no {PREFIX} model")
+        for device in devices:
+            boxes = parsed.models.get(model_name(device), {})
+            for size in kit.geometries():
+                if not boxes:
+                    holes.append(Hole(path, device, size, "the card has no bin of the device"))
+                    continue
+                width, length, target = effective_size(parsed, short_name(device), *size)
+                if target != model_name(device):
+                    raise CardError(f"{path}: {short_name(device)} places model {target}, not {model_name(device)}")
+                held, overlap = landing(boxes, width, length)
+                if not held:
+                    holes.append(Hole(path, device, size, "outside every bin"))
+                elif overlap:
+                    holes.append(Hole(path, device, size, "in overlapping bins "
+                                                          + ", ".join(f"{target}.{index}" for index in held)))
+    return holes
+
+
 # DECKS THAT LOAD A CARD
 
 def _instances(text, source):
