@@ -1,6 +1,8 @@
 import json
 import os
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -124,12 +126,48 @@ def stop_norm(points, epsilon=0.05):
     return epsilon * points / 17
 
 
-def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, weight="power", progress=None):
-    """GA with fixed seeds on the curve subset, L-M polish on every training point,
-    and L-M alone beside it. Figures on both grids come from the evaluator."""
+@dataclass
+class Start:
+    """The polish and trust-region stage from one GA run's best chromosome."""
+    outcome: object      # engine.Outcome
+    polish: object       # peer.Fit
+    refine: object       # peer.Fit
+    held: object         # peer.Figures of the refined values on the held-out grid, reported only
+
+    @property
+    def seed(self):
+        return self.outcome.seed
+
+    @property
+    def training(self):
+        """Training score: worst |I_card - I_kit| / allowance over every training point."""
+        return self.refine.after.ratio.value
+
+
+def choose_start(starts):
+    """The start with the lowest training score; a tie goes to the lower seed. Held-out
+    figures never choose (architecture, Step 4)."""
+    if not starts:
+        raise ValueError("no trust-region start to choose from")
+    for start in starts:
+        if not np.isfinite(start.training):
+            raise ValueError(f"start of GA seed {start.seed}: training score {start.training!r} is not finite")
+    return min(starts, key=lambda start: (start.training, start.seed))
+
+
+def bin_name(device, geometry, temp):
+    return f"{device} {geometry[0]:g}/{geometry[1]:g} {temp} C"
+
+
+def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, weight="power", progress=None,
+            say=None):
+    """GA with fixed seeds on the curve subset; from each run's best chromosome an L-M polish and a
+    trust-region stage on every training point, the start with the best training score kept; and
+    L-M alone beside it. Figures on both grids come from the evaluator. say(text) gets progress lines."""
     from laveff import cv, peer, spice
     from laveff.ga import engine, genes as gene_table
 
+    name = bin_name(device, geometry, temp)
     data = load_points(device, temp, geometry, build)
     polarity = str(data["polarity"])
     training, held = points(data, geometry), points(data, geometry, "held_out")
@@ -144,24 +182,35 @@ def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, wei
     count = config["caps"][cap]
     seeds = range(1, (runs or config["runs"]) + 1)
     limit = stop_norm(ga_curves.points)
-    best, outcomes = engine.best_of(ga_curves, genes, config, seeds, count, limit, progress)
+    block = None
+    if say:
+        def block(seed, generation, norm):
+            say(f"fit {name}: GA seed {seed}, generation {generation} of {count}, eq. 3.9 norm {norm:.4g}")
+    ga_best, outcomes = engine.best_of(ga_curves, genes, config, seeds, count, limit, progress, block)
 
     full = curves_of(training, genes, fixed, weight)
-    polished = peer.polish(full, genes, best.values, training.vth)
-    refined = peer.refine(full, genes, polished.values, training.vth, cap=cap)
-    alone = peer.peer(full, genes, training.vth)
-
     held_curves = curves_of(held, genes, fixed, weight)
     scoring = peer.Scoring.of(held_curves, held.vth)
+    starts = []
+    for outcome in outcomes:
+        polished = peer.polish(full, genes, outcome.values, training.vth)
+        refined = peer.refine(full, genes, polished.values, training.vth, cap=cap)
+        start = Start(outcome, polished, refined, scoring.figures(held_curves.simulate(refined.values)[0]))
+        starts.append(start)
+        if say:
+            say(f"fit {name}: start from GA seed {start.seed}: training worst {start.training:.4g} allowances "
+                f"after {polished.evaluations} polish and {refined.evaluations} trust-region calls")
+    won = choose_start(starts)
+    alone = peer.peer(full, genes, training.vth)
     return {
-        "refine": refined, "held_refine": scoring.figures(held_curves.simulate(refined.values)[0]),
+        "refine": won.refine, "held_refine": won.held, "starts": starts, "won": won, "ga_best": ga_best,
         "device": device, "temp": temp, "geometry": tuple(geometry), "tox": fixed["tox"], "fixed": fixed,
         "genes": genes, "subset_points": int(chosen.vgs.size), "norm_points": ga_curves.points,
-        "stop_norm": limit, "cap": count, "outcomes": outcomes, "best": best,
-        "polish": polished, "peer": alone,
-        "held_polish": scoring.figures(held_curves.simulate(polished.values)[0]),
+        "stop_norm": limit, "cap": count, "outcomes": outcomes, "best": won.outcome,
+        "polish": won.polish, "peer": alone,
+        "held_polish": scoring.figures(held_curves.simulate(won.polish.values)[0]),
         "held_peer": scoring.figures(held_curves.simulate(alone.values)[0]),
-        "held_ga": scoring.figures(held_curves.simulate(best.values)[0]),
+        "held_ga": scoring.figures(held_curves.simulate(won.outcome.values)[0]),
     }
 
 
@@ -275,6 +324,11 @@ def fit_record(result):
         "ga": [{"seed": o.seed, "generations": o.generations, "norm": o.norm, "fitness": o.fitness,
                 "stopped": o.stopped} for o in result["outcomes"]],
         "kept_seed": result["best"].seed,
+        "ga_best_seed": result["ga_best"].seed,
+        "starts": [{"seed": start.seed, "polish_calls": start.polish.evaluations,
+                    "refine_calls": start.refine.evaluations, "training_ratio": float(start.training),
+                    "training": _figures_dict(start.refine.after), "held_out": _figures_dict(start.held)}
+                   for start in result["starts"]],
         "stop_norm": result["stop_norm"], "cap": result["cap"],
         "polish": {"evaluations": polish.evaluations, "power": polish.power,
                    "training": _figures_dict(polish.after), "held_out": _figures_dict(result["held_polish"])},
@@ -289,24 +343,42 @@ def record_path(build, device, geometry, temp):
     return Path(build) / "fits" / f"{device}_{width:g}x{length:g}_{kit.temp_label(temp)}.json"
 
 
+def _say(text):
+    # one write a line, so that lines of parallel workers never run into each other
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
 def _fit_job(args):
+    from laveff.bsim3 import floors
+
     device, temp, geometry, build, cap, runs = args
-    result = fit_bin(device, temp, geometry, build, cap=cap, runs=runs)
+    _say(f"fit {bin_name(device, geometry, temp)}: started")
+    began = time.process_time()
+    result = fit_bin(device, temp, geometry, build, cap=cap, runs=runs, say=_say)
+    record = fit_record(result)
+    rdsw = floors.zero_small_rdsw(record["values"], kit.device(device)["polarity"], geometry)
+    if rdsw != record["values"]["rdsw"]:
+        _say(f"fit {bin_name(device, geometry, temp)}: rdsw {record['values']['rdsw']:.3g} gives an Rds under "
+             f"ngspice's floor and is written as 0")
+        record["rdsw_fitted"], record["values"]["rdsw"] = record["values"]["rdsw"], rdsw
+    # one core: every worker is a single-thread process
+    record["cpu_seconds"] = round(time.process_time() - began, 1)
     path = record_path(build, device, geometry, temp)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + f".{os.getpid()}.partial")
-    partial.write_text(json.dumps(fit_record(result), indent=1) + "\n")
+    partial.write_text(json.dumps(record, indent=1) + "\n")
     os.replace(partial, path)
-    held = result["held_polish"]
+    held = result["held_refine"]
     return device, temp, tuple(geometry), held.above.value if held.above else None, \
-        held.below.value if held.below else None, str(path)
+        held.below.value if held.below else None, str(path), result["won"].seed, record["cpu_seconds"]
 
 
 def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None, missing_only=False):
     """Every (device, geometry) pair at every temperature in a pool of single-thread
     workers; one JSON record per bin in BUILD/fits. missing_only: bins that have a
     record already are left as they are."""
-    training = kit.devices()["temperature"]["training"]
+    training = kit.training()
     for device in sweep.unique(device for device, _ in pairs):
         kit.device(device)
     for temp in temps:
@@ -323,13 +395,15 @@ def fit_all(pairs, temps, build="build", jobs=None, cap="release", runs=None, mi
         if not sweep.sweep_path(Path(build) / "sweeps", device, temp).is_file():
             raise kit.KitError(f"sweep of {device} at {temp} C is missing: run 'laveff sweep' first")
     workers = min(jobs or os.cpu_count() or 1, len(tasks))
-    done = []
+    done = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for device, temp, geometry, above, below, path in pool.map(_fit_job, tasks):
-            print(f"fit {device} {geometry[0]:g}/{geometry[1]:g} {temp} C: held-out worst {above:.3g}% above vth, "
-                  f"{below:.3g}% of Ion below -> {path}", flush=True)
-            done.append(path)
-    return done
+        futures = {pool.submit(_fit_job, task): position for position, task in enumerate(tasks)}
+        for future in as_completed(futures):
+            device, temp, geometry, above, below, path, seed, seconds = future.result()
+            _say(f"fit {bin_name(device, geometry, temp)}: finished, start from GA seed {seed} kept, held-out "
+                 f"worst {above:.3g}% above vth, {below:.3g}% of Ion below, {seconds:.0f} s of one core -> {path}")
+            done[futures[future]] = path
+    return [done[position] for position in sorted(done)]
 
 
 # TRUST-REGION STAGE ON EXISTING RECORDS

@@ -8,6 +8,7 @@ import numpy as np
 
 from laveff import fit, kit, peer, sweep
 from laveff.bsim3 import kernel, model, params
+from laveff.bsim3.floors import RDS_FLOOR, VSAT_FLOOR
 from laveff.ga import genes as gene_table
 
 COEFFICIENTS = ("kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt")
@@ -16,9 +17,6 @@ COEFFICIENTS = ("kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "at", "prt")
 # model.evaluate. ute is an exponent of T / TNOM and needs no scaling.
 SCALED = ("kt1", "kt1l", "kt2", "ua1", "ub1", "uc1", "at", "prt")
 
-# ngspice warns below these, and a card deck fails on a warning
-VSAT_FLOOR = 1.0e3  # m/s
-RDS_FLOOR = 1.0e-3  # ohm, for an Rds that is not zero
 GRIDS = ("training", "held_out")
 
 
@@ -91,7 +89,7 @@ def ci_config(name="tempco.toml"):
 
 def neighbours(temp, training=None):
     """Training temperatures next to temp, which its coefficients are fitted on."""
-    training = sorted(training or kit.devices()["temperature"]["training"])
+    training = sorted(training or kit.training())
     if temp not in training:
         raise TempcoError(f"{temp} C is not a training temperature ({', '.join(map(str, training))})")
     index = training.index(temp)
@@ -101,7 +99,7 @@ def neighbours(temp, training=None):
 def served(temp, training=None, held_out=None):
     """Held-out temperatures whose nearest training temperature is temp."""
     table = kit.devices()["temperature"]
-    training = sorted(training or table["training"])
+    training = sorted(training or kit.training())
     held_out = sorted(table["held_out"] if held_out is None else held_out)
     found = []
     for held in held_out:

@@ -168,3 +168,36 @@ def test_refine_of_a_swept_bin_lacking_k1_gives_one_line(tmp_path):
     code, err = laveff(build, "refine", "--sample")
     assert code == 1
     assert err == [f"laveff: {path}: values have no k1"]
+
+
+# START CHOICE
+
+def made_up_start(seed, training, held):
+    from types import SimpleNamespace
+
+    worst = lambda value: SimpleNamespace(value=value)  # noqa: E731
+    refine = SimpleNamespace(after=SimpleNamespace(ratio=worst(training)))
+    return fit.Start(SimpleNamespace(seed=seed), None, refine, SimpleNamespace(above=worst(held)))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_best_training_score_wins_over_a_better_held_out_score(order):
+    starts = [made_up_start(3, 0.61, 9.0), made_up_start(7, 0.74, 2.0)]
+    assert fit.choose_start([starts[index] for index in order]).seed == 3
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_training_tie_goes_to_the_lower_seed(order):
+    starts = [made_up_start(2, 0.5, 4.0), made_up_start(5, 0.5, 1.0)]
+    assert fit.choose_start([starts[index] for index in order]).seed == 2
+
+
+@pytest.mark.parametrize("score", [float("nan"), float("inf")])
+def test_a_start_whose_training_score_is_not_finite_fails(score):
+    with pytest.raises(ValueError, match="GA seed 4: training score"):
+        fit.choose_start([made_up_start(1, 0.5, 1.0), made_up_start(4, score, 1.0)])
+
+
+def test_no_start_fails():
+    with pytest.raises(ValueError, match="no trust-region start"):
+        fit.choose_start([])

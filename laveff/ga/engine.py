@@ -27,12 +27,16 @@ def settings(name="ga.toml"):
             raise ValueError(f"GA settings: missing {key}")
     if common["population"] < 4 or common["population"] % 2:
         raise ValueError("GA settings: population must be even and at least 4")
+    progress = common.get("progress", 0)
+    if isinstance(progress, bool) or not isinstance(progress, int) or progress < 0:
+        raise ValueError("GA settings: progress must be a count of generations, or 0 for none")
     common["caps"] = dict(config["caps"])
     return common
 
 
-def evolve(problem, genes, config, seed, cap, stop_norm):
-    """One GA run. problem(values) returns (fitness, norm) per chromosome, lower is fitter."""
+def evolve(problem, genes, config, seed, cap, stop_norm, block=None):
+    """One GA run. problem(values) returns (fitness, norm) per chromosome, lower is fitter.
+    block(seed, generation, norm) is called every config["progress"] generations, if both are given."""
     if not isinstance(cap, int) or cap < 1:
         raise ValueError("generation cap must be a positive count")
     rng = np.random.default_rng(seed)
@@ -53,6 +57,8 @@ def evolve(problem, genes, config, seed, cap, stop_norm):
         worst_history.append(float(finite.max()) if finite.size else float("inf"))
         best_history.append(float(fitness[best]))
         generation += 1
+        if block and config.get("progress") and generation % config["progress"] == 0:
+            block(seed, generation, float(norm[best]))
         if norm[best] <= stop_norm:
             stopped = "epsilon"
             break
@@ -87,11 +93,11 @@ def evolve(problem, genes, config, seed, cap, stop_norm):
                    best_history)
 
 
-def best_of(problem, genes, config, seeds, cap, stop_norm, progress=None):
+def best_of(problem, genes, config, seeds, cap, stop_norm, progress=None, block=None):
     """Runs with fixed seeds; the lowest error norm is kept, then the lowest fitness."""
     outcomes = []
     for seed in seeds:
-        outcome = evolve(problem, genes, config, seed, cap, stop_norm)
+        outcome = evolve(problem, genes, config, seed, cap, stop_norm, block)
         outcomes.append(outcome)
         if progress:
             progress(outcome)
