@@ -560,7 +560,7 @@ def pending_rows(path=None):
     path = Path(path or PENDING)
     if not path.is_file():
         raise CardError(f"pending list {path} is missing")
-    labels = {kit.temp_label(temp) for temp in kit.devices()["temperature"]["training"]}
+    labels = {kit.temp_label(temp) for temp in kit.training()}
     rows = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split(maxsplit=1)
@@ -604,15 +604,16 @@ def landing(boxes, width, length):
     return held, overlap
 
 
-def card_holes(folder):
+def card_holes(folder, temps=None):
     """Swept geometries of every device that do not land in exactly one bin of its model, through
     the wrapper and the scale, in every card of the folder. A geometry on the edge two bins share
-    lands in one of them. Every training temperature must have its card. [Hole]"""
+    lands in one of them. Every training temperature (or every one of temps) must have its card. [Hole]"""
     folder = Path(folder)
+    temps = kit.training() if temps is None else list(temps)
     found = sorted(folder.glob("sky130_tt_*.spice"))
     labels = {card_label(path): path for path in found}
-    training = {kit.temp_label(temp) for temp in kit.training()}
-    missing = [name for name in (card_name(temp) for temp in kit.training()) if not (folder / name).is_file()]
+    training = {kit.temp_label(temp) for temp in temps}
+    missing = [name for name in (card_name(temp) for temp in temps) if not (folder / name).is_file()]
     if missing:
         raise CardError(f"{folder}: card {', '.join(missing)} of a training temperature is missing")
     stray = sorted(set(labels) - training)

@@ -35,7 +35,8 @@ def _sizes(values):
 
 def cmd_sweep(args):
     names = args.device or list(kit.devices()["devices"])
-    sweep.sweep_all(names, _temps(args.temp), args.build, args.jobs, not args.no_cache,
+    temps = _temps(args.temp) if args.temp else kit.sweep_temperatures()
+    sweep.sweep_all(names, temps, args.build, args.jobs, not args.no_cache,
                     sizes=_sizes(args.geometry), kit_name=args.kit)
     return 0
 
@@ -69,7 +70,7 @@ def cmd_run(args):
     from laveff.effort import netlist as effort_netlist, run as effort_run
 
     devices = list(kit.devices()["devices"])
-    training = kit.devices()["temperature"]["training"]
+    training = kit.training()
     build = Path(args.build)
     if args.sample:
         # CI sample: the sample devices at their cell size, two GA runs, CI caps
@@ -82,7 +83,7 @@ def cmd_run(args):
         sizes = None
         out = build / "models" / "cards"
 
-    sweep.sweep_all(devices, kit.temperatures(), build, args.jobs, not args.no_cache, sizes=sizes, kit_name=args.kit)
+    sweep.sweep_all(devices, kit.sweep_temperatures(), build, args.jobs, not args.no_cache, sizes=sizes, kit_name=args.kit)
     records = fit.fit_all(pairs, training, build, args.jobs, cap="ci" if args.sample else "release",
                           runs=2 if args.sample else None)
     tempco.fit_all_tempco(records, build, args.jobs, tempco.ci_config() if args.sample else "tempco.toml")
@@ -210,7 +211,7 @@ def cmd_benchmark(args):
 
         return effort_speed.report(Path(args.build) / "benchmark", args.jobs)
     names = list(kit.devices()["devices"])
-    temps = kit.temperatures()
+    temps = kit.sweep_temperatures()
     start = time.perf_counter()
     results, workers = sweep.sweep_all(names, temps, args.build, args.jobs, use_cache=False, kit_name=args.kit)
     wall = time.perf_counter() - start
@@ -260,7 +261,7 @@ def cmd_fit(args):
     from laveff import fit
 
     devices = args.device or list(kit.devices()["devices"])
-    temps = _temps(args.temp) if args.temp else kit.devices()["temperature"]["training"]
+    temps = _temps(args.temp) if args.temp else kit.training()
     sizes = _sizes(args.geometry) or kit.geometries()
     pairs = [(device, size) for device in sweep.unique(devices) for size in sweep.unique(sizes)]
     fit.fit_all(pairs, sweep.unique(temps), args.build, args.jobs,
@@ -380,7 +381,7 @@ def build_parser():
     p.set_defaults(func=cmd_select)
 
     p = sub.add_parser("fit", help="GA, polish and L-M peer of every bin into BUILD/fits")
-    _bins(p, "the four training ones")
+    _bins(p, "every training one")
     p.add_argument("--sample", action="store_true", help="two GA runs with the CI cap")
     p.add_argument("--missing", action="store_true", help="only bins with no record in BUILD/fits")
     p.set_defaults(func=cmd_fit)

@@ -114,8 +114,8 @@ def measure(name, temp, workdir, cache=None, sizes=None):
     config = settings()
     sizes = config["sizes"] if sizes is None else check_sizes(list(sizes), where="Cgg sizes")
     kit.device(name)
-    if isinstance(temp, bool) or not isinstance(temp, int) or temp not in kit.temperatures():
-        raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.temperatures()}")
+    if isinstance(temp, bool) or not isinstance(temp, int) or temp not in kit.sweep_temperatures():
+        raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.sweep_temperatures()}")
     deck = cgg_deck(name, temp, sizes, config["frequency"], config["vgs"])
     run = spice.run_deck(deck, workdir, cache, store=False)
 

@@ -37,8 +37,38 @@ def entry(config_name, config, *keys, kind=(int, float)):
     return value
 
 
+HELD_OUT_GAP = 10  # C, least distance of a training temperature from a held-out one
+
+
+def check_temperature_grid(table, source="devices.toml"):
+    """The [temperature] table: the requirements' training and held-out temperatures, and the
+    training temperatures added for the cards, each at least HELD_OUT_GAP from every held-out one."""
+    if not isinstance(table, dict):
+        raise KitError(f"configuration config/{source}: [temperature] is missing")
+    lists = {}
+    for key in ("training", "held_out", "added"):
+        value = table.get(key, [] if key == "added" else None)
+        if not isinstance(value, list) or any(isinstance(item, bool) or not isinstance(item, int)
+                                              for item in value):
+            raise KitError(f"configuration config/{source}: temperature.{key} must be a list of whole C")
+        lists[key] = value
+    if not lists["training"] or not lists["held_out"]:
+        raise KitError(f"configuration config/{source}: temperature.training and held_out must not be empty")
+    every = lists["training"] + lists["added"] + lists["held_out"]
+    if len(set(every)) != len(every):
+        raise KitError(f"configuration config/{source}: a temperature stands twice in [temperature]")
+    for temp in lists["training"] + lists["added"]:
+        for held in lists["held_out"]:
+            if abs(temp - held) < HELD_OUT_GAP:
+                raise KitError(f"configuration config/{source}: training temperature {temp} C lies "
+                               f"{abs(temp - held)} C from held-out {held} C, under {HELD_OUT_GAP} C")
+    return lists
+
+
 def devices():
-    return load_config("devices.toml")
+    config = load_config("devices.toml")
+    check_temperature_grid(config.get("temperature"))
+    return config
 
 
 def pdk_root():
@@ -78,8 +108,21 @@ def geometries(selected=None):
 
 
 def temperatures():
+    """The corners: the requirements' training and held-out temperatures."""
     table = devices()["temperature"]
     return sorted(table["training"] + table["held_out"])
+
+
+def training():
+    """Temperatures that get a fitted card, in config order: the requirements' training ones, then the added ones."""
+    table = devices()["temperature"]
+    return table["training"] + table.get("added", [])
+
+
+def sweep_temperatures():
+    """Every temperature swept and played: the corners and the added training temperatures."""
+    table = devices()["temperature"]
+    return sorted(table["training"] + table.get("added", []) + table["held_out"])
 
 
 def is_extrapolated(temp):

@@ -7,8 +7,8 @@ from laveff.peer import Scoring
 
 
 def card_temperature(temp):
-    """Training temperature whose card plays at temp: the nearest (0 C uses 25 C, 100 C uses 125 C)."""
-    training = kit.devices()["temperature"]["training"]
+    """Training temperature whose card plays at temp: the nearest of kit.training(), the warmer on a tie."""
+    training = kit.training()
     return min(training, key=lambda item: (abs(item - temp), -item))
 
 
@@ -18,7 +18,7 @@ def card_path(folder, temp):
 
 def grids_at(temp):
     """Held-out grid everywhere; at a temperature no fit saw, the training grid as well."""
-    training = kit.devices()["temperature"]["training"]
+    training = kit.training()
     return sweep.GRIDS if temp not in training else ("held_out",)
 
 

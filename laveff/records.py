@@ -29,7 +29,7 @@ def check_record(record, where="record"):
     device, temp, geometry, values = (record[key] for key in RECORD_KEYS)
     if device not in kit.devices()["devices"]:
         raise RecordError(f"{where}: unknown device {device!r}")
-    if isinstance(temp, bool) or not isinstance(temp, int) or temp not in kit.devices()["temperature"]["training"]:
+    if isinstance(temp, bool) or not isinstance(temp, int) or temp not in kit.training():
         raise RecordError(f"{where}: {temp!r} is not a training temperature")
     if not isinstance(geometry, list) or len(geometry) != 2 or not all(
             isinstance(size, (int, float)) and not isinstance(size, bool) for size in geometry):

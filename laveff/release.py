@@ -53,7 +53,7 @@ def select(records, tempco_folder, out, workdir, jobs=None, tag=None, errors=Non
     for old in Path(workdir).glob("errors_*.npz"):
         old.unlink()
     fitted = {record["temp"] for record in records}
-    temps = [temp for temp in kit.temperatures() if playback.card_temperature(temp) in fitted]
+    temps = [temp for temp in kit.sweep_temperatures() if playback.card_temperature(temp) in fitted]
     with ProcessPoolExecutor(max_workers=min(jobs or len(temps), len(temps))) as pool:
         played = dict(pool.map(_play, [(candidate, temp, workdir) for temp in temps]))
     found = {temp: figures for temp, (figures, _) in played.items()}
@@ -93,6 +93,22 @@ def _where(found):
     return f"{temp} C, {grid.replace('_', '-')}, ({abs(vgs):g}, {abs(vds):g}, {vbs:g})"
 
 
+def _serving_text():
+    table = kit.devices()["temperature"]
+    return ", ".join(f"{held} C from the {playback.card_temperature(held)} C card" for held in sorted(table["held_out"]))
+
+
+def _start_text(record):
+    starts = record.get("starts")
+    if not starts:
+        return f"{record['kept_seed']}; {record['kept_seed']} (one start)" if "kept_seed" in record else ""
+    return f"{record['kept_seed']} of {len(starts)}; {record.get('ga_best_seed', '')}"
+
+
+def _seconds_text(record):
+    return f"{record['cpu_seconds']:.0f}" if isinstance(record.get("cpu_seconds"), (int, float)) else ""
+
+
 def markdown(worst, misses, records, tag, errors=None, unplayed=None):
     """Per bin: ngspice playback of the candidate card against the kit, and the fit figures beside it.
     With the per-point errors, also their distribution (histograms() draws the linked PNGs).
@@ -104,16 +120,20 @@ def markdown(worst, misses, records, tag, errors=None, unplayed=None):
         "",
         f"Run: {tag}. Each fitted bin was written into a candidate card with its temperature "
         "coefficients and played in ngspice beside the kit device, under the same sources, at every "
-        "corner that its card serves (0 C from the 25 C card, 100 C from the 125 C card). The worst error "
+        f"corner that its card serves ({_serving_text()}). The worst error "
         "above the kit's vth is in % of the kit current, below it in % of that geometry's Ion, over the "
         "held-out grid, and at 0 and 100 C over the training grid too. Biases are (|Vgs|, |Vds|, Vbs) in V. "
         "A bin over 5% or 1% is left out of the written card. 150 C figures are extrapolated. The GA columns "
-        "give the kept seed's eq. 3.9 norm and its generation count, with what stopped it. The L-M peer is "
-        "the fit from the BSIM3 defaults run beside the chain, scored in the evaluator on the held-out grid.",
+        "give the kept seed's eq. 3.9 norm and its generation count, with what stopped it. The polish and the "
+        "trust-region stage run from the best chromosome of every GA run, and the start with the lowest "
+        "training worst is kept; the start column gives its seed and the GA run of lowest norm. Records "
+        "without a start list were fitted from the lowest-norm run alone. The L-M peer is "
+        "the fit from the BSIM3 defaults run beside the chain, scored in the evaluator on the held-out grid. "
+        "Fit time is the worker's processor time on one core, a benchmark figure.",
         "",
         "| device | W/L (um) | card (C) | above (%) | at | below (% Ion) | GA norm, kept seed | GA generations "
-        "| L-M peer held-out above (%) | card from | result |",
-        "| --- | --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |",
+        "| start kept (seed; lowest norm) | L-M peer held-out above (%) | card from | fit time (s) | result |",
+        "| --- | --- | ---: | ---: | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | --- |",
     ]
     for key in sorted(worst, key=lambda item: (item[0], item[1], item[2])):
         device, (width, length), temp = key
@@ -132,10 +152,11 @@ def markdown(worst, misses, records, tag, errors=None, unplayed=None):
         label = f"{temp:g} (extrapolated)" if kit.is_extrapolated(temp) else f"{temp:g}"
         result = "left out" if key in misses else "written"
         lines.append(f"| {device} | {width:g}/{length:g} | {label} | {row['above'][0]:.3g} | "
-                     f"{_where(row['above'][1])} | {row['below'][0]:.3g} | {norm} | {generations} | {peer_text} | {stage} | {result} |")
+                     f"{_where(row['above'][1])} | {row['below'][0]:.3g} | {norm} | {generations} | "
+                     f"{_start_text(record)} | {peer_text} | {stage} | {_seconds_text(record)} | {result} |")
     fitted = {(r["device"], tuple(r["geometry"]), r["temp"]) for r in records}
     missing = [(device, size, temp) for device in kit.devices()["devices"] for size in kit.geometries()
-               for temp in kit.devices()["temperature"]["training"] if (device, size, temp) not in fitted]
+               for temp in kit.training() if (device, size, temp) not in fitted]
     lines += ["", f"{len(worst) - len(misses)} of {len(worst)} played bins pass. "
               f"{len(missing)} of the {len(missing) + len(fitted)} planned bins have no release fit yet."]
     if unplayed is not None:
@@ -154,7 +175,7 @@ REPORT_TARGETS = ("cards", "cards.md")     # histogram folder, then the report
 
 def release_bins():
     """Every bin of a full release in config order: device, then geometry, then training temperature."""
-    training = kit.devices()["temperature"]["training"]
+    training = kit.training()
     return [(device, size, temp) for device in kit.devices()["devices"] for size in kit.geometries()
             for temp in training]
 
@@ -166,7 +187,7 @@ def bin_text(key):
 
 def parse_bins(texts):
     """Bins given as DEVICE:W/L:T, with W and L in um and T in C, checked against config/devices.toml."""
-    training = kit.devices()["temperature"]["training"]
+    training = kit.training()
     found = []
     for text in texts:
         try:

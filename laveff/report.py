@@ -35,7 +35,7 @@ def sweep_rows(folder):
     rows = []
     names = list(kit.devices()["devices"])
     for name in names:
-        for temp in kit.temperatures():
+        for temp in kit.sweep_temperatures():
             path = sweep.sweep_path(folder, name, temp)
             if not path.is_file():
                 raise FileNotFoundError(f"sweep result {path} is missing: run 'laveff sweep' first")

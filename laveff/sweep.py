@@ -357,8 +357,8 @@ def sweep_all(device_names, temps, build="build", jobs=None, use_cache=True, siz
         kit.device(name)
     sizes = kit.geometries(unique(sizes) if sizes else None)
     for temp in temps:
-        if temp not in kit.temperatures():
-            raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.temperatures()}")
+        if temp not in kit.sweep_temperatures():
+            raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.sweep_temperatures()}")
     if jobs is not None and jobs < 1:
         raise kit.KitError(f"--jobs must be at least 1, not {jobs}")
     check_config()

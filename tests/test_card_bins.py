@@ -79,8 +79,12 @@ NFET_5 = "laveff__nfet_01v8__model.5"          # 1/0.3
 
 # CARD BINS UNRESOLVED
 
-def bench_output(cards_folder, monkeypatch, capsys):
+def bench_output(cards_folder, monkeypatch, capsys, training=(25,)):
     monkeypatch.setattr(bench, "CARD_SETS", {"": cards_folder})
+    # the made-up release holds a 25 C card alone
+    if training:
+        holes = cards.card_holes
+        monkeypatch.setattr(cards, "card_holes", lambda folder: holes(folder, temps=training))
     bench.card_check_bench()
     return capsys.readouterr().out
 
@@ -96,7 +100,7 @@ def test_every_bin_of_a_card_set_resolves(copied, monkeypatch, capsys):
 
 
 def test_committed_cards_resolve_every_bin(monkeypatch, capsys):
-    assert unresolved_figure(bench_output(kit.ROOT / "models" / "cards", monkeypatch, capsys)) == 0
+    assert unresolved_figure(bench_output(kit.ROOT / "models" / "cards", monkeypatch, capsys, training=None)) == 0
 
 
 @pytest.mark.parametrize("change, count, words", [

@@ -116,8 +116,8 @@ def test_a_device_with_no_bin_is_a_hole_at_every_size(tmp_path):
 
 def test_a_missing_card_fails(tmp_path):
     folder = write_cards(tmp_path / "cards")
-    (folder / "sky130_tt_010C.spice").unlink()
-    with pytest.raises(cards.CardError, match="card sky130_tt_010C.spice of a training temperature is missing"):
+    (folder / "sky130_tt_025C.spice").unlink()
+    with pytest.raises(cards.CardError, match="card sky130_tt_025C.spice of a training temperature is missing"):
         cards.card_holes(folder)
 
 

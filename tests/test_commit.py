@@ -29,6 +29,7 @@ def narrow(monkeypatch, training=None):
     config = copy.deepcopy(kit.load_config("devices.toml"))
     config["devices"] = {"nfet_01v8": config["devices"]["nfet_01v8"]}
     config["geometry"]["sizes"] = [[2.0, 0.15]]
+    config["temperature"]["added"] = []
     if training:
         config["temperature"]["training"] = training
     monkeypatch.setattr(kit, "devices", lambda: config)

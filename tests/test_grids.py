@@ -1,8 +1,9 @@
 import itertools
 
 import numpy as np
+import pytest
 
-from laveff import sweep
+from laveff import kit, sweep
 
 
 def points(name):
@@ -58,3 +59,44 @@ def test_no_held_out_vgs_or_vds_equals_a_training_value():
     training, held = sweep.grid("training"), sweep.grid("held_out")
     for bias in ("vgs", "vds"):
         assert not set(np.round(training[bias], 6)) & set(np.round(held[bias], 6)), bias
+
+
+# TEMPERATURE GRID
+
+def grid_table(added, training=(-40, 25, 125, 150), held_out=(0, 100)):
+    return {"training": list(training), "held_out": list(held_out), "added": list(added)}
+
+
+@pytest.mark.parametrize("added", [[9], [91], [-9], [109]])
+def test_a_training_temperature_closer_than_10_c_to_a_held_out_one_is_refused(added):
+    with pytest.raises(kit.KitError, match=f"training temperature {added[0]} C lies"):
+        kit.check_temperature_grid(grid_table(added))
+
+
+@pytest.mark.parametrize("added", [[10], [90], [-10], [110]])
+def test_a_training_temperature_10_c_away_is_taken(added):
+    assert kit.check_temperature_grid(grid_table(added))["added"] == added
+
+
+def test_a_requirements_training_temperature_is_held_to_the_same_gap():
+    with pytest.raises(kit.KitError, match="training temperature 95 C lies 5 C from held-out 100 C"):
+        kit.check_temperature_grid(grid_table([], training=(-40, 25, 95, 150)))
+
+
+@pytest.mark.parametrize("table, words", [
+    (None, r"\[temperature\] is missing"),
+    ({"training": [25], "held_out": [0], "added": 10}, "temperature.added must be a list"),
+    ({"training": [25.5], "held_out": [0]}, "temperature.training must be a list"),
+    ({"training": [25], "held_out": []}, "must not be empty"),
+    ({"training": [25, 25], "held_out": [0]}, "stands twice"),
+    ({"training": [25], "held_out": [0], "added": [25]}, "stands twice"),
+])
+def test_a_garbled_temperature_table_fails(table, words):
+    with pytest.raises(kit.KitError, match=words):
+        kit.check_temperature_grid(table)
+
+
+def test_added_card_temperatures_stand_beside_the_six_corners():
+    assert kit.temperatures() == [-40, 0, 25, 100, 125, 150]
+    assert kit.sweep_temperatures() == sorted(kit.temperatures() + kit.devices()["temperature"]["added"])
+    assert kit.training() == [-40, 25, 125, 150] + kit.devices()["temperature"]["added"]

@@ -166,6 +166,12 @@ def test_neighbours_and_served_temperatures():
         tempco.served(25, training=[25, 75], held_out=[50])
 
 
+def test_an_added_training_temperature_takes_the_held_out_one_it_is_nearest():
+    training = [-40, 10, 25, 125, 150]
+    assert tempco.neighbours(10, training) == [-40, 25] and tempco.served(10, training) == [0]
+    assert tempco.neighbours(25, training) == [10, 125] and tempco.served(25, training) == []
+
+
 # BAD INPUT
 
 def test_missing_neighbour_sweep_fails(tmp_path):

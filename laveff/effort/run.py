@@ -122,7 +122,7 @@ def simulate(cell_names, temps, build_folder, jobs, use_cache, config):
     records = {temp: [] for temp in temps}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for cell, arc, state, temp, path in pool.map(_job, tasks):
-            print(f"effort {cell} {arc} [{state}] {temp} C -> {path}", flush=True)
+            print(f"effort {cell} {arc} [{state}] {temp} C: pin-cap and chain decks done -> {path}", flush=True)
             records[temp].append(table.check_record(json.loads(Path(path).read_text()), path, config))
     return records
 
@@ -228,6 +228,7 @@ def build_surfaces(cell_names, temps, build_folder, out, jobs, use_cache, genera
             points.setdefault(key, []).extend(mine)
             found.setdefault(key, {}).update(measured)
             left[key] -= 1
+            print(f"effort surface {cell} {temp} C: deck done, {left[key]} to go", flush=True)
             if left[key]:
                 continue
             ordered = sorted(points[key], key=lambda point: int(point.tag[1:]))
