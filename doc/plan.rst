@@ -149,7 +149,610 @@ is kept, or the polished card when no step beats it. `laveff refine` runs the
 stage on records fitted before it existed. On the 18 release records it
 brought 13 bins under the playback bounds at every corner they serve, against
 2 before it (reports/cards.md). The even 25 mV training Vgs axis
-that the review proposed instead of a band near vth is not built.
+that the review proposed instead of a band near vth is not built (see
+"Release fits from every GA run").
+
+Release fits from every GA run (step 3, step 4)
+-----------------------------------------------
+
+The polish and the trust-region stage now run from the best chromosome of
+each of the ten GA runs, and the start with the lowest training worst (in
+allowances, over every training point) is kept, the lower seed on a tie.
+Held-out figures are computed for every start and stored in the fit record,
+but they never choose one. The record lists every start with its calls and
+figures, the seed that won and the seed of the lowest GA norm, and the
+worker's processor time. ``laveff fit`` prints a line when a bin starts and
+finishes, one per 500 GA generations and one per start. A fit whose rdsw
+would give an Rds under ngspice's 1 mohm warning floor writes rdsw as 0,
+because a card deck fails on that warning. One bin needed it (pfet_01v8
+1/1 at 10 C in the trial below, rdsw = 6e-7 ohm um).
+
+The ten bins left out on 2026-12-23 were fitted again this way on
+2026-12-24 (commit 0dc7f35 with the changes of this section, sweeps of the
+same day). The table gives the ngspice playback figure of each card before
+and after, worst above vth in % at (|Vgs|, |Vds|, Vbs) in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bin
+     - card (C)
+     - 2026-12-23
+     - 2026-12-24
+     - start kept, lowest norm
+   * - nfet_01v8 0.42/0.15
+     - 25
+     - 5.44 at 0 C (0.775, 0.125, 0.1)
+     - 3.26 at 0 C (0.8, 0.05, 0), training grid
+     - 10, 6
+   * - nfet_01v8 0.65/0.15
+     - 25
+     - 5.97 at 0 C (0.775, 0.125, 0.1)
+     - 3.59 at 0 C (0.75, 2.0, 0.2), training grid
+     - 8, 6
+   * - nfet_01v8 0.65/0.15
+     - 150
+     - 6.71 (0.675, 0.075, 0)
+     - 2.34 (0.675, 0.0375, 0)
+     - 8, 4
+   * - nfet_01v8 1/0.15
+     - 25
+     - 7.30 at 0 C (0.775, 0.125, 0.1)
+     - 3.11 (0.775, 0.0375, 0)
+     - 4, 5
+   * - nfet_01v8 1/0.3
+     - 125
+     - 6.51 at 100 C (0.925, 1.125, -1.8)
+     - 1.41 at 100 C (0.95, 0.1, -1.8), training grid
+     - 4, 1
+   * - pfet_01v8 0.42/0.15
+     - -40
+     - 5.23 (0.975, 0.225, 1.5)
+     - 3.76 (0.975, 0.225, 1.5)
+     - 2, 6
+   * - pfet_01v8 1/0.15
+     - -40
+     - 5.10 (0.875, 1.975, 1.5)
+     - 5.07 (1.025, 0.125, 1.5)
+     - 4, 5
+   * - pfet_01v8_hvt 0.65/0.15
+     - 25
+     - 5.13 (0.825, 0.175, 0)
+     - 3.77 (0.825, 0.225, 0)
+     - 9, 3
+   * - pfet_01v8_hvt 1/0.15
+     - 25
+     - 8.16 at 0 C (0.925, 0.175, 0)
+     - 3.61 at 0 C (0.925, 0.0375, 0)
+     - 2, 8
+   * - pfet_01v8_hvt 2/0.15
+     - 25
+     - 5.98 at 0 C (0.95, 0.15, 0), training grid
+     - 2.93 at 0 C (1.45, 0.025, 1.8), training grid
+     - 3, 7
+
+71 of the 72 bins now pass (reports/cards.md). In every one of the ten
+bins the start that won is not the run of lowest GA norm, which is the start
+that the earlier fits used. A bin took 636 to 1115 s of one core, median
+959 s, over the 28 bins fitted that day (ten GA runs of 2000 generations,
+then a polish and a trust-region stage of up to 49,201 calls from each).
+
+pfet_01v8 1/0.15 at -40 C still misses, by 0.07 point. The held-out worst
+of all ten starts lies at Vbs = 1.5 V (reverse bias for the pfet), the
+held-out value between the training Vbs of 1.2 and 1.8 V, just above the
+kit's vth. A trial fit of this bin on an even 25 mV training Vgs axis, with
+held-out Vgs at the 12.5 mV midpoints, gave 5.25% at (0.8625, 1.975, 1.5)
+in the evaluator, after 2045 s of one core, so the miss follows the 0.6 V
+Vbs step and not the Vgs step. The 25 mV axis is therefore not built. The
+bin stands in ``signoff/pending`` with its figure, and so does the hole
+that it leaves in the -40 C card (card_holes prints 1).
+
+Added training temperatures
+---------------------------
+
+A training temperature may be added to ``[temperature] added`` in
+config/devices.toml. It is swept, fitted and carded like the others, but
+the LE corners stay the six of the requirements. The grid check refuses one
+closer than 10 C to a held-out temperature. None is added today.
+
+Five of the 2026-12-23 misses were the 25 C card at 0 C, so 10 C was tried
+first. All 18 bins of a 10 C card passed, worst 4.88% at 10 C (pfet_01v8
+1/0.15). The ten-start fits of the 25 C bins then passed at 0 C without it,
+as the table gives (ngspice playback, worst above vth in %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bin
+     - 0 C from the 25 C card, 2026-12-23
+     - 0 C from the 25 C card, 2026-12-24
+     - 0 C from the trial 10 C card
+   * - nfet_01v8 0.42/0.15
+     - 5.44
+     - 3.26
+     - 2.17
+   * - nfet_01v8 0.65/0.15
+     - 5.97
+     - 3.59
+     - 2.27
+   * - nfet_01v8 1/0.15
+     - 7.30
+     - 2.80
+     - 2.28
+   * - pfet_01v8_hvt 1/0.15
+     - 8.16
+     - 3.61
+     - 2.48
+   * - pfet_01v8_hvt 2/0.15
+     - 5.98
+     - 2.93
+     - 4.04
+
+With a 10 C card, 0 C would be served by it, and the coefficients of the
+25 C card would no longer be played at any temperature that no fit saw. The
+10 C records were therefore not committed. The 125 C card passes at 100 C on
+every bin (worst 4.36%, nfet_01v8 2/0.15), so no temperature is added there
+either.
+
+Gene ranges of the release fits (step 3)
+----------------------------------------
+
+A gene that ends the trust-region stage on a bound of config/genes.toml is either held there by the
+device physics or is standing in for something the single-bin card cannot express. We widen a range
+only when BSIM3v3 gives the parameter room beyond it, and we keep a range when its end is a physical
+floor, a limit the model itself enforces, or a term that is degenerate with another gene in one bin.
+Every widening was then measured with the trust-region stage on the kit sweeps.
+
+Genes at a bound
+~~~~~~~~~~~~~~~~
+
+The table counts the 62 release records (the trust-region stage's genes at a bound) by gene, the end of the range it
+sits on and the device. The pfet rows share the ``[p]`` section, so pfet_01v8 and pfet_01v8_hvt are
+listed apart but carry one decision. BSIM3 defaults are quoted from our evaluator's default table, and
+limits of the model are those of the BSIM3v3.3.0 parameter check (its warnings and clamps apply with
+paramchk on) and I-V evaluation in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 12 9 9 40
+
+   * - Gene
+     - Device
+     - Bound hit
+     - Count
+     - Decision
+     - Reason
+   * - dvt0
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 10
+     - 14, 8, 8
+     - keep
+     - The BSIM3 default is 2.2, and ngspice only warns below 0. In one bin dvt0 trades against dvt1
+       in the roll-off term, so a wider range is chased to its new end. With a ceiling of 20 it ended
+       at 20 in 4 of 7 runs, gave no training gain and cost 0.95 point of held-out accuracy on the
+       nfet_01v8 0.65/0.15 cell bin at 125 C (runs 13 and 15).
+   * - etab
+     - nfet_01v8, pfet_01v8
+     - min -0.3
+     - 3, 2
+     - widen to -0.6
+     - DIBL is scaled by eta0 + etab·Vbseff. A negative etab makes DIBL grow under reverse body bias,
+       as the depletion region deepens. At Vbs = -1.8 V, -0.6 adds 1.08 to eta, inside eta0's own
+       range of 0 to 2, and the model smooths eta above 1e-4 for any sign. The fits used the room
+       moderately (-0.29 to -0.36).
+   * - etab
+     - pfet_01v8_hvt
+     - max 0
+     - 4
+     - keep
+     - A positive etab weakens DIBL under reverse body bias, against the depletion physics above.
+   * - a0
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 3
+     - 7, 4, 3
+     - widen to 5
+     - a0 scales the bulk-charge term of Abulk for non-uniform vertical doping (default 1). On the
+       0.15 um devices T5 = Leff/(Leff + 2(xj·Xdep)^0.5) is about 0.4, so a0 = 5 gives an Abulk of
+       1.3 to 1.7 for the fitted k1 of 0.3 to 0.7, still a bulk charge factor of order one.
+   * - a0
+     - nfet_01v8
+     - min 0.01
+     - 2
+     - keep
+     - A smaller a0 removes the bulk-charge term altogether. Two bins only.
+   * - ags
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 1.5
+     - 2, 9, 12
+     - widen to 3
+     - ags lowers Abulk with gate drive through the factor 1 - ags·T5²·Vgsteff, with T5 as in the a0
+       row. At L = 0.15 um (T5² about 0.15) and Vgsteff up to 1.3 V, ags = 3 keeps that factor
+       positive, so Abulk stays above 1. Every pfet bin at this bound but one is an L = 0.15 um bin.
+       Note that on the 1 um bins (T5² about 0.7) an ags above about 1.1 already takes Abulk below 1,
+       and the release record of nfet_01v8 1/1 at 125 C sits at 1.5.
+   * - ags
+     - nfet_01v8
+     - min 0
+     - 8
+     - keep
+     - A negative ags makes the bulk charge grow with gate drive, the reverse of its physics.
+   * - pvag
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min 0
+     - 2, 13, 7
+     - widen to -1
+     - pvag is the empirical gate-bias factor 1 + pvag·Vgsteff/EsatL of the Early voltage. Its sign is
+       not fixed by the physics, and the model smooths the factor below -0.9. With EsatL of a few
+       volts on these devices, -1 lowers the Early voltage by a fraction of itself at full drive.
+   * - pvag
+     - nfet_01v8, pfet_01v8_hvt
+     - max 5
+     - 1, 1
+     - keep
+     - One bin each.
+   * - prwg
+     - nfet_01v8
+     - min 0
+     - 11
+     - widen to -0.5
+     - BSIM3 scales Rds by 1 + prwg·Vgsteff. Accumulation of the source and drain extensions under the
+       gate edge lowers the series resistance as gate drive rises, which is a negative prwg. At -0.5
+       and Vgsteff = 1.1 V, Rds falls to 45 %, above the model's smoothing point of -0.9.
+   * - prwg
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 1
+     - 1, 1, 6
+     - keep
+     - A series resistance that doubles over the gate swing is already beyond the physics above.
+   * - eta0
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min 0
+     - 10, 1, 3
+     - keep
+     - A negative eta0 raises |vth| with |Vds|. ngspice warns on it.
+   * - eta0
+     - pfet_01v8
+     - max 2
+     - 3
+     - keep
+     - Already 25 times the default of 0.08.
+   * - k1
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min 0.1
+     - 1, 2, 1
+     - keep
+     - k1 follows from the channel doping and Cox. A lower value is a nearly undoped channel.
+   * - k2
+     - pfet_01v8, pfet_01v8_hvt
+     - max 0.4
+     - 4, 1
+     - keep
+     - The default is -0.0186. The second-order body term is already large at 0.4.
+   * - nlx
+     - nfet_01v8
+     - max 4e-7
+     - 3
+     - keep
+     - In one bin nlx adds only a bias-independent shift to vth, the same as vth0, so its bound costs
+       the fit nothing.
+   * - ua
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min -2e-9
+     - 1, 13, 12
+     - keep
+     - The range already crosses zero. A more negative ua means mobility that rises with the vertical
+       field, held up only by ub.
+   * - ub
+     - pfet_01v8, pfet_01v8_hvt
+     - min 0
+     - 3, 1
+     - keep
+     - The same mobility floor.
+   * - uc
+     - nfet_01v8
+     - max 2e-10
+     - 1
+     - keep
+     - One bin.
+   * - vsat
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 3e5
+     - 1, 1, 3
+     - keep
+     - Carrier saturation velocity is near 1e5 m/s (default 8e4). 3e5 is already three times that.
+   * - lint
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min 0
+     - 1, 7, 9
+     - keep
+     - A length offset is a physical floor.
+   * - lint
+     - pfet_01v8
+     - max 3e-8
+     - 1
+     - keep
+     - One bin.
+   * - wint
+     - nfet_01v8
+     - max 1e-7
+     - 6
+     - keep
+     - In one bin wint trades against u0 except through rdsw. At 0.1 um a side the 0.42 um nfet
+       already has Weff = 0.22 um.
+   * - wint
+     - pfet_01v8, pfet_01v8_hvt
+     - max 1.5e-7
+     - 15, 8
+     - keep
+     - At 0.15 um a side the 0.42 um pfet has Weff = 0.12 um, near the 0.1 um that the ngspice check
+       flags as too small.
+   * - a1
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 1
+     - 4, 3, 5
+     - keep
+     - The model limits Lambda = a2 + a1·Vgsteff smoothly to 1. At a1 = 1 Lambda reaches 1 below
+       1 V of overdrive, so a larger a1 changes the card only in a narrow overdrive band.
+   * - a2
+     - pfet_01v8, pfet_01v8_hvt
+     - min 0.01
+     - 2, 1
+     - keep
+     - The ngspice parameter check clamps a2 to 0.01 .. 1.
+   * - rdsw
+     - pfet_01v8
+     - min 0
+     - 1
+     - keep
+     - A resistance. ngspice sets a negative rdsw to zero.
+   * - delta
+     - pfet_01v8
+     - min 0.001
+     - 1
+     - keep
+     - ngspice rejects a negative delta. One bin.
+   * - pclm
+     - nfet_01v8
+     - min 0.05
+     - 1
+     - keep
+     - ngspice rejects pclm at or below 0. One bin.
+   * - pdiblc1
+     - nfet_01v8
+     - max 3
+     - 1
+     - keep
+     - One bin.
+   * - pdiblc2
+     - pfet_01v8
+     - min 0
+     - 2
+     - keep
+     - ngspice warns on a negative pdiblc2.
+   * - pdiblcb
+     - pfet_01v8, pfet_01v8_hvt
+     - min -0.5, max 0.5
+     - 2 + 1, 2
+     - keep
+     - Both ends are hit, in five bins, so no one direction is wanted.
+   * - pscbe1
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min 1e8, max 1.5e9
+     - 1 + 1, 2, 1 + 2
+     - keep
+     - Both ends are hit, in seven bins. The substrate current term sets in only at the highest Vds.
+   * - pscbe2
+     - nfet_01v8
+     - min 1e-9
+     - 1
+     - keep
+     - ngspice warns on pscbe2 at or below 0. One bin.
+   * - voff
+     - pfet_01v8, pfet_01v8_hvt
+     - min -0.6
+     - 12, 5
+     - keep
+     - At -0.6 V the offset is of the order of the pfet threshold itself (default -0.08 V). cit and
+       cdsc sit on their floors in the same bins, so the pfet subthreshold swing is out of reach of the
+       swing terms together and not of voff alone.
+   * - nfactor
+     - nfet_01v8
+     - min 0.2, max 4
+     - 1, 1
+     - keep
+     - One bin at each end.
+   * - cdsc
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min 0
+     - 10, 14, 18
+     - keep
+     - A coupling capacitance. ngspice warns on a negative cdsc.
+   * - cit
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - min -0.001
+     - 5, 17, 15
+     - keep
+     - An interface trap capacitance, whose range already reaches below zero.
+   * - dwg
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 2e-8, min -2e-8
+     - 3 + 1, 4 + 1, 9
+     - keep
+     - At 2e-8 m/V and Vgsteff = 1.1 V Weff already moves by 44 nm, a tenth of the 0.42 um device.
+       dwg trades against wint and u0.
+   * - dwb
+     - nfet_01v8, pfet_01v8, pfet_01v8_hvt
+     - max 2e-8, min -2e-8
+     - 8, 14, 8
+     - keep
+     - At 2e-8 m/V^0.5 and Vbs = -1.8 V Weff moves by 28 nm. The pfet bins that sit here also have
+       wint at its ceiling, so the width terms are trading against each other.
+
+The counts in the dwg, pdiblcb and pscbe1 rows are given per end (``min + max``). The nfet dwb count is
+at max and the pfet counts at min.
+
+Measured effect
+~~~~~~~~~~~~~~~
+
+Each run is the trust-region stage (cap ``release``, 49 200 calls over powers 2, 6 and 12) from the
+record's values, on the training grid of the kit sweeps, scored on the training and held-out grids as ``laveff refine`` does. The gene list was built from a copy of
+the gene table changed in memory. Every run was on core 0 and took 23 to 129 s. A repeat of run 1 (run 13) gave
+the same figures to the digit, but we still count a difference under 0.2 point as no change.
+
+The ranges column names the genes widened, to the values of the table above and dvt0 to 20. "All six"
+is dvt0, etab, a0, ags, pvag and prwg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 11 11 22
+
+   * - Run
+     - Bin
+     - Ranges
+     - Training worst above vth (%)
+     - Held-out worst above vth (%)
+     - Widened gene on its new bound
+   * - 1
+     - nfet_01v8 0.65/0.15 125 C
+     - current
+     - 1.95
+     - 2.19
+     -
+   * - 2
+     - nfet_01v8 0.65/0.15 125 C
+     - dvt0, etab, a0, ags, pvag
+     - 1.92
+     - 3.18
+     -
+   * - 13
+     - nfet_01v8 0.65/0.15 125 C
+     - current
+     - 1.95
+     - 2.19
+     -
+   * - 14
+     - nfet_01v8 0.65/0.15 125 C
+     - all six
+     - 1.93
+     - 2.96
+     - dvt0 = 20
+   * - 15
+     - nfet_01v8 0.65/0.15 125 C
+     - dvt0
+     - 1.92
+     - 3.14
+     -
+   * - 16
+     - nfet_01v8 0.65/0.15 125 C
+     - prwg
+     - 1.96
+     - 2.26
+     -
+   * - 17
+     - nfet_01v8 0.65/0.15 125 C
+     - etab, a0, ags, pvag, prwg
+     - 1.95
+     - 2.19
+     -
+   * - 5
+     - nfet_01v8 0.65/0.15 -40 C
+     - current
+     - 3.37
+     - 4.12
+     -
+   * - 6
+     - nfet_01v8 0.65/0.15 -40 C
+     - all six
+     - 3.18
+     - 3.38
+     - dvt0 = 20
+   * - 18
+     - nfet_01v8 0.65/0.15 -40 C
+     - dvt0
+     - 3.34
+     - 3.84
+     - dvt0 = 20
+   * - 19
+     - nfet_01v8 0.65/0.15 -40 C
+     - etab, a0, ags, pvag, prwg
+     - 3.19
+     - 3.76
+     - a0 = 5
+   * - 3
+     - pfet_01v8_hvt 1/0.15 125 C
+     - current
+     - 1.98
+     - 2.01
+     -
+   * - 4
+     - pfet_01v8_hvt 1/0.15 125 C
+     - all six
+     - 1.95
+     - 2.04
+     -
+   * - 7
+     - nfet_01v8 1/1 125 C
+     - current
+     - 0.56
+     - 1.38
+     -
+   * - 8
+     - nfet_01v8 1/1 125 C
+     - all six
+     - 0.42
+     - 1.28
+     - pvag = -1
+   * - 9
+     - pfet_01v8 0.42/0.15 25 C
+     - current
+     - 1.37
+     - 2.43
+     -
+   * - 10
+     - pfet_01v8 0.42/0.15 25 C
+     - all six
+     - 1.27
+     - 1.88
+     - ags = 3
+   * - 11
+     - pfet_01v8_hvt 2/0.15 -40 C
+     - current
+     - 2.73
+     - 4.62
+     -
+   * - 12
+     - pfet_01v8_hvt 2/0.15 -40 C
+     - all six
+     - 2.59
+     - 4.40
+     - dvt0 = 20, ags = 3
+
+Run 2 was started before prwg joined the set. The runs were made on 2026-12-24 with a one-off
+script that is not in the repository.
+
+No widening changed the training worst by 0.2 point or more in any of the 19 runs. The held-out worst
+moved as follows:
+
+- dvt0 alone cost 0.95 point on the nfet_01v8 cell bin at 125 C and gained 0.28 point at -40 C. It
+  ended on the new ceiling in four of the seven runs that allowed it, so it was not widened.
+- etab, a0, ags, pvag and prwg together made no change at 125 C on the nfet_01v8 cell bin and gained
+  0.36 point at -40 C. prwg alone made no change at 125 C.
+- The full set gained 0.56 point on pfet_01v8 0.42/0.15 at 25 C and 0.21 point on pfet_01v8_hvt
+  2/0.15 at -40 C, and made no change on the pfet_01v8_hvt cell bin and on nfet_01v8 1/1. These
+  four runs include dvt0, so the gain there cannot be credited to the five genes that were widened.
+- A widened gene reached its new end in five runs (a0 at 5, ags at 3 twice, pvag at -1), so those
+  genes are still compensating for something outside the card in some bins.
+
+Decision
+~~~~~~~~
+
+The study proposes etab down to -0.6, a0 up to 5, ags up to 3, pvag down to -1 and prwg down to -0.5,
+in both the ``[n]`` and ``[p]`` sections, and keeps dvt0 at 10. The proposal rests on the physics
+above more than on the measured gain, which is small. It is not applied in this release, for two
+reasons. No committed record was fitted with these ranges, and refitting every bin costs about 24
+hours of one core. The evaluator's agreement with ngspice has not been measured at negative prwg and
+pvag, where BSIM3 switches to its smoothed forms. Both stand in ``signoff/pending``
+(fit:gene_ranges_widening).
 
 Logical effort as built (step 5)
 --------------------------------
@@ -193,9 +796,9 @@ a21oi_1_length_check fault covers the comparison itself.
 The plan's CI sample, the LE of inv_2 and a21oi_1 at all six temperatures,
 does not fit in CI's hour beside the effort benches of six cells at six
 corners. Following the plan's rule that the sample shrinks before a gate
-does, the sample fits nfet_01v8 0.65/0.15 alone (at the four training
-temperatures), builds inv_2 alone at 25 and 150 C, its GA and
-trust-region caps are 250 generations and 2,000 calls a step, its
+does, the sample fits nfet_01v8 0.65/0.15 alone (at every training
+temperature, the added 10 C too), builds inv_2 alone at 25 and 150 C, its GA and
+trust-region caps are 250 generations and 2,000 calls a step from each of its two GA runs, its
 temperature coefficients run one start with 200 evaluations a power step,
 and the a21oi_1 length fault rebuilds only the 25 C rows. The full a21oi_1
 tables are still judged at every corner from the committed tables. The

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 62 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of the six cells at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); the kit comparison of the six cells at 25 and 100 C (the kitref bench); and the two timed paths at every corner (the paths bench). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 71 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of the six cells at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); the kit comparison of the six cells at 25 and 100 C (the kitref bench); and the two timed paths at every corner (the paths bench). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -15,7 +15,7 @@ make check    # tests, then sign-off
 
 Each target first makes the project's venv in `.venv` (or in `VENV=...`) when it is missing or when `pyproject.toml` has changed since it was made, so these two commands are the whole set-up on a machine with ngspice, `signoff` and `$PDK_ROOT`.
 
-`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: in the 2026-12-22 release run a GA, polish and peer took about 12 minutes a bin on one core, and the trust-region stage 3 to 5 minutes more. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest on two workers (`TEST_JOBS`, with pytest-xdist) and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback, the effort benches, kitref and paths) is not a pass or stands in `signoff/pending`. The specification's limits (kind, kit, corners and the bounds of every row built so far) stand in `signoff/laveff.limits.toml`, an equal copy of the project's lock that is never edited here. `signoff/laveff.toml` includes it and adds the benches, cells and faults, and the rows of new benches until they join the lock. `signoff run` compares the copy with the lock, and the gate reads both files. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
+`make run` sweeps every device and temperature into `build/sweeps/`, fits all 72 bins (GA, polish, trust-region stage, peer) into `build/fits/`, fits the temperature coefficients, plays every bin against the kit and writes the passing cards into `build/models/cards/` and its reports into `build/reports/`. The fits take hours: on 2026-12-24 a bin took 11 to 19 minutes of one core (median 16) for ten GA runs, then a polish and a trust-region stage from each run's best chromosome, and the peer. `laveff fit` prints a line when a bin starts and ends, one per 500 GA generations and one per start, and `laveff effort` one per finished deck. The committed reports in `reports/` are written only by `laveff report sweeps --commit` (or `laveff run --commit`), because every report names the run that made it and would change with each run. `make check` runs pytest on two workers (`TEST_JOBS`, with pytest-xdist) and the CI sample, prints `signoff/pending`, runs `signoff run signoff/laveff.toml`, and then `python3 -m laveff.gate`, which reads signoff's `report.json` and fails when an accuracy spec row (playback, the effort benches, kitref and paths) is not a pass or stands in `signoff/pending`. The specification's limits (kind, kit, corners and the bounds of every row built so far) stand in `signoff/laveff.limits.toml`, an equal copy of the project's lock that is never edited here. `signoff/laveff.toml` includes it and adds the benches, cells and faults, and the rows of new benches until they join the lock. `signoff run` compares the copy with the lock, and the gate reads both files. CI runs `.ci/run`, which calls `make check` with the venv outside the clone.
 
 Other commands:
 
@@ -60,6 +60,7 @@ One deck per device and temperature loads the kit once, places one instance of e
 | devices | sky130_fd_pr__nfet_01v8, pfet_01v8, pfet_01v8_hvt (the cells' pull-up) |
 | W/L (um) | 0.42/0.15, 0.65/0.15, 1.0/0.15, 2.0/0.15, 1.0/0.30, 1.0/1.0 |
 | training temperatures (C) | -40, 25, 125, 150 |
+| added card temperatures (C) | none (`[temperature] added`, at least 10 C from a held-out one; `doc/plan.rst`, "Added training temperatures") |
 | held-out temperatures (C) | 0, 100 |
 | grids | `config/grids.toml`, changes to the plan in `doc/plan.rst` |
 
