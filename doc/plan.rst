@@ -754,6 +754,56 @@ hours of one core. The evaluator's agreement with ngspice has not been measured 
 pvag, where BSIM3 switches to its smoothed forms. Both stand in ``signoff/pending``
 (fit:gene_ranges_widening).
 
+Capacitance part of the cards (step 1, step 4)
+----------------------------------------------
+
+Playback compares DC currents only, so the cards also get the capacitance
+parameters of BSIM3v3, fitted per bin and temperature to C-V sweeps of the
+kit, and a C-V playback at every corner. The C-V deck runs small-signal AC
+at 1 MHz per device and temperature with one model load. It gives Cgg, Cgd
+and Cgs against Vgs at Vds = 0 and 1.8 V for every swept geometry, and the
+drain junction capacitance against reverse bias for an area-dominated and a
+perimeter-dominated drain, the gate overlap taken out with an instance of
+zero drain area and perimeter. Held-out points sit at the midpoints of the
+training axes, and 0 and 100 C are given to no fit, as for the I-V sweeps.
+
+The bounds of the C-V playback were set on 2026-12-24, before any
+capacitance fit was run, and are not moved to pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst over the held-out C-V points of every bin
+     - bound
+     - reason
+   * - cv_cgg_pct
+     - abs(Cgg card - Cgg kit) / Cgg kit
+     - 5%
+     - Cgg is the pin capacitance that sets h. A 5% error in it moves a
+       stage delay by at most 5% of its effort part, the same share that
+       the held-out LE bound allows.
+   * - cv_cgd_pct
+     - abs(Cgd card - Cgd kit) / Cgg kit
+     - 5%
+     - Cgd is taken over Cgg because it loads the driver through the same
+       gate. Over its own value a small Cgd in saturation would dominate
+       the figure while moving no delay.
+   * - cv_junction_pct
+     - abs(Cj card - Cj kit) / Cj kit, both drain shapes
+     - 5%
+     - The drain junction loads every output and enters the parasitic
+       delay p, which the held-out LE bound holds to 5%.
+
+The fit keeps capmod = 3, BSIM3v3.3's default charge-thickness model. The
+junction parameters (cj, cjsw, cjswg, mj, mjsw, mjswg, pb, pbsw, pbswg) are
+fitted in the closed form of the BSIM3v3 junction capacitance, which is
+checked against ngspice at one point per bin. The gate parameters (cgso,
+cgdo, cgbo, cgsl, cgdl, ckappa, dlc, dwc) need the intrinsic charge model,
+so that fit runs ngspice on the card. The temperature terms (tcj, tcjsw,
+tpb, tpbsw) are fitted on the neighbouring training temperatures, as the DC
+coefficients are.
+
 Logical effort as built (step 5)
 --------------------------------
 
