@@ -41,6 +41,15 @@ def cmd_sweep(args):
     return 0
 
 
+def cmd_cv(args):
+    from laveff import cvsweep
+
+    names = args.device or list(kit.devices()["devices"])
+    temps = _temps(args.temp) if args.temp else kit.sweep_temperatures()
+    cvsweep.cv_all(names, temps, args.build, args.jobs, not args.no_cache)
+    return 0
+
+
 def report_folder(args):
     if getattr(args, "out", None):
         return Path(args.out)
@@ -308,6 +317,13 @@ def build_parser():
     _bins(p, "all")
     p.add_argument("--no-cache", action="store_true", help="run every deck again")
     p.set_defaults(func=cmd_sweep)
+
+    p = sub.add_parser("cv", help="C-V sweeps of the kit devices: Cgg, Cgd and Cgs against Vgs, drain junctions "
+                       "against reverse bias (into BUILD/cv)")
+    p.add_argument("--device", action="append", help="device name, repeatable (default: all)")
+    p.add_argument("--temp", action="append", help="temperature in C, repeatable (default: every swept one)")
+    p.add_argument("--no-cache", action="store_true", help="run every deck again")
+    p.set_defaults(func=cmd_cv)
 
     p = sub.add_parser("report", help="short reports from what is built (into BUILD/reports)")
     p.add_argument("what", choices=["sweeps", "effort"])
