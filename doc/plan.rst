@@ -804,6 +804,53 @@ so that fit runs ngspice on the card. The temperature terms (tcj, tcjsw,
 tpb, tpbsw) are fitted on the neighbouring training temperatures, as the DC
 coefficients are.
 
+The C-V sweep is built (``laveff cv``, decks/cv_sweep.sp). Its gate axis
+runs in 0.05 V steps, because at 0.1 V a held-out midpoint lay up to 3.4%
+(Cgg) and 8.5% (Cgd) off the line between its training neighbours.
+
+A first fit study (``laveff study cv-fit``, reports/cv_fit.md, run of
+2026-12-24 on the sweep of that day) fitted the cells' two bins at 25 and
+150 C with their DC values held. The junction reached 1.0% held-out on the
+nfet and agreed with the kit's pfet junction within 1e-6 %, because the kit's
+BSIM4 junction has the same form under reverse bias. The gate did not meet
+its bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bin
+     - T (C)
+     - Cgg held-out (%)
+     - Cgd held-out (% of Cgg)
+   * - nfet_01v8 0.65/0.15
+     - 25
+     - 5.10
+     - 5.11
+   * - nfet_01v8 0.65/0.15
+     - 150
+     - 11.96
+     - 11.26
+   * - pfet_01v8_hvt 1/0.15
+     - 25
+     - 14.51
+     - 14.87
+   * - pfet_01v8_hvt 1/0.15
+     - 150
+     - 13.50
+     - 13.25
+
+In a probe of the pfet_01v8_hvt bin at 25 C, the fitted card's Cgg in
+strong inversion lay 4% under the kit's and its Cgd 15% under it. The kit's
+Cgg there is twice its Cgd to 0.2%, so the kit has almost no gate-to-bulk
+capacitance in strong inversion, while the card keeps about 0.15 fF. BSIM3
+takes the C-V bulk charge factor from the DC Abulk, which the DC fit sets
+for the currents alone, and clc and cle can only raise it (cle went to its
+bound, 13.2% held-out). capmod 2 gave 12.5%, capmod 1 24% and capmod 0 40%.
+The capacitance part therefore needs a C-V term that the DC fit does not
+hold, or a joint fit, before any card carries it. No card carries it yet,
+and the C-V playback bench is not built.
+
+
 Logical effort as built (step 5)
 --------------------------------
 

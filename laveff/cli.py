@@ -245,6 +245,12 @@ def cmd_study(args):
         from laveff import thesis
 
         return thesis.run(report_folder(args))
+    if args.what == "cv-fit":
+        from laveff import cvfit, report
+
+        path = cvfit.study(args.build, kit.ROOT / "models" / "fits", report_folder(args), report.run_tag(), args.jobs)
+        print(f"wrote {path}")
+        return 0
     if args.what == "surface":
         from laveff.effort import run as effort_run, study as surface_study
 
@@ -371,7 +377,7 @@ def build_parser():
 
     p = sub.add_parser("study", help="thesis recomputation, GA settings study, first fit report or the slew "
                        "surface study, table against a slew law and one deck against many (into BUILD/reports)")
-    p.add_argument("what", choices=["thesis", "first-fit", "ga", "surface"])
+    p.add_argument("what", choices=["thesis", "first-fit", "ga", "surface", "cv-fit"])
     p.add_argument("--tables", default=None, help="effort tables and surfaces for 'surface' (default: models/effort)")
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
