@@ -251,6 +251,17 @@ def cmd_study(args):
         path = cvfit.study(args.build, kit.ROOT / "models" / "fits", report_folder(args), report.run_tag(), args.jobs)
         print(f"wrote {path}")
         return 0
+    if args.what == "stage-model":
+        from laveff import report
+        from laveff.effort import pathstudy, run as effort_run
+
+        tables = Path(args.tables) if args.tables else effort_run.MODELS
+        study = pathstudy.run(tables, args.build, args.jobs)
+        shown = tables.resolve().relative_to(kit.ROOT) if tables.resolve().is_relative_to(kit.ROOT) else tables
+        path = pathstudy.write(study, report_folder(args) / "stage_model.md", report.run_tag(), shown)
+        print(f"stage-model study: {study.decks} path decks, {study.wall:.1f} s wall")
+        print(f"wrote {path}")
+        return 0
     if args.what == "surface":
         from laveff.effort import run as effort_run, study as surface_study
 
@@ -377,8 +388,9 @@ def build_parser():
 
     p = sub.add_parser("study", help="thesis recomputation, GA settings study, first fit report or the slew "
                        "surface study, table against a slew law and one deck against many (into BUILD/reports)")
-    p.add_argument("what", choices=["thesis", "first-fit", "ga", "surface", "cv-fit"])
-    p.add_argument("--tables", default=None, help="effort tables and surfaces for 'surface' (default: models/effort)")
+    p.add_argument("what", choices=["thesis", "first-fit", "ga", "surface", "cv-fit", "stage-model"])
+    p.add_argument("--tables", default=None, help="effort tables and surfaces for 'surface' and 'stage-model' "
+                   "(default: models/effort)")
     p.add_argument("--commit", action="store_true", help="write the committed reports/ instead")
     p.add_argument("--out", default=None, help="another folder")
     p.set_defaults(func=cmd_study)

@@ -213,9 +213,15 @@ def _surface(surfaces, stage, where):
     return found
 
 
-def predict(driver, stages, surfaces, source_slew, where="path"):
-    """Stage by stage, gate-driven: each stage's input slew is the predicted output slew of the stage
-    before, and the driver's comes from the source ramp."""
+GATE = (surface.gate_delay, surface.gate_slew)
+RAMP = (surface.ramp_delay, surface.ramp_slew)
+
+
+def predict(driver, stages, surfaces, source_slew, where="path", stage_model=GATE):
+    """Stage by stage: each stage's input slew is the predicted output slew of the stage before, and
+    the driver's comes from the source ramp. Every stage is read gate-driven unless stage_model gives
+    another (delay, slew) pair of the surface module; the driver is always read ramp-driven."""
+    stage_delay, stage_slew = stage_model
     driver_h = stages[0].row["cin_eff"] / driver.row["load_cin"]
     try:
         slew = surface.ramp_slew(driver.row, _surface(surfaces, driver, where), driver_h, source_slew)
@@ -229,8 +235,8 @@ def predict(driver, stages, surfaces, source_slew, where="path"):
         h = load / stage.row["load_cin"]
         mine = _surface(surfaces, stage, at)
         try:
-            delay = surface.gate_delay(stage.row, mine, h, slew)
-            output_slew = surface.gate_slew(stage.row, mine, h, slew)
+            delay = stage_delay(stage.row, mine, h, slew)
+            output_slew = stage_slew(stage.row, mine, h, slew)
         except surface.SurfaceError as problem:
             raise PathError(f"{at}: {problem}") from None
         found.append(Predicted(stage, load, h, slew, delay, output_slew))
