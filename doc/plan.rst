@@ -1389,3 +1389,42 @@ stage model is left to the study that the architecture plans. The figures
 come from ``signoff sim signoff/laveff.toml paths`` at each corner, run on
 2026-12-24 from the working tree after commit 16ea7f3, whose tables and
 surfaces they read.
+
+Stage model under real input edges (step 5)
+-------------------------------------------
+
+The study of the stage model (``laveff study stage-model``,
+reports/stage_model.md) runs the bench's two paths and ten paths drawn with
+seed 5 over all six cells (config/stage_study.toml: 4 to 6 stages, any arc,
+fanouts 1 to 8, one stage at 6 to 8 in each path) at -40, 25 and 150 C for
+both input edges, 72 path decks in all. The study's transient times the
+second edge at 5.1 ns and ends at 10.1 ns, because a drawn path (drawn_8,
+rising input at -40 C) was still switching at 5.1 ns with the bench's
+window. Its first part, built on 2026-12-24 at commit fa67090, judges two
+candidates on these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - worst whole path, -40 / 25 / 150 C (%)
+     - stages over max(5%, 2 ps), of 366
+   * - (a) ramp surface as stored
+     - -12.18 / -11.00 / -11.02
+     - 195
+   * - (b) gate correction, as the paths bench predicts
+     - +13.59 / +12.49 / +10.54
+     - 119
+
+Both candidates miss the 10% path bound on drawn paths, while the bench's
+two fixed paths stay within it. The ramp surface predicts every one of the
+72 path runs fast, and the gate correction predicts most of them slow. The
+worst stage of both is nor2_4 B->Y at fanout 1 behind mux2i_1 S at fanout
+6 (drawn_10, falling input), whose simulated delay is negative (-80.5 ps at
+-40 C), so its bound sits at the 2 ps floor. Ranked as the issue sets it,
+first by the worst whole path, (a) comes first, although it has 76 more
+stages over the bound.
+
+Candidates (c) and (d), the Liberty input edge, the drive recorded in each
+surface file and the choice with its review are not built, and the paths
+bench still predicts with (b).

@@ -23,6 +23,7 @@ Other commands:
 | --- | --- |
 | `laveff sweep [--device D] [--temp T] [--geometry W/L] [--no-cache]` | I-V sweeps and the .op check |
 | `laveff cv [--device D] [--temp T] [--no-cache]` | C-V sweep of the kit (decks/cv_sweep.sp): Cgg, Cgd and Cgs against Vgs at Vds = 0 and 1.8 V for every geometry, and the drain junction of an area and a perimeter shape against reverse bias, into `build/cv/` |
+| `laveff study stage-model [--commit]` | the bench's two paths and ten drawn paths (config/stage_study.toml) run whole at -40, 25 and 150 C and predicted with the stored ramp surface and with the gate correction, into `stage_model.md` (reported, not gated) |
 | `laveff study cv-fit [--commit]` | capacitance fits of the cells' two bins at 25 and 150 C on that sweep, gate with ngspice on the card and junction in closed form, into `cv_fit.md` (reported, not gated) |
 | `laveff report sweeps [--commit]` | `sweeps.md` and one I-V plot per device, in `build/reports/` or, with `--commit`, in `reports/` |
 | `laveff fit [--device D] [--temp T] [--geometry W/L] [--sample]` | GA (ten runs, release cap), L-M polish, trust-region stage and L-M peer of each bin into `build/fits/` |
