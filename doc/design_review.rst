@@ -522,3 +522,96 @@ requirements, the plan and the proposed changes with their measured figures.
      - Points are sorted by their tag, which follows the configured arcs,
        states and grid, before the file is written.
      - No test of two pool sizes.
+
+Review of the proposed joint DC and C-V stage (doc/plan.rst, "Capacitance
+part of the cards"), on 2026-12-24, by one reviewer with the requirements,
+the plan and that section, who ran ngspice 45 AC decks on made-up capmod 3
+cards. Nothing of the proposal is built, so every row stands open under
+plan:cv_playback in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - J1
+     - The proposal blames the DC Abulk. At Vds = 0 and Vgs = 1.8 V, a0
+       from 0.5 to 2 moved Cgd from 0.589 to 0.586 fF, while eta0 from 0 to
+       0.2 moved (Cgg/2 - Cgd) from 0.6% to 6.8% of Cgg. A made-up nfet
+       whose DC truth has eta0 = 0.2 needs eta0 near 0.14 to bring Cgd to
+       5%, and its DC worst above vth is then 16.8% with vth0 alone to
+       compensate.
+     - high
+     - Not built as written. Next: a joint probe with ngspice on the two
+       cell bins at 25 C, freeing eta0, etab, dsub, k2, dvt0 and dvt1 with
+       the gate parameters and holding the DC training worst at its start.
+       If it fails, a wrapper that splits charge (an instance with the
+       charge genes and no current) from current (xpart = -1, no intrinsic
+       charge) is the fallback, with its cost in every LE deck measured.
+     - Reviewer's runs only.
+   * - J2
+     - A minimax over DC and C-V together lets a step raise the DC worst to
+       cut the C-V worst. Bins that pass DC by 0.04 to 0.14 point (pfet_01v8
+       1/0.3 at 25 C, 4.96%) would tip over, and if C-V cannot close, every
+       bin is left out and no cell runs on the cards.
+     - high
+     - Accept a step only when the DC training worst does not rise, then
+       minimise C-V. Keep the two verdicts apart, and decide in writing
+       whether a bin that passes DC and misses C-V is written.
+     - Not built.
+   * - J3
+     - Cgg and Cgd alone leave the Cgs and Cgb split free. k2 from -0.02
+       to 0.2 left Cgg and Cgd unchanged and moved Cgb by 17% of Cgg, which
+       lands on the internal stack nodes of nand3_1, nor2_4, a21oi_1 and
+       o22ai_1.
+     - medium
+     - Add Cgs (or Cgb) to the residual and to the C-V playback, over Cgg.
+     - Not built.
+   * - J4
+     - capmod 3 puts Cgg at 0.941 of eps_ox W L / tox in strong inversion,
+       and moin and acde cannot move it. A tox taken from the kit's Cgg as
+       if it were W L Cox would leave the card about 6% low.
+     - medium
+     - Take tox by inverting capmod 3's own Cgg at that bias, or free it in
+       the joint stage with toxm held.
+     - Not built.
+   * - J5
+     - The evaluator check as proposed varies mobmod, which no charge
+       depends on, and runs at Vbs = 0 and Vds = 0 or 1.8 V only, with no
+       tolerance named.
+     - medium
+     - Check cards with eta0 = 0.2, k2 = 0.2, dvt0 = 2, non-zero cgsl,
+       ckappa, dlc and dwc, and a pfet; biases at Vds = 0.1, 0.3, 0.9 V and
+       Vbs = -0.9, +0.2 V; a tolerance such as 1e-4 of Cgg.
+     - Not built.
+   * - J6
+     - Cgd is not defined. In saturation -dQg/dVd was 0.000 fF while dQd/dVg
+       was 0.317, 0.396 and 0.001 fF at xpart 0, 0.5 and 1.
+     - medium
+     - Define the quantity once for the deck and the evaluator, and set the
+       card's xpart to the kit's if it is dQd/dVg.
+     - Not built.
+   * - J7
+     - No CI cost is measured for the joint stage and the C-V decks, and
+       CI is close to its hour.
+     - medium
+     - Measure it, with counted caps for release and CI.
+     - Not built.
+   * - J8
+     - The joint stage runs from one start, while in all ten refitted bins
+       the winning DC start was not the run of lowest GA norm.
+     - low
+     - Run it from the ten DC results, or the best three, and choose on
+       training figures.
+     - Not built.
+   * - J9
+     - C-V is fitted and judged at Vbs = 0 and Vds = 0 or 1.8 V only, not
+       at the intermediate biases of switching stack nodes.
+     - low
+     - Add held-out C-V points at Vds = 0.3 and 0.9 V and Vbs = -0.6 V, or
+       leave that to the cards-through-LE bench and say so.
+     - Not built.

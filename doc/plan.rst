@@ -840,15 +840,44 @@ its bounds.
      - 13.25
 
 In a probe of the pfet_01v8_hvt bin at 25 C, the fitted card's Cgg in
-strong inversion lay 4% under the kit's and its Cgd 15% under it. The kit's
-Cgg there is twice its Cgd to 0.2%, so the kit has almost no gate-to-bulk
-capacitance in strong inversion, while the card keeps about 0.15 fF. BSIM3
-takes the C-V bulk charge factor from the DC Abulk, which the DC fit sets
-for the currents alone, and clc and cle can only raise it (cle went to its
-bound, 13.2% held-out). capmod 2 gave 12.5%, capmod 1 24% and capmod 0 40%.
-The capacitance part therefore needs a C-V term that the DC fit does not
-hold, or a joint fit, before any card carries it. No card carries it yet,
-and the C-V playback bench is not built.
+strong inversion at Vds = 0 lay 4% under the kit's and its Cgd 15% under
+it, while the kit's Cgg there is twice its Cgd to 0.2%. Freeing clc and cle
+did not help (cle went to its bound, 13.2% held-out), and capmod 2 gave
+12.5%, capmod 1 24% and capmod 0 40%. The review of the proposal below
+(J1 in doc/design_review.rst) ran ngspice on made-up capmod 3 cards and
+found that Abulk barely moves Cgd at Vds = 0, while the DIBL term does:
+(Cgg/2 - Cgd) grew from 0.6% to 6.8% of Cgg as eta0 went from 0 to 0.2. The
+card's shortfall in Cgd is therefore a split between Cgd and Cgs set by DC
+genes, and the DC fit holds those genes for the currents. No card carries
+a capacitance part yet, and the C-V playback bench is not built.
+
+Proposed change: a joint DC and C-V stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is a proposal, not built. Its review (J1 to J9 in
+doc/design_review.rst) found that its premise, the DC Abulk, is not what
+moves the C-V, and that the joint stage as written can lose DC bins that
+pass today. It is not to be built as written; the next step is the joint
+probe of J1 on the two cell bins.
+
+- The evaluator gains BSIM3v3.3's capmod 3 intrinsic charges and their bias
+  derivatives, so that it gives Cgg and Cgd beside the channel current. It
+  is checked against ngspice AC runs of the same cards as the DC check is,
+  with the same five kinds of card, at every C-V bias of the sweep.
+- After the ten-start DC stage, a trust-region stage starts from the kept
+  card and fits the DC genes and the gate C-V parameters together. Its
+  residual holds every DC training point over its own allowance (5% of the
+  kit current above vth, 1% of Ion below) and every C-V training point over
+  its own (5% of the kit's Cgg, for Cgg and for Cgd), with the powers 2, 6
+  and 12 of the DC stages. The stage keeps the step with the lowest worst
+  over both sets, or its start when no step beats it.
+- The junction part stays in its closed form, fitted apart.
+- DC playback and C-V playback then judge the card, each with its own
+  bound, and a bin that misses either is left out.
+- The temperature coefficients are fitted after the joint stage, on the DC
+  points as now. The C-V playback at 0 and 100 C tests them on the C-V
+  points.
+
 
 
 Logical effort as built (step 5)
