@@ -484,8 +484,7 @@ def card_check(path, alias_path=None):
                 w, l, target = effective_size(parsed, name, width, length)
                 if target != model_name(device):
                     raise CardError(f"{path}: {name} places model {target}, not {model_name(device)}")
-                held = tuple(index for index, (wmin, wmax, lmin, lmax) in sorted(parsed.models[target].items())
-                             if wmin - BIN_SLACK <= w <= wmax + BIN_SLACK and lmin - BIN_SLACK <= l <= lmax + BIN_SLACK)
+                held = _held(parsed, target, w, l)
                 rows.append(Ratio(device, name, width, length, w / (width * SCALE), l / (length * SCALE), held))
     return rows
 
@@ -503,10 +502,15 @@ def passed(figures):
 
 # BIN RESOLUTION
 
+def _holds(box, width, length):
+    """Whether a bin (wmin, wmax, lmin, lmax in m) holds W and L in metres, each edge counted in."""
+    wmin, wmax, lmin, lmax = box
+    return wmin - BIN_SLACK <= width <= wmax + BIN_SLACK and lmin - BIN_SLACK <= length <= lmax + BIN_SLACK
+
+
 def _held(parsed, target, width, length):
     """Model numbers of target whose edges hold W and L in metres."""
-    return tuple(index for index, (wmin, wmax, lmin, lmax) in sorted(parsed.models.get(target, {}).items())
-                 if wmin - BIN_SLACK <= width <= wmax + BIN_SLACK and lmin - BIN_SLACK <= length <= lmax + BIN_SLACK)
+    return tuple(index for index, box in sorted(parsed.models.get(target, {}).items()) if _holds(box, width, length))
 
 
 def unresolved(keys, cards_folder):
@@ -597,8 +601,7 @@ def landing(boxes, width, length):
     """Model numbers of the bins that hold W and L in metres, in the card's order, and whether two
     of them overlap. boxes: {number: (wmin, wmax, lmin, lmax)} in the order the card defines them."""
     # ngspice 45 takes the last defined bin that holds W and L, each edge counted in to within 1 nm.
-    held = [index for index, (wmin, wmax, lmin, lmax) in boxes.items()
-            if wmin - BIN_SLACK <= width <= wmax + BIN_SLACK and lmin - BIN_SLACK <= length <= lmax + BIN_SLACK]
+    held = [index for index, box in boxes.items() if _holds(box, width, length)]
     overlap = any(_overlapping(boxes[first], boxes[second])
                   for position, first in enumerate(held) for second in held[position + 1:])
     return held, overlap

@@ -381,19 +381,8 @@ def _job(args):
 
 def cv_all(device_names, temps, build="build", jobs=None, use_cache=True):
     """One C-V deck per device and temperature, in a pool of single-thread workers."""
-    kit.kit_library()
-    device_names, temps = sweep.unique(device_names), sweep.unique(temps)
-    for name in device_names:
-        kit.device(name)
-    for temp in temps:
-        if temp not in kit.sweep_temperatures():
-            raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.sweep_temperatures()}")
-    if jobs is not None and jobs < 1:
-        raise kit.KitError(f"--jobs must be at least 1, not {jobs}")
     settings()
-    spice.version_line()
-    for folder in ("run", "cv") + (("cache",) if use_cache else ()):
-        sweep.writable(Path(build) / folder)
+    device_names, temps = sweep.check_run(device_names, temps, build, jobs, use_cache, "cv")
 
     tasks = [(name, temp, str(build), use_cache) for name in device_names for temp in temps]
     workers = min(jobs or os.cpu_count() or 1, len(tasks))

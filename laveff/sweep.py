@@ -349,22 +349,29 @@ def unique(values):
     return list(dict.fromkeys(values))
 
 
-def sweep_all(device_names, temps, build="build", jobs=None, use_cache=True, sizes=None, kit_name=None):
-    """One deck per device and temperature, run in a pool of single-thread workers."""
+def check_run(device_names, temps, build, jobs, use_cache, output, kit_name=None):
+    """Devices, temperatures, job count, ngspice and the build folders of a pool of decks, checked
+    before the first deck. Returns the devices and temperatures with repeats dropped."""
     kit.kit_library(kit_name)
     device_names, temps = unique(device_names), unique(temps)
     for name in device_names:
         kit.device(name)
-    sizes = kit.geometries(unique(sizes) if sizes else None)
     for temp in temps:
         if temp not in kit.sweep_temperatures():
             raise kit.KitError(f"temperature {temp} C is not swept: the list is {kit.sweep_temperatures()}")
     if jobs is not None and jobs < 1:
         raise kit.KitError(f"--jobs must be at least 1, not {jobs}")
-    check_config()
     spice.version_line()
-    for folder in ("run", "sweeps") + (("cache",) if use_cache else ()):
+    for folder in ("run", output) + (("cache",) if use_cache else ()):
         writable(Path(build) / folder)
+    return device_names, temps
+
+
+def sweep_all(device_names, temps, build="build", jobs=None, use_cache=True, sizes=None, kit_name=None):
+    """One deck per device and temperature, run in a pool of single-thread workers."""
+    check_config()
+    device_names, temps = check_run(device_names, temps, build, jobs, use_cache, "sweeps", kit_name)
+    sizes = kit.geometries(unique(sizes) if sizes else None)
 
     tasks = [(name, temp, str(build), use_cache, sizes) for name in device_names for temp in temps]
     workers = min(jobs or os.cpu_count() or 1, len(tasks))

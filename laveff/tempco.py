@@ -8,6 +8,7 @@ import numpy as np
 
 from laveff import fit, kit, peer, sweep
 from laveff.bsim3 import kernel, model, params
+from laveff.bsim3 import floors
 from laveff.bsim3.floors import RDS_FLOOR, VSAT_FLOOR
 from laveff.ga import genes as gene_table
 
@@ -218,12 +219,10 @@ def playable_genes(genes, card, polarity, geometry, temps):
     the coefficients held because their cut range is under two steps: (genes, held).
 
     rds0 and vsat are linear in prt and at, so each limit is a bound of its range."""
-    width, length = (size * 1e-6 for size in geometry)
-    prep = model.prepare(card, polarity, width, length, card["tnom"])
     tnom = card["tnom"] + model.KELVIN
     ratios = [(temp + model.KELVIN) / tnom - 1.0 for temp in temps if temp != card["tnom"]]
     # A relative margin of 1e-6 keeps an L-M result on a cut bound playable despite rounding.
-    rdsw_floor = (1.0 + 1e-6) * RDS_FLOOR * float(np.ravel(prep["weff"])[0] * 1e6) ** card["wr"]
+    rdsw_floor = (1.0 + 1e-6) * floors.rdsw_floor(card, polarity, geometry)
     vsat_floor = (1.0 + 1e-6) * VSAT_FLOOR
     low = {"prt": -np.inf, "at": -np.inf}
     high = {"prt": np.inf, "at": np.inf}

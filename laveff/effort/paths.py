@@ -67,16 +67,21 @@ def _stage(item, where, largest, fanout=True):
     return spec
 
 
+def read_toml(path, kind):
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"{kind} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise PathError(f"{kind} {path} is not valid TOML: {problem}") from None
+
+
 def load(path=CONFIG):
     """The driver and the paths of a path file. Every stage must name an arc of config/cells.toml,
     and a fanout must lie within the effort chains' training h."""
     path = Path(path)
-    if not path.is_file():
-        raise PathError(f"path file {path} is missing")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise PathError(f"path file {path} is not valid TOML: {problem}") from None
+    config = read_toml(path, "path file")
     unknown = sorted(set(config) - {"driver", "path"})
     if unknown:
         raise PathError(f"path file {path}: {unknown[0]} is not a key of a path file (driver, path)")

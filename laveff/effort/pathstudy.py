@@ -1,6 +1,5 @@
 import math
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,12 +51,7 @@ def _span(value, where, least, most=None):
 
 def settings(path=CONFIG):
     path = Path(path)
-    if not path.is_file():
-        raise PathError(f"study file {path} is missing")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise PathError(f"study file {path} is not valid TOML: {problem}") from None
+    config = bench.read_toml(path, "study file")
     unknown = sorted(set(config) - set(KEYS))
     if unknown:
         raise PathError(f"study file {path}: {unknown[0]} is not a key ({', '.join(KEYS)})")
