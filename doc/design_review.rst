@@ -522,6 +522,13 @@ requirements, the plan and the proposed changes with their measured figures.
      - Points are sorted by their tag, which follows the configured arcs,
        states and grid, before the file is written.
      - No test of two pool sizes.
+   * - S12
+     - Slow input into light load was never held out: a21oi_1 B1 fall,
+       0 C, 1.22 ns, 0.62 fF, ratio 1.67.
+     - high
+     - Held-out points along the lightest load and slowest slew; slew
+       intervals above 0.7 ns split twice.
+     - Effort benches; tests/test_effort_surface.py.
 
 Review of the proposed joint DC and C-V stage (doc/plan.rst, "Capacitance
 part of the cards"), on 2026-12-24, by one reviewer with the requirements,

@@ -961,8 +961,21 @@ runs of 2026-12-23 on the working tree after commit ef78fee:
 - A middle line in every load interval as well (11 by 13 lines) brought the
   worst to 0.21 on the fall and 0.60 on the rise at 25 C, where the rise
   worst sits at a fast input into the smallest loads (1.2 ps on 32.8 ps).
-  This is the grid built. Delay against load is curved at slow input, so
-  the load lines matter more than the slew lines.
+  Delay against load is curved at slow input, so the load lines matter
+  more than the slew lines.
+- Those held-out points pair each slew interval with one load interval.
+  Points in every slew interval at the lightest load interval and in every
+  load interval at the slowest slew interval, run on the 11 by 13 surfaces
+  of every arc state of the six cells at the six temperatures on
+  2026-12-24, put 105 of 7308 over 1, all in the last slew interval (worst
+  1.67, a21oi_1 B1 fall, A1=1 A2=0, 0 C, s = 1.22 ns, 0.62 fF: 12.8 ps
+  against 16.2 ps); the interval before it reached 0.96. At slow input into
+  a light load the delay is curved in log s there. A second middle line in
+  every slew interval that ends above 0.7 ns (13 by 13 lines) brought the
+  worst of all 33 held-out points an arc state to 0.81 (inv_2 A rise,
+  -40 C, s = 0.035 ns, the lightest load), and in the last slew interval
+  to 0.77 (inv_2 A fall, -40 C, s = 1.35 ns), in the effort benches' code
+  on the committed extraction on 2026-12-24. This is the grid built.
 
 The largest transient step was chosen against a 1 ps run of the inv_2 deck
 at 25 C (88 points, 11 by 7 grid):
@@ -994,7 +1007,7 @@ the whole cell (1872 points) would take about 8 GB. A nor2_4 chain deck
 peaked at 3.0 GB. On 2026-12-23 six whole-cell a21oi_1 surface decks beside
 five chain decks and a CI run ran the 24 GB machine out of memory, and the
 kernel killed ngspice. `laveff effort` runs every chain deck before the first
-surface deck, and a surface deck now holds one arc state (156 points).
+surface deck, and a surface deck now holds one arc state (202 points).
 
 The CI sample builds no surface, to keep CI within its hour
 (plan:sample_surface in signoff/pending). The a21oi_1 length fault rebuilds

@@ -73,3 +73,24 @@ def test_the_decks_carry_the_family_s_tolerances(monkeypatch):
     assert "tran 1e-12 5.1e-09 0 7e-12" in deck.text
     assert "option trtol=3 chgtol=2e-18" in deck.text
     assert deck.options["trtol"] == 3 and deck.options["chgtol"] == 2e-18
+
+
+# SURFACE GRID
+
+@pytest.mark.parametrize("passes", [0.1e-9, [], ["0.1 ns"], [True]])
+def test_a_garbled_slew_split_list_fails(monkeypatch, passes):
+    with_config(monkeypatch, lambda c: c["surface"].update(split_slews_above=passes))
+    with pytest.raises(kit.KitError, match="split_slews_above"):
+        surface.settings()
+
+
+def test_each_slew_split_pass_adds_middles_above_its_bound(monkeypatch):
+    monkeypatch.setattr(surface.kitlib, "axes", lambda cell, paths: ([1.0, 2.0, 4.0, 8.0], [1.0, 4.0]))
+    config = {"split_slews_above": [2.5, 5.0], "split_loads_above": 0.0}
+    slews, loads = surface.grid_axes(INV, config, libraries={25: "made-up"})
+    # first pass: (2, 4) and (4, 8) end above 2.5; second: every interval of the split axis
+    # that ends above 5, and the last
+    middle_48 = 32.0 ** 0.5
+    assert list(slews) == pytest.approx([1.0, 2.0, 8.0 ** 0.5, 4.0, (4.0 * middle_48) ** 0.5, middle_48,
+                                         (middle_48 * 8.0) ** 0.5, 8.0])
+    assert list(loads) == pytest.approx([1.0, 2.0, 4.0])

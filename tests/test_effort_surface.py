@@ -83,6 +83,15 @@ def test_held_out_points_lie_between_lines_in_both_axes_and_reach_the_last_inter
     for s, load in points:
         assert not np.any(np.isclose(slews, s)) and not np.any(np.isclose(loads, load))
     assert {load for _, load in points} == {3.0, 27.0}
+    assert len(points) == len(set(points))
+
+
+def test_held_out_points_fill_the_lightest_load_and_the_slowest_slew_interval():
+    slews, loads = np.array([1.0, 4.0, 16.0, 64.0, 256.0]), np.array([1.0, 9.0, 81.0])
+    points = surface.held_out(slews, loads)
+    assert {s for s, load in points if load == 3.0} == {2.0, 8.0, 32.0, 128.0}
+    assert {load for s, load in points if s == 128.0} == {3.0, 27.0}
+    assert len(points) == len(set(points)) == 6    # four diagonal pairs, (8, 3) and (128, 3)
 
 
 def test_the_100c_kit_point_lies_inside_the_load_axis():

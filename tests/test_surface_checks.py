@@ -83,13 +83,13 @@ def test_a_surface_cut_at_a_line_end_fails_naming_the_point(tmp_path, thresholds
 def test_one_row_short_fails(tmp_path, thresholds):
     # the file ends on the rise row of the last held-out point
     folder = tables_with(tmp_path, without_last_lines(1))
-    with pytest.raises(surface.SurfaceError, match="has no rise row at its held_out point s 1.21737 ns, load 0.260131 pF$"):
+    with pytest.raises(surface.SurfaceError, match="has no rise row at its held_out point s 1.35131 ns, load 0.148537 pF$"):
         load(folder, thresholds)
 
 
 def test_a_repeated_row_fails(tmp_path, thresholds):
     folder = tables_with(tmp_path, lambda text: text + text.splitlines(keepends=True)[2])
-    with pytest.raises(surface.SurfaceError, match="line 315: fall row repeats line 3"):
+    with pytest.raises(surface.SurfaceError, match="line 407: fall row repeats line 3"):
         load(folder, thresholds)
 
 

@@ -34,8 +34,11 @@ def settings(held_out=False):
     config = kit.load_config("effort.toml")
     where = "effort.toml"
     found = {"cells": kit.entry(where, config, "surface", "cells", kind=list)}
-    for key in ("split_slews_above", "split_loads_above"):
-        found[key] = float(kit.entry(where, config, "surface", key))
+    passes = kit.entry(where, config, "surface", "split_slews_above", kind=list)
+    if not passes or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in passes):
+        raise kit.KitError(f"configuration config/{where}: surface.split_slews_above must be a list of numbers")
+    found["split_slews_above"] = [float(value) for value in passes]
+    found["split_loads_above"] = float(kit.entry(where, config, "surface", "split_loads_above"))
     for key in ("rise_start", "window", *netlist.TRANSIENT_KEYS):
         found[key] = float(kit.entry(where, config, "surface", key))
     if held_out:
@@ -69,20 +72,22 @@ def grid_axes(cell, config=None, libraries=None):
     config = config or settings()
     paths = list((libraries or kitlib.libraries()).values())
     slews, loads = kitlib.axes(cell, paths)
-    return refine(slews, config["split_slews_above"]), refine(loads, config["split_loads_above"])
+    for split_above in config["split_slews_above"]:
+        slews = refine(slews, split_above)
+    return slews, refine(loads, config["split_loads_above"])
 
 
 def held_out(slews, loads):
-    """Points between grid lines in both axes: the geometric middles of the slew and load intervals
-    paired in turn until every interval of both axes has one, and the last intervals of both axes together."""
+    """Points between grid lines in both axes, each once: the geometric middles of the slew and load
+    intervals paired in turn until every interval of both axes has one; every slew middle at the
+    lightest load middle; every load middle at the slowest slew middle."""
     s_middle = np.sqrt(slews[:-1] * slews[1:])
     c_middle = np.sqrt(loads[:-1] * loads[1:])
     found = [(s_middle[index % len(s_middle)], c_middle[index % len(c_middle)])
              for index in range(max(len(s_middle), len(c_middle)))]
-    last = (s_middle[-1], c_middle[-1])
-    if last not in found:
-        found.append(last)
-    return found
+    found += [(s, c_middle[0]) for s in s_middle]
+    found += [(s_middle[-1], c) for c in c_middle]
+    return list(dict.fromkeys((float(s), float(c)) for s, c in found))
 
 
 # DECK

@@ -91,7 +91,7 @@ d(h) = tau (g h + p) is fitted by least squares over h = 1, 2, 4 and 8, with tau
 
 ### Slew surfaces
 
-The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (all six) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval above 0.1 ns. The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval, and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it). A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes, every interval of each axis and the last two together, and the effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
+The LE line holds at each stage's natural input slew. Every cell of `[surface]` in `config/effort.toml` (all six) also gets a slew surface at every temperature. `decks/effort_surface.sp` drives one cell instance a point from a straight ramp of 20-80% slew s into a capacitor, with the side pins tied to the state, and holds every grid and held-out point of one arc and side state of the cell, both edges, in one transient, and a cell's file is written once all its decks at that temperature are in. `laveff effort --surface-only` builds the surfaces against the table rows as they stand. The s axis spans the index_1 of the cell_rise and cell_fall tables of the kit's tt 25 C and 100 C libraries, with a middle line in every interval that ends above 0.1 ns, and a second middle line in each interval of that axis that ends above 0.7 ns, where the delay at light loads is curved in log s (13 lines). The load axis spans their index_2 from the lowest to the highest value, with a middle line in every interval (13 lines), and the surface is read on that axis in farads (h = C / load_cin of the row is stored beside it). A ramp-driven delay is predicted as tau (g h + p) + R(C, s), bilinear in C and log s, and a stage driven by a gate of output slew s as tau (g h + p) + R(C, s) - R(C, s_nat(h)). A query outside the grid is an error, and one within 1e-6 of a grid line is on it. The held-out points lie between grid lines in both axes: the middles of the slew and load intervals paired in turn until each interval has one, every slew interval at the lightest load interval and every load interval at the slowest slew interval, 33 points an arc state. The effort benches of the surface cells simulate them on signoff's extraction at every corner. Each effort bench also prints surface_mismatch, the worst stored residual against the stored delay less the table row's LE line over 1 fs plus a millionth of the delay, which the surface_match rows hold to 1.
 
 The kitref bench runs at tt_025 and tt_100, the temperatures the kit ships tt tables for. It predicts every index point of the kit's cell_rise and cell_fall tables of the surface cells from the LE line and surface of the arc's slowest side state, with s from index_1 and C from index_2, and prints median_pct (held to 10%), the median of each cell, the worst point, the same for output slews against rise_transition and fall_transition, and our own ngspice at three fixed index points a cell as a reference line. The reference points run on the committed extraction, because signoff hands a command bench one cell's netlist. `laveff report effort --tables` adds the kit comparison as a table of medians and two histograms.
 
