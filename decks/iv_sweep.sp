@@ -20,25 +20,7 @@ set appendwrite
 option numdgt={{numdgt}}
 save v(g) v(d) v(b) {{probes}}
 
-* TRAINING GRID
-foreach vbs {{training_vbs}}
-  alter vb dc = $vbs
-  foreach vds {{training_vds}}
-    alter vd dc = $vds
-    dc vg {{training_vgs}}
-    wrdata training.txt v(g) v(d) v(b) {{probes}}
-  end
-end
-
-* HELD-OUT GRID
-foreach vbs {{held_out_vbs}}
-  alter vb dc = $vbs
-  foreach vds {{held_out_vds}}
-    alter vd dc = $vds
-    dc vg {{held_out_vgs}}
-    wrdata held_out.txt v(g) v(d) v(b) {{probes}}
-  end
-end
+{{grids}}
 * options in effect, read back by the runner
 option
 echo numdgt = $numdgt

@@ -330,6 +330,12 @@ is not built yet says so in its last column and has a row in signoff/pending.
      - low
      - The wording is "the three sample bins".
      - doc and help texts.
+   * - T8
+     - Held-out Vgs and Vds at a training Vbs were never played:
+       pfet_01v8_hvt 0.65/0.15, -40 C, 6.51% at (1.125, 0.075, 1.2).
+     - high
+     - Playback judges the union grid; fits add near-vth points.
+     - Playback bench; tests/test_grids.py, tests/test_fit.py.
    * - E1
      - A 2.5 ns window is too short for mux2i_1 S to Y at h = 8: at 25 C the
        rising output reaches 80% only at 5.225 ns, past the stop, and at

@@ -43,6 +43,15 @@ class Points:
         return Points(self.polarity, self.width, self.length, self.temp, self.vgs[mask], self.vds[mask],
                       self.vbs[mask], self.current[mask], self.vth[mask], self.ion)
 
+    def joined(self, other):
+        """These points and those of other, of the same device, geometry and temperature."""
+        if (other.polarity, other.width, other.length, other.temp, other.ion) != \
+                (self.polarity, self.width, self.length, self.temp, self.ion):
+            raise ValueError("fit points: only points of one device, geometry and temperature join")
+        return Points(self.polarity, self.width, self.length, self.temp,
+                      *(np.concatenate([getattr(self, name), getattr(other, name)])
+                        for name in ("vgs", "vds", "vbs", "current", "vth")), self.ion)
+
 
 def geometry_index(data, geometry):
     sizes = [tuple(np.round(size, 6)) for size in data["sizes"]]
@@ -99,6 +108,24 @@ def subset(found, config=None):
         raise kit.KitError(f"configuration config/fit.toml: the subset holds {count} points, "
                            f"more than max_points = {limit}")
     return found.take(keep)
+
+
+def near_vth_band(config=None):
+    """Band (V) above the kit's vth in which a fit adds the near_vth points."""
+    config = config or kit.load_config("fit.toml")
+    band = float(kit.entry("fit.toml", config, "near_vth", "band"))
+    if not 0 <= band <= 0.5:
+        raise kit.KitError(f"configuration config/fit.toml: near_vth.band = {band:g} V must lie in 0 .. 0.5")
+    return band
+
+
+def near_vth(data, geometry, band):
+    """The near_vth points of one geometry whose |Vgs| lies above the kit's vth by at most band."""
+    if f"{sweep.NEAR_VTH}_id" not in data:
+        raise kit.KitError(f"the sweep of {data['device']} holds no {sweep.NEAR_VTH} grid: run 'laveff sweep' again")
+    found = points(data, geometry, sweep.NEAR_VTH)
+    over = np.abs(found.vgs) - np.abs(found.vth)
+    return found.take((over > 0) & (over <= band + 1e-12))
 
 
 def load_points(device, temp, geometry, build="build"):
@@ -170,8 +197,14 @@ def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, wei
     name = bin_name(device, geometry, temp)
     data = load_points(device, temp, geometry, build)
     polarity = str(data["polarity"])
+    band = near_vth_band()
     training, held = points(data, geometry), points(data, geometry, "held_out")
+    # the GA's subset comes from the training grid; the polish and the trust-region stage take
+    # every training point and the near_vth points in the band
     chosen = subset(training)
+    added = near_vth(data, geometry, band) if band > 0 else None
+    if added is not None:
+        training = training.joined(added)
     genes = gene_table.load(polarity=polarity)
     fixed = gene_table.fixed(polarity=polarity)
     fixed["tox"] = cv.tox(device, temp, f"{build}/run", spice.Cache(f"{build}/cache"))
@@ -206,6 +239,8 @@ def fit_bin(device, temp, geometry, build="build", cap="release", runs=None, wei
         "refine": won.refine, "held_refine": won.held, "starts": starts, "won": won, "ga_best": ga_best,
         "device": device, "temp": temp, "geometry": tuple(geometry), "tox": fixed["tox"], "fixed": fixed,
         "genes": genes, "subset_points": int(chosen.vgs.size), "norm_points": ga_curves.points,
+        "near_vth_band": band, "near_vth_points": 0 if added is None else int(added.vgs.size),
+        "training_points": int(training.vgs.size),
         "stop_norm": limit, "cap": count, "outcomes": outcomes, "best": won.outcome,
         "polish": won.polish, "peer": alone,
         "held_polish": scoring.figures(held_curves.simulate(won.polish.values)[0]),
@@ -330,6 +365,8 @@ def fit_record(result):
                     "training": _figures_dict(start.refine.after), "held_out": _figures_dict(start.held)}
                    for start in result["starts"]],
         "stop_norm": result["stop_norm"], "cap": result["cap"],
+        "near_vth_band": result["near_vth_band"], "near_vth_points": result["near_vth_points"],
+        "training_points": result["training_points"],
         "polish": {"evaluations": polish.evaluations, "power": polish.power,
                    "training": _figures_dict(polish.after), "held_out": _figures_dict(result["held_polish"])},
         "peer": {"evaluations": peer_fit.evaluations, "power": peer_fit.power,

@@ -16,10 +16,7 @@ def card_path(folder, temp):
     return Path(folder) / f"sky130_tt_{kit.temp_label(card_temperature(temp))}.spice"
 
 
-def grids_at(temp):
-    """Held-out grid everywhere; at a temperature no fit saw, the training grid as well."""
-    training = kit.training()
-    return sweep.GRIDS if temp not in training else ("held_out",)
+GRID = sweep.UNION     # every bias of either grid; at a training temperature the training points are left out
 
 
 # CARD CONTENT
@@ -85,38 +82,39 @@ def playback_deck(device, temp, sizes, card, header=None):
         probes.append(f"i(vc{index})")
     extra = {"title": "playback", "prefix": "playback", "strict": True,
              "models": [f".include {Path(card).resolve()}"], "instances": instances, "probes": probes}
-    deck = sweep.sweep_deck(device, temp, sizes, header, extra)
+    deck = sweep.sweep_deck(device, temp, sizes, header, extra, grids=(GRID,))
     cards.check_deck(deck.text, deck.name)
     return deck
 
 
 # FIGURES
 
-def ion_of(table, device, sizes):
-    """Kit Ion of each geometry, from the training grid of the same deck."""
+def ion_of(table, device, sizes, grid_name=GRID):
+    """Kit Ion of each geometry, from the grid of the same deck."""
     polarity = kit.device(device)["polarity"]
-    found = sweep.unpack(table, device, sizes, polarity, "training")
-    data = {f"training_{b}": sweep.signed(sweep.grid("training")[b], polarity) for b in ("vgs", "vds", "vbs")}
-    data.update(polarity=np.array(polarity), training_id=found["id"])
-    return np.abs(sweep.point(data, "training", **sweep.bias_point("ion")))
+    found = sweep.unpack(table, device, sizes, polarity, grid_name)
+    data = {f"{grid_name}_{b}": sweep.signed(sweep.grid(grid_name)[b], polarity) for b in ("vgs", "vds", "vbs")}
+    data.update({"polarity": np.array(polarity), f"{grid_name}_id": found["id"]})
+    return np.abs(sweep.point(data, grid_name, **sweep.bias_point("ion")))
 
 
-def _scored(table, device, sizes, grid_name, ion):
-    """Scoring of each geometry's kit points with the card currents beside it."""
+def _scored(table, device, sizes, grid_name, ion, temp):
+    """Scoring of each geometry's kit points that no fit saw at temp, with the card currents beside it."""
     polarity = kit.device(device)["polarity"]
     found = sweep.unpack(table, device, sizes, polarity, grid_name)
     axes = sweep.grid(grid_name)
+    mask = sweep.unseen(axes, temp).ravel()
     vbs, vds, vgs = np.meshgrid(*(sweep.signed(axes[b], polarity) for b in ("vbs", "vds", "vgs")), indexing="ij")
     for index, size in enumerate(sizes):
-        card = table.column(f"i(vc{index})")
-        scoring = Scoring(vgs.ravel(), vds.ravel(), vbs.ravel(), found["id"][index].ravel(),
-                          found["vth"][index].ravel(), ion[index])
+        card = table.column(f"i(vc{index})")[mask]
+        scoring = Scoring(vgs.ravel()[mask], vds.ravel()[mask], vbs.ravel()[mask], found["id"][index].ravel()[mask],
+                          found["vth"][index].ravel()[mask], ion[index])
         yield size, scoring, card
 
 
-def figures(table, device, sizes, grid_name, ion):
+def figures(table, device, sizes, grid_name, ion, temp):
     """Worst error of each geometry: % of the kit current above its vth, % of its Ion below."""
-    return {size: scoring.figures(card) for size, scoring, card in _scored(table, device, sizes, grid_name, ion)}
+    return {size: scoring.figures(card) for size, scoring, card in _scored(table, device, sizes, grid_name, ion, temp)}
 
 
 def play(card_folder, temp, workdir, header=None):
@@ -128,11 +126,11 @@ def play(card_folder, temp, workdir, header=None):
         if not sizes:
             continue
         result = spice.run_deck(playback_deck(device, temp, sizes, card, header), Path(workdir))
-        ion = ion_of(result.tables["training.txt"], device, sizes)
-        for grid_name in grids_at(temp):
-            for size, scoring, current in _scored(result.tables[f"{grid_name}.txt"], device, sizes, grid_name, ion):
-                results[(device, size, grid_name)] = scoring.figures(current)
-                errors[(device, size, grid_name)] = scoring.errors(current)
+        table = result.tables[f"{GRID}.txt"]
+        ion = ion_of(table, device, sizes)
+        for size, scoring, current in _scored(table, device, sizes, GRID, ion, temp):
+            results[(device, size, GRID)] = scoring.figures(current)
+            errors[(device, size, GRID)] = scoring.errors(current)
     if not results:
         raise kit.KitError(f"card {card} holds no swept geometry")
     return results, errors

@@ -121,8 +121,10 @@ def markdown(worst, misses, records, tag, errors=None, unplayed=None):
         f"Run: {tag}. Each fitted bin was written into a candidate card with its temperature "
         "coefficients and played in ngspice beside the kit device, under the same sources, at every "
         f"corner that its card serves ({_serving_text()}). The worst error "
-        "above the kit's vth is in % of the kit current, below it in % of that geometry's Ion, over the "
-        "held-out grid, and at 0 and 100 C over the training grid too. Biases are (|Vgs|, |Vds|, Vbs) in V. "
+        "above the kit's vth is in % of the kit current, below it in % of that geometry's Ion, over every "
+        "bias of the union of the training and held-out grids that no fit saw: each combination of a Vgs, a Vds "
+        "and a Vbs value from either grid, less the training points at a training temperature. "
+        "Biases are (|Vgs|, |Vds|, Vbs) in V. "
         "A bin over 5% or 1% is left out of the written card. 150 C figures are extrapolated. The GA columns "
         "give the kept seed's eq. 3.9 norm and its generation count, with what stopped it. The polish and the "
         "trust-region stage run from the best chromosome of every GA run, and the start with the lowest "
@@ -535,7 +537,7 @@ def distribution(errors, limits=LIMITS):
         "## Error distribution",
         "",
         f"Every point of the {len(played)} played bins counts here, each bin at the corners its card serves: "
-        "the held-out grid, and at 0 and 100 C the training grid as well. The bins left out of the written "
+        "every union point off the training grid, and at 0 and 100 C every union point. The bins left out of the written "
         f"card are counted too. A point exactly on a limit ({limits['above']:g}% above vth, {limits['below']:g}% "
         f"of Ion below) is within it. The histograms span {DECADES} decades below each limit, and the first bin "
         "also holds every point under that span.",

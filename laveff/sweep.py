@@ -7,6 +7,9 @@ import numpy as np
 from laveff import kit, spice
 
 GRIDS = ("training", "held_out")
+UNION = "union"     # every value of either grid on each axis; playback judges it
+NEAR_VTH = "near_vth"               # fit-only points just above vth
+SWEPT = (*GRIDS, NEAR_VTH)          # the grids of 'laveff sweep'; the sweep bench takes GRIDS
 KELVIN = 273.15
 SETTINGS = {"gmin": 1e-15, "numdgt": 10}    # set in both sweep decks
 
@@ -14,11 +17,11 @@ SETTINGS = {"gmin": 1e-15, "numdgt": 10}    # set in both sweep decks
 # GRIDS
 
 def axis(spec, training=None, where="axis"):
-    """Axis values from a list, a start/stop/step table, or the midpoints of the training axis."""
-    if spec == "midpoints":
+    """Axis values from a list, a start/stop/step table, the training axis, or its midpoints."""
+    if spec in ("midpoints", "training"):
         if training is None:
-            raise kit.KitError(f"configuration config/grids.toml: {where} takes midpoints of no axis")
-        values = (training[1:] + training[:-1]) / 2
+            raise kit.KitError(f"configuration config/grids.toml: {where} takes the {spec} of no axis")
+        values = (training[1:] + training[:-1]) / 2 if spec == "midpoints" else np.array(training)
     elif isinstance(spec, list):
         if not spec or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in spec):
             raise kit.KitError(f"configuration config/grids.toml: key {where} must be a list of numbers")
@@ -36,7 +39,7 @@ def axis(spec, training=None, where="axis"):
         values = np.concatenate([values, extra])
     else:
         raise kit.KitError(f"configuration config/grids.toml: key {where} must be a list, a "
-                           f"start/stop/step table or \"midpoints\", not {spec!r}")
+                           f"start/stop/step table, \"training\" or \"midpoints\", not {spec!r}")
     values = np.round(np.sort(values), 9) + 0.0
     if len(np.unique(values)) != len(values):
         raise kit.KitError(f"configuration config/grids.toml: key {where} repeats a value")
@@ -51,11 +54,26 @@ def grid(name):
         training[bias] = axis(kit.entry("grids.toml", config, "training", bias, kind=(list, dict)), where=where)
     if name == "training":
         return training
+    if name == UNION:
+        held = grid("held_out")
+        return {bias: np.unique(np.concatenate([training[bias], held[bias]])) for bias in training}
     axes = {}
     for bias in ("vgs", "vds", "vbs"):
         spec = kit.entry("grids.toml", config, name, bias, kind=(list, dict, str))
         axes[bias] = axis(spec, training[bias], where=f"{name}.{bias}")
     return axes
+
+
+def unseen(axes, temp):
+    """Mask [vbs, vds, vgs] of the grid's biases that no fit saw at temp: every one at a temperature
+    that no fit is trained at, and at a training temperature every one off the training grid."""
+    shape = tuple(len(axes[bias]) for bias in ("vbs", "vds", "vgs"))
+    if temp not in kit.training():
+        return np.ones(shape, bool)
+    training = grid("training")
+    on = [np.any(np.isclose(np.asarray(axes[bias])[:, None], training[bias][None, :], atol=1e-9, rtol=0), axis=1)
+          for bias in ("vbs", "vds", "vgs")]
+    return ~(on[0][:, None, None] & on[1][None, :, None] & on[2][None, None, :])
 
 
 def bias_point(section):
@@ -71,7 +89,7 @@ def op_limit_pct():
 def check_config():
     """Read every grid and bias before any deck runs, so a bad file stops the run at once."""
     training = grid("training")
-    for name in GRIDS:
+    for name in (*SWEPT, UNION):
         try:
             dc_range(grid(name)["vgs"])
         except ValueError:
@@ -143,28 +161,32 @@ def probe_names(subckt, count):
     return names
 
 
-def sweep_deck(name, temp, sizes, header=None, extra=None):
-    """The I-V sweep deck. extra adds lines to the models, instances and probes
-    (playback places card devices beside the kit's) and sets the title and strict mode."""
+def sweep_deck(name, temp, sizes, header=None, extra=None, grids=GRIDS):
+    """The I-V sweep deck over the named grids, each into its own table. extra adds lines to the
+    models, instances and probes (playback places card devices beside the kit's) and sets the title
+    and strict mode."""
     spec = kit.device(name)
     polarity = spec["polarity"]
     extra = extra or {}
+    probes = " ".join(probe_names(spec["subckt"], len(sizes)) + extra.get("probes", []))
     values = {
         "title": extra.get("title", "I-V sweep"),
         "device": name,
         "temp": temp,
         "models": "\n".join([models_lines(temp, header)] + extra.get("models", [])),
         "instances": "\n".join([instance_lines(spec["subckt"], sizes)] + extra.get("instances", [])),
-        "probes": " ".join(probe_names(spec["subckt"], len(sizes)) + extra.get("probes", [])),
+        "probes": probes,
         **SETTINGS,
     }
-    outputs = {}
-    for grid_name in GRIDS:
+    outputs, blocks = {}, []
+    for grid_name in grids:
         axes = grid(grid_name)
-        values[f"{grid_name}_vbs"] = value_list(signed(axes["vbs"], polarity))
-        values[f"{grid_name}_vgs"] = dc_range(signed(axes["vgs"], polarity))
-        values[f"{grid_name}_vds"] = value_list(signed(axes["vds"], polarity))
+        blocks.append(spice.render(spice.template("iv_grid.sp"), {
+            "label": grid_name.replace("_", "-") + " grid", "name": grid_name, "probes": probes,
+            "vbs": value_list(signed(axes["vbs"], polarity)), "vgs": dc_range(signed(axes["vgs"], polarity)),
+            "vds": value_list(signed(axes["vds"], polarity))}))
         outputs[f"{grid_name}.txt"] = len(axes["vgs"]) * len(axes["vds"]) * len(axes["vbs"])
+    values["grids"] = "\n".join(blocks)
     text = spice.render(spice.template("iv_sweep.sp"), values)
     prefix = extra.get("prefix", "iv")
     return spice.Deck(f"{prefix}_{name}_{kit.temp_label(temp)}", text, outputs, options=deck_options(temp, header),
@@ -215,8 +237,8 @@ def unpack(table, name, sizes, polarity, grid_name):
     return found
 
 
-def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None, op_limit="config"):
-    """Run the sweep and the .op check of one device at one temperature.
+def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None, op_limit="config", grids=GRIDS):
+    """Run the sweep over the named grids and the .op check of one device at one temperature.
 
     A sweep whose .op check differs by more than op_limit (%) is an error, and neither
     deck is cached; op_limit=None leaves the figure to the caller (the signoff bench)."""
@@ -224,7 +246,7 @@ def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None, op_li
     polarity = kit.device(name)["polarity"]
     if op_limit == "config":
         op_limit = op_limit_pct()
-    sweep_run = spice.run_deck(sweep_deck(name, temp, sizes, header), workdir, cache, store=False)
+    sweep_run = spice.run_deck(sweep_deck(name, temp, sizes, header, grids=grids), workdir, cache, store=False)
     op_run = spice.run_deck(op_deck(name, temp, sizes, header), workdir, cache, store=False)
 
     data = {
@@ -234,7 +256,7 @@ def sweep_device(name, temp, workdir, sizes=None, header=None, cache=None, op_li
         "sizes": np.array(sizes, dtype=float),
         "ngspice": np.array(spice.version_line()),
     }
-    for grid_name in GRIDS:
+    for grid_name in grids:
         axes = grid(grid_name)
         for bias in ("vgs", "vds", "vbs"):
             data[f"{grid_name}_{bias}"] = signed(axes[bias], polarity)
@@ -324,7 +346,7 @@ def load(path):
 def _job(args):
     name, temp, build, use_cache, sizes = args
     cache = spice.Cache(Path(build) / "cache") if use_cache else None
-    data = sweep_device(name, temp, Path(build) / "run", sizes=sizes, cache=cache)
+    data = sweep_device(name, temp, Path(build) / "run", sizes=sizes, cache=cache, grids=SWEPT)
     path = sweep_path(Path(build) / "sweeps", name, temp)
     save(data, path)
     return name, temp, op_mismatch_pct(data), str(path)

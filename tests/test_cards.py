@@ -417,7 +417,7 @@ def test_playback_figure_against_a_second_simulation(tmp_path):
     size = (0.65, 0.15)
     cards.write_cards([made_up("nfet_01v8", size, 25)], tmp_path / "cards", tag="test run")
     found = playback.run(tmp_path / "cards", 25, tmp_path / "run")
-    worst = found[("nfet_01v8", size, "held_out")].above
+    worst = found[("nfet_01v8", size, playback.GRID)].above
     vgs, vds, vbs = worst.bias
 
     # second simulation: the kit device and the card device, each alone in an .op deck

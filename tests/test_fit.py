@@ -201,3 +201,56 @@ def test_a_start_whose_training_score_is_not_finite_fails(score):
 def test_no_start_fails():
     with pytest.raises(ValueError, match="no trust-region start"):
         fit.choose_start([])
+
+
+# POINTS NEAR VTH
+
+def made_up_sweep():
+    """A sweep record with training and near_vth grids of one geometry, nfet signs."""
+    data = {"device": np.array("nfet_01v8"), "polarity": np.array("n"), "temp": np.array(25.0),
+            "sizes": np.array([[0.65, 0.15]])}
+    axes = {"training": np.round(np.arange(0, 2.0001, 0.05), 6), "near_vth": np.round(np.arange(0.025, 2.0, 0.05), 6)}
+    for name, vgs_axis in axes.items():
+        vbs, vds, vgs = np.meshgrid([-1.8, 0.0], [0.05, 1.8], vgs_axis, indexing="ij")
+        vth = np.full(vgs.shape, 0.5)
+        data.update({f"{name}_vgs": vgs_axis, f"{name}_vds": np.array([0.05, 1.8]), f"{name}_vbs": np.array([-1.8, 0.0]),
+                     f"{name}_vth": vth[None], f"{name}_id": (1e-4 * np.maximum(vgs - 0.5, 0) ** 2 + 1e-12)[None]})
+    return data
+
+
+@pytest.mark.parametrize("band, vgs", [
+    (0.05, [0.525]),                 # vth 0.5: 0.525 is 25 mV above it, 0.575 is 75 mV above
+    (0.0749, [0.525]),
+    (0.075, [0.525, 0.575]),
+    (0.1, [0.525, 0.575]),
+])
+def test_near_vth_takes_the_points_in_the_band_above_vth_alone(monkeypatch, band, vgs):
+    monkeypatch.setattr(fit.sweep, "point", lambda data, grid, **bias: np.array([1e-4]))
+    found = fit.near_vth(made_up_sweep(), (0.65, 0.15), band)
+    assert sorted(set(np.round(found.vgs, 6).tolist())) == vgs
+    assert found.vgs.size == len(vgs) * 4            # two Vds by two Vbs
+
+
+def test_near_vth_of_a_sweep_without_its_grid_fails():
+    data = {key: value for key, value in made_up_sweep().items() if not key.startswith("near_vth")}
+    with pytest.raises(kit.KitError, match="no near_vth grid"):
+        fit.near_vth(data, (0.65, 0.15), 0.05)
+
+
+@pytest.mark.parametrize("band, words", [(-0.01, "must lie in"), (0.51, "must lie in"), ("50 mV", "int or float")])
+def test_a_garbled_band_fails(band, words):
+    with pytest.raises(kit.KitError, match=words):
+        fit.near_vth_band({"near_vth": {"band": band}})
+
+
+def test_a_band_at_its_limits_is_taken():
+    assert fit.near_vth_band({"near_vth": {"band": 0}}) == 0.0
+    assert fit.near_vth_band({"near_vth": {"band": 0.5}}) == 0.5
+
+
+def test_points_of_another_geometry_do_not_join():
+    points = made_up_points()
+    other = fit.Points("n", 1.0, 0.15, 25.0, points.vgs, points.vds, points.vbs, points.current, points.vth, 2e-4)
+    with pytest.raises(ValueError, match="only points of one device"):
+        points.joined(other)
+    assert points.joined(points).vgs.size == 2 * points.vgs.size

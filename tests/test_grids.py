@@ -100,3 +100,60 @@ def test_added_card_temperatures_stand_beside_the_six_corners():
     assert kit.temperatures() == [-40, 0, 25, 100, 125, 150]
     assert kit.sweep_temperatures() == sorted(kit.temperatures() + kit.devices()["temperature"]["added"])
     assert kit.training() == [-40, 25, 125, 150] + kit.devices()["temperature"]["added"]
+
+
+# UNION GRID OF PLAYBACK
+
+def test_the_union_grid_holds_every_value_of_either_grid():
+    union = sweep.grid(sweep.UNION)
+    assert (len(union["vgs"]), len(union["vds"]), len(union["vbs"])) == (81, 81, 9)
+    assert np.allclose(np.diff(union["vgs"]), 0.025)
+    assert points("training") | points("held_out") <= points(sweep.UNION)
+    assert {-1.2, -0.6, 0.2, -1.5, 0.1} <= set(union["vbs"].tolist())
+
+
+def _index(axes, vgs, vds, vbs):
+    return tuple(int(np.flatnonzero(np.isclose(axes[bias], value))[0])
+                 for bias, value in (("vbs", vbs), ("vds", vds), ("vgs", vgs)))
+
+
+@pytest.mark.parametrize("vgs, vds, vbs, seen", [
+    (1.1, 0.1, -1.2, True),            # a training point
+    (1.125, 0.075, -1.2, False),       # held-out Vgs and Vds at a training Vbs (issue case at -40 C)
+    (0.8, 0.175, 0.1, False),          # training Vgs, held-out Vds and Vbs
+    (1.0, 0.025, 0.1, False),          # training Vgs and Vds, held-out Vbs
+    (1.0, 0.1, 0.0, True),             # Vbs = 0 lies on both grids
+    (1.125, 0.075, -1.5, False),       # the held-out lattice
+])
+def test_at_a_training_temperature_only_training_points_are_left_out(vgs, vds, vbs, seen):
+    axes = sweep.grid(sweep.UNION)
+    assert sweep.unseen(axes, 25)[_index(axes, vgs, vds, vbs)] == (not seen)
+    assert sweep.unseen(axes, -40)[_index(axes, vgs, vds, vbs)] == (not seen)
+    # no fit is trained at 0 or 100 C, so every bias there is unseen
+    assert sweep.unseen(axes, 0)[_index(axes, vgs, vds, vbs)] and sweep.unseen(axes, 100)[_index(axes, vgs, vds, vbs)]
+
+
+def test_the_unseen_count_at_a_training_temperature():
+    axes = sweep.grid(sweep.UNION)
+    assert int(sweep.unseen(axes, 25).sum()) == 81 * 81 * 9 - 41 * 41 * 5
+
+
+def test_the_playback_deck_sweeps_the_union_grid_alone():
+    from laveff import playback
+
+    deck = sweep.sweep_deck("nfet_01v8", 25, [(1.0, 0.15)], None, {"title": "playback"}, grids=(playback.GRID,))
+    assert list(deck.outputs) == ["union.txt"] and deck.outputs["union.txt"] == 81 * 81 * 9
+    assert deck.text.count("wrdata") == 1 and "dc vg 0 2 0.025" in deck.text
+
+
+def test_the_near_vth_grid_lies_on_training_vds_and_vbs_with_held_out_vgs():
+    near, training, held = sweep.grid(sweep.NEAR_VTH), sweep.grid("training"), sweep.grid("held_out")
+    assert np.array_equal(near["vds"], training["vds"]) and np.array_equal(near["vbs"], training["vbs"])
+    assert np.array_equal(near["vgs"], held["vgs"])
+
+
+def test_a_sweep_bench_deck_holds_no_near_vth_grid():
+    deck = sweep.sweep_deck("nfet_01v8", 25, [(1.0, 0.15)])
+    assert set(deck.outputs) == {"training.txt", "held_out.txt"}
+    assert set(sweep.sweep_deck("nfet_01v8", 25, [(1.0, 0.15)], grids=sweep.SWEPT).outputs) == \
+        {"training.txt", "held_out.txt", "near_vth.txt"}

@@ -4,7 +4,7 @@ laveff fits BSIM3v3 cards to the sky130 transistors with the genetic extraction 
 
 The kit model is built for -40 to 125 C, so every 150 C figure is marked extrapolated.
 
-What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with the 71 of the 72 release bins that pass playback committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of the six cells at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); the kit comparison of the six cells at 25 and 100 C (the kitref bench); and the two timed paths at every corner (the paths bench). Everything else stands in `signoff/pending` with its reason.
+What is built so far: step 1, the sweep bench; step 2, the BSIM3v3 DC evaluator with its check against ngspice (`doc/evaluator.rst`); step 3, the genetic extractor with its L-M polish and peer, the GA settings study (`doc/ga_settings.rst`), the thesis recomputation (`reports/thesis.md`) and the first fit (`reports/first_fit.md`); the step 4 card writer, temperature coefficients, card check and playback, with all 72 release bins, which pass playback, committed in `models/cards/` (`reports/cards.md`, with error histograms by device and by temperature); the Magic extraction of the six cells with its netgen comparison (`reports/extraction.md`); step 5's logical effort of the six cells on the kit models at all six temperatures (`models/effort/`, `reports/effort.md`); the slew surfaces of the six cells at all six temperatures (`models/effort/surface/`), with their study (`doc/plan.rst`, "Slew surfaces"); the kit comparison of the six cells at 25 and 100 C (the kitref bench); and the two timed paths at every corner (the paths bench). Everything else stands in `signoff/pending` with its reason.
 
 ## Use
 
@@ -126,7 +126,7 @@ A new hd cell needs configuration only. The steps, in order:
 
 | path | holds | committed |
 | --- | --- | --- |
-| `build/sweeps/<device>_<T>.npz` | terminal current, the kit's channel current, GIDL, GISL and vth on both grids, with their axes | no |
+| `build/sweeps/<device>_<T>.npz` | terminal current, the kit's channel current, GIDL, GISL and vth on both grids and on the near_vth grid that the fits take near vth, with their axes | no |
 | `build/reports/` | reports of the last `laveff run` | no |
 | `reports/sweeps.md`, `reports/iv_<device>.png` | Ion, Ioff (terminal and channel), GIDL and vth per device, geometry and temperature | yes |
 | `build/signoff/laveff/` | the sign-off report | no |
