@@ -135,9 +135,11 @@ BIN_NOTE = """\
 * BINS
 * Edges in metres. Each swept L owns a band between the geometric midpoints to
 * its neighbours, and the widths swept at that L split the whole W range of the
-* band at their geometric midpoints. Outer edges are the swept extremes, so the
-* bins tile the (W, L) plane between them and share only their edges. A device
-* outside every bin stops ngspice.
+* band at their geometric midpoints. Outer edges are the swept extremes, and
+* bins share only their edges. A device outside every bin stops ngspice.
+* Each bin is fitted and played back at its swept W/L alone, and its dependence
+* on W and L is not fitted. A device of any other size gets a neighbouring swept
+* size's parameters, and its current is not checked against the kit.
 """
 
 

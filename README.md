@@ -67,6 +67,8 @@ One deck per device and temperature loads the kit once, places one instance of e
 | held-out temperatures (C) | 0, 100 |
 | grids | `config/grids.toml`, changes to the plan in `doc/plan.rst` |
 
+Each bin is fitted and played back at its swept W/L alone, and its dependence on W and L is not fitted. A device of any other size gets a neighbouring swept size's parameters, and its current is not checked against the kit.
+
 Results are cached in `build/cache/` by the SHA-256 of the deck, the `ngspice -v` line and every model file that the deck loads. Each deck runs in a folder of its own under `build/run/`, named by deck, deck hash and process, so concurrent runs on one build folder never share one. A run that passes is cached and its folder removed. A failed run keeps its deck and log there and is never cached. A sweep whose `.op` check differs by more than 0.1% is an error that names both decks, and neither is cached. An unreadable cache entry is removed and run again. Each ngspice runs in a process group of its own and is killed when its worker dies.
 
 The runner fails a deck on any ngspice error line, and also on the lines that ngspice prints and then carries on from (a dropped instance line, failed gmin or source stepping, a failed DC solution, a singular matrix).
